@@ -1,0 +1,19 @@
+* idsat.sp : VDD/Idsat of nfet_01v8 and pfet_01v8 at W = 1 um, L = 0.15 um, tt 25 C
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.temp 25
+
+vdn  dn 0 1.8
+vgn  gn 0 1.8
+vdp  dp 0 0
+vgp  gp 0 0
+vsp  sp 0 1.8
+xn   dn gn 0  0  sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xp   dp gp sp sp sky130_fd_pr__pfet_01v8 w=1 l=0.15
+
+.control
+op
+let rn = -1.8 / i(vdn)
+let rp = 1.8 / i(vdp)
+print rn rp rp/rn
+.endc
+.end

@@ -1,0 +1,194 @@
+====================
+Uprise design review
+====================
+
+1 Findings on the plan
+======================
+
+The plan was reviewed before any design work, and its findings (R1 to R8) are carried here with
+the test or run that covers each. A second review of the plan raised four cases (S1 to S4), and
+the changes made for them were reviewed once more (F1 to F5). Every finding is listed below with
+its failing case, severity, the fix or the reason for none, and what covers it. A cover named as a
+later issue has not run yet and stands in ``signoff/pending``.
+
+1.1 First review
+----------------
+
+The first review's findings are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Kit delay cells given [[cell]] entries to get RC extraction become library cells, so
+       original, logic and liberty fail on them and ``signoff run`` can never pass.
+     - serious
+     - Kit cells never appear in ``signoff/uprise.toml``. They will live in
+       ``signoff/kitref.toml``, run only by ``signoff sim``.
+     - The whole ``signoff run`` in CI, whose configuration lists no kit cell. The test that the
+       bench refuses a C-only netlist comes with the study benches (fourth issue).
+   * - R2
+     - At ss_100C_1v60 a chain of dlymetal6s6s_1 eats a 4 ns clock's low phase, and one failed
+       measure in a shared session voids every topology's figures.
+     - serious
+     - T = 10 ns at both corners, one session per column per corner, one bench per topology,
+       and a lost pulse is the figure lost_at with a failing row.
+     - The rows ``*_lost_at`` at both corners, written now. The lost-pulse test case and the ss
+       kit runs come with the study benches (fourth issue).
+   * - R3
+     - A lone slice with p diffusion 0.135 um from a y edge fails diff/tap.8, and a poly contact
+       at half its spacing sits 0.22 um from the next slice's p diffusion.
+     - serious
+     - Keep-outs of 0.18 um (p diffusion, n tap), 0.135 um (n diffusion, p tap) and 0.12 um
+       (poly, contacts, li1, inner met1), refused by the generator.
+     - ``signoff run`` drc of uprise_dly4_std_1 and uprise_col8_std_1, and the keep-out tests
+       in ``tests/test_frame.py``.
+   * - R4
+     - A width of 4.60 um was never worked cell by cell, and the stacked and cap chains need more.
+     - serious
+     - The x budget of all five central cells is worked in the frame chapter, and W is set from
+       it (7.82 um).
+     - The frame chapter. drc of each further cell as it lands, and the stacked trial listed in
+       ``signoff/pending``.
+   * - R5
+     - A topology that misses 5 % blocks every release, while "at least three" gates nothing.
+     - serious
+     - A binding imbalance row per topology, a goal of at least three balanced topologies, and
+       out_of_reach as a recorded reason (changed by S4).
+     - The rows ``*_imbalance`` and the goal ``balanced_topologies`` in every ``signoff run``,
+       pending until the benches exist.
+   * - R6
+     - A shift of X below w_io plus the met2 spacing leaves a legal jog, so the X fault is missed.
+     - serious
+     - The shift is fixed at w_io + 0.07 um, a 0.07 um corner gap against met2.2's 0.14 um.
+     - The fault ``x_off_abutment``, which fails drc of uprise_col8_std_1 in every run.
+   * - R7
+     - duty_change = pulse_change / T mixes units.
+     - minor
+     - duty_change = 100 x pulse_change / T, both in ps, and the identity
+       pulse_change = -8 x rise_minus_fall is held by the rows ``*_identity_error``.
+     - The rows are written. The unit test with a worked case comes with the study benches.
+   * - R8
+     - The kit chains need clkbuf_1, which came after the study. The kit has no drive-2 dlygate
+       or dlymetal cells. The narrowed pull-up patch stops applying once buffers join the column.
+     - minor
+     - Clock buffer and end cap come second and the study fourth. Drive-2 matches come from the
+       clkdlybuf4s cells. The patch is written against the final column.
+     - The order of work. The narrowed pull-up fault stands in ``signoff/pending``.
+
+1.2 Second review
+-----------------
+
+The second review's cases are given in the table below, with what was done for each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - The balance row loads each tap with the next slice only. A tapped line hangs a gate and a
+       wire on every tap, which adds one more load to one edge of each slice, so a slice whose
+       stages are not balanced one by one passes unloaded and fails loaded.
+     - serious
+     - Each topology's bench also runs the column with a sky130_fd_sc_hd__inv_1 input and 1 fF on
+       every tap, and the row ``*_imbalance_loaded`` holds it to 5 % at tt. The std slice is
+       sized stage by stage (P/N 2.6), which keeps both runs balanced.
+     - The rows ``*_imbalance_loaded``, written now and pending until the study benches exist.
+   * - S2
+     - delay_per_um2 has no balance term, and every slice has the frame's area, so the ranking
+       neither rewards balance nor shows the area that stacks or caps need.
+     - serious
+     - The ranking puts balanced topologies first, ordered by balance_area (imbalance x own area,
+       own area from the own width of the frame chapter), and the rest after them. delay_per_um2
+       stays on the frame area, which is what a column occupies and what the kit is compared on.
+     - The stretch rows ``*_balance_area``. The report that ranks comes with the study.
+   * - S3
+     - Strip columns of the stacked chain need room for gate ends and contacts between them, so
+       the stacked slice would not fit a width of 5.52 um.
+     - serious
+     - Gate contacts sit in lanes of 0.55 um to 1.055 um, and W = 7.82 um holds the stacked chain
+       at P/N 3.1 (7.615 um). The DRC-clean trial of the stacked slice is not drawn yet.
+     - The frame chapter. The trial stands in ``signoff/pending``.
+   * - S4
+     - out_of_reach may stand at a release, which ships a cell that fails its specification and
+       contradicts the rule that no release is cut while the pending list holds a row.
+     - serious
+     - out_of_reach is only a reason recorded in the row, which stays in ``signoff/pending`` and
+       blocks a release.
+     - ``signoff/pending``, and the rule in the plan's changes below.
+
+1.3 Review of the changes
+-------------------------
+
+The changes below were reviewed against the plan before they were adopted. The findings are given
+in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - F1
+     - A contact lane of 0.55 um between two strips leaves the pad 0.01 um from the other strip's
+       poly end caps, against poly.2's 0.21 um. An offset in y does not help.
+     - serious
+     - Lanes between strips are 0.75 um (n) and 0.795 um (p). The stacked chain then needs
+       7.615 um, which W = 7.82 um holds, and x_nw = 3.13 um stays within its window.
+     - The frame chapter, and the stacked trial in ``signoff/pending``.
+   * - F2
+     - Ranked by balance_area alone, a std slice at 6 % imbalance (84.5) ranks ahead of a stacked
+       slice at 3.5 % (87.6), so a topology that fails heads the table.
+     - serious
+     - Balanced topologies rank first, by balance_area, then the rest.
+     - The ranking rule of S2. The report comes with the study.
+   * - F3
+     - delay_per_um2 on the own area flatters a slice by up to 1.89 times against the kit, which
+       is compared on LEF area.
+     - minor
+     - delay_per_um2 uses the frame (LEF) area, and the own area is printed beside it.
+     - The stretch rows ``*_delay_per_um2``.
+   * - F4
+     - With S4, one topology that can never meet 5 % blocks every release, so the goal of three
+       balanced topologies never decides a release.
+     - serious
+     - None. The requirement that no release is cut while the pending list holds a row stands. A
+       miss must be mended, or the topology dropped from the plan by a reviewed change.
+     - ``signoff/pending``.
+   * - F5
+     - If t0 is A and t8 is X in the final column, the entry and exit clock buffers fall into
+       slice 1 and slice 8, and the first slice reads 1.9 % imbalance where it has 0.2 %.
+     - serious
+     - A and X are the column's ports. t0 to t8 are labelled at the slice junctions, so in the
+       final column t0 and t8 are the buffer junctions. In the eight-slice column of the first
+       issue t0 is A and t8 is X, and t1 to t7 are labelled.
+     - The labels t1 to t7 in uprise_col8_std_1. The final column stands in ``signoff/pending``.
+
+2 Changes to the plan
+=====================
+
+The plan is changed as follows.
+
+==  ===========================================================================================
+id  change
+==  ===========================================================================================
+C1  W = 7.82 um, x_nw = 3.13 um, x_io = 0.78 um and w_io = 0.28 um, with gate contacts in lanes
+C2  every topology also has a tap-loaded run and a binding row imbalance_loaded at tt
+C3  balanced topologies rank first by imbalance x own area, delay per um2 stays on frame area
+C4  out_of_reach is a reason in a pending row, and such a row blocks a release
+C5  a column's ports are A, VGND, VPWR and X, and t0 to t8 are labelled at slice junctions
+==  ===========================================================================================

@@ -1,0 +1,28 @@
+# ----------------------------------------------------------------------------
+# test_schematic.py : Hdl21 schematics netlisted to SPICE
+# ----------------------------------------------------------------------------
+import re
+
+from uprise import schematic, topologies
+
+
+def test_slice_netlist_in_plain_microns():
+    text = schematic.netlist(schematic.slice_module(topologies.get("std_1")))
+    assert text.splitlines()[0] == schematic.HEADER
+    assert re.search(r"\.SUBCKT uprise_dly4_std_1\n\+ A VGND VPWR X", text)
+    assert len(re.findall(r"sky130_fd_pr__nfet_01v8\n\+ w='0.42' l='0.15'", text)) == 4
+    assert len(re.findall(r"sky130_fd_pr__pfet_01v8\n\+ w='1.09' l='0.15'", text)) == 4
+    assert "e-06" not in text and "µ" not in text
+
+
+def test_chain_links_each_stage_to_the_next():
+    text = schematic.netlist(schematic.slice_module(topologies.get("std_1")))
+    gates = re.findall(r"^\+ (\S+) (\S+) VGND VGND", text, re.M)
+    assert gates == [("n1", "A"), ("n2", "n1"), ("n3", "n2"), ("X", "n3")]
+
+
+def test_column_names_its_taps():
+    std = topologies.get("std_1")
+    text = schematic.netlist(schematic.column_module(std, schematic.slice_module(std)))
+    links = re.findall(r"^\+ (\S+) VGND VPWR (\S+) \n\+ uprise_dly4_std_1", text, re.M)
+    assert links == [("A", "t1")] + [(f"t{k}", f"t{k + 1}") for k in range(1, 7)] + [("t7", "X")]

@@ -1,0 +1,44 @@
+# Uprise
+
+Uprise is a library of clock delay slices for SKY130 and the study that ranks them for rise/fall
+balance per um2 after extraction, beside the kit's own hd delay cells. A slice is a four-stage,
+non-inverting delay element (A to X) drawn to a fixed frame of 3.40 um by 7.82 um, so slices stack
+end to end into a column with no routing. X of one slice lands on A of the next on a met2 track
+at x = 0.78 um, and the VGND and VPWR rails run through on met1 at the two sides.
+
+Every cell comes from one topology table (`uprise/topologies.py`). The same row drives the layout
+generator, which writes Magic `.mag` text directly, and the Hdl21 schematic, which is netlisted
+to SPICE. The schematic is never derived from the layout.
+
+## Cells
+
+The cells built so far are listed below. The rest of the plan stands in `signoff/pending`.
+
+| cell | function | devices | size (um) |
+|---|---|---|---|
+| uprise_dly4_std_1 | four inverters, X = A | nfet_01v8 0.42/0.15, pfet_01v8 1.09/0.15 | 7.82 x 3.40 |
+| uprise_col8_std_1 | eight std_1 slices stacked, taps t1 to t7 labelled | as above | 7.82 x 27.20 |
+
+The ports of every slice and column are A, VGND, VPWR and X, in that order. Wells are tied inside
+each cell, and the LEF class is BLOCK. The frame and its x budget are in `doc/frame.rst`.
+
+## Commands
+
+Two commands do all the set-up on a fresh machine and run the work.
+
+| command | does |
+|---|---|
+| `make` | the main job: builds the venv and every view from source and runs `signoff run signoff/uprise.toml` whole |
+| `make check` | the tests: pytest, a rebuild of every view, the whole sign-off run, then prints `signoff/pending` |
+
+CI runs `bash .ci/run`, which checks the tools and calls `make check`. Other targets are
+`make mag`, `make schematics`, `make lef`, `make verilog`, `make views`, `make install-views`
+(copies build/views into views/ for a commit) and `make extract`.
+
+## Tools
+
+The project needs the machine's `signoff` command, which is its sign-off. Only a run whose last
+line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in
+`signoff/pending` with its reason. It also needs Magic, netgen, ngspice and KLayout on PATH and
+the kit's sky130A under `$PDK_ROOT`. Python 3.11 with the packages hdl21 6.0.0 and sky130-hdl21
+6.0.0, which the venv installs from PyPI; both were served as named, so no package stands in.
