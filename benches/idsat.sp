@@ -15,5 +15,13 @@ op
 let rn = -1.8 / i(vdn)
 let rp = 1.8 / i(vdp)
 print rn rp rp/rn
+
+* second reading from a drain sweep, at V_DS = 1.8 V
+dc vdn 0 1.8 0.01
+let rn_dc = -1.8 / i(vdn)[length(i(vdn)) - 1]
+print rn_dc
+dc vdp 1.8 0 -0.01
+let rp_dc = 1.8 / i(vdp)[length(i(vdp)) - 1]
+print rp_dc
 .endc
 .end

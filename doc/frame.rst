@@ -103,7 +103,10 @@ slice's input, C1 - C2 + C3 - C4 = 0 and the first-order rise/fall mismatch canc
 
 The first-pass P/N of 2.6 is the ratio of VDD/Idsat at W = 1 um, L = 0.15 um, tt, 25 C and
 1.80 V, which ngspice gives as 9838 ohm for pfet_01v8 and 3775 ohm for nfet_01v8 with the kit's
-combined models (``cd benches && ngspice -b idsat.sp``). So Wn = 0.42 um and Wp = 1.09 um.
+combined models (``cd benches && ngspice -b idsat.sp``). So Wn = 0.42 um and Wp = 1.09 um. The
+deck reads each current twice, at the operating point and at the end of a drain sweep, and
+``tests/test_sizing.py`` holds the two readings within 0.1 % and the table's P/N within 1 % of
+their ratio.
 
 6 Open items
 ============
