@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------
 # test_magic.py : .mag writer
 # ----------------------------------------------------------------------------
+from pathlib import Path
+
 import pytest
 
 from uprise.magic import LayoutError, MagCell, parse_rects, units
@@ -46,15 +48,17 @@ def test_port_label_carries_its_number():
         cell.label("metal2", 0, 0, 1, 1, "two words")
 
 
-@pytest.mark.parametrize("text", [
-    "magic\n<< metal1 >>\nrect 0 0 96\n<< end >>\n",
-    "magic\n<< metal1 >>\nrect 0 0 9.6 680\n<< end >>\n",
-    "magic\nrect 0 0 96 680\n<< end >>\n",
-    "<< metal1 >>\nrect 0 0 96 680\n<< end >>\n",
-])
-def test_garbled_mag_fails(text):
+CASES = Path(__file__).parent / "cases" / "mag"
+
+
+@pytest.mark.parametrize("path", sorted(CASES.glob("*.mag")), ids=lambda path: path.stem)
+def test_garbled_mag_fails(path):
     with pytest.raises(LayoutError):
-        parse_rects(text)
+        parse_rects(path.read_text())
+
+
+def test_garbled_cases_are_there():
+    assert len(list(CASES.glob("*.mag"))) == 4
 
 
 def test_rebuilt_text_is_identical():

@@ -1,10 +1,7 @@
 # ----------------------------------------------------------------------------
 # __main__.py : writes build/mag for every cell and column
 # ----------------------------------------------------------------------------
-import argparse
-from pathlib import Path
-
-from uprise import topologies
+from uprise import topologies, views
 from uprise.layout import column, slice
 
 
@@ -21,14 +18,7 @@ def names():
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m uprise.layout")
-    parser.add_argument("--out", default="build/mag")
-    args = parser.parse_args(argv)
-    out = Path(args.out)
-    out.mkdir(parents=True, exist_ok=True)
-    for cell in cells():
-        (out / f"{cell.name}.mag").write_text(cell.text())
-        print(f"wrote {out / cell.name}.mag")
+    views.write("python -m uprise.layout", "build/mag", ".mag", ((cell.name, cell.text()) for cell in cells()), argv)
 
 
 if __name__ == "__main__":

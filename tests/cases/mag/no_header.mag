@@ -1,0 +1,3 @@
+<< metal1 >>
+rect 0 0 96 680
+<< end >>

@@ -1,0 +1,3 @@
+magic
+rect 0 0 96 680
+<< end >>
