@@ -59,6 +59,17 @@ def test_std_slice_is_built_inside_its_frame():
     assert len(cell.shapes("polycont")) == 4
 
 
+def test_stacked_slice_is_built_inside_its_frame():
+    cell = slice.generate(topologies.get("stk_1"))
+    assert cell.properties["FIXED_BBOX"] == f"0 0 {round(frame.WIDTH * 200)} {round(H * 200)}"
+    ports = {label.text: label.port for label in cell.labels if label.port}
+    assert ports == {"A": 1, "VGND": 2, "VPWR": 3, "X": 4}
+    assert len(cell.shapes("ndiff")) == len(cell.shapes("pdiff")) == 2
+    assert len(cell.shapes("polycont")) == 5
+    for layer in ("ndiff", "pdiff", "poly", "polycont"):
+        assert max(x1 for _, _, x1, _ in cell.shapes(layer)) < slice.TAP_N[0]
+
+
 def test_column_stacks_eight_slices_with_tap_labels():
     cell = column.col8(topologies.get("std_1"))
     assert [use.y for use in cell.uses] == pytest.approx([k * H for k in range(8)])

@@ -26,3 +26,12 @@ def test_column_names_its_taps():
     text = schematic.netlist(schematic.column_module(std, schematic.slice_module(std)))
     links = re.findall(r"^\+ (\S+) VGND VPWR (\S+) \n\+ uprise_dly4_std_1", text, re.M)
     assert links == [("A", "t1")] + [(f"t{k}", f"t{k + 1}") for k in range(1, 7)] + [("t7", "X")]
+
+
+def test_stacked_slice_has_two_devices_in_series_per_side():
+    text = schematic.netlist(schematic.slice_module(topologies.get("stk_1")))
+    assert re.search(r"\.SUBCKT uprise_dly4_stk_1\n\+ A VGND VPWR X", text)
+    assert len(re.findall(r"sky130_fd_pr__nfet_01v8\n\+ w='0.42' l='0.15'", text)) == 8
+    assert len(re.findall(r"sky130_fd_pr__pfet_01v8\n\+ w='1.3' l='0.15'", text)) == 8
+    nfets = re.findall(r"^\+ (\S+) (\S+) (\S+) VGND \n\+ sky130_fd_pr__nfet", text, re.M)
+    assert nfets[:2] == [("n1", "A", "mn1_1"), ("mn1_1", "A", "VGND")]

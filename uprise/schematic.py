@@ -36,9 +36,19 @@ def slice_module(topology):
     nodes = [m.A] + [m.add(h.Signal(), name=f"n{k}") for k in range(1, topology.stages)] + [m.X]
     for k in range(topology.stages):
         a, y = nodes[k], nodes[k + 1]
-        m.add(mos(topology.nfet, topology.wn, topology.l)(d=y, g=a, s=m.VGND, b=m.VGND), name=f"mn{k + 1}")
-        m.add(mos(topology.pfet, topology.wp, topology.l)(d=y, g=a, s=m.VPWR, b=m.VPWR), name=f"mp{k + 1}")
+        for side, kind, w, rail in (("n", topology.nfet, topology.wn, m.VGND), ("p", topology.pfet, topology.wp, m.VPWR)):
+            stack(m, f"m{side}{k + 1}", mos(kind, w, topology.l), topology.stack, a, y, rail)
     return m
+
+
+def stack(m, name, device, count, gate, drain, rail):
+    """Series devices from drain to rail, gates tied, middle nodes named after the stage."""
+    if count == 1:
+        m.add(device(d=drain, g=gate, s=rail, b=rail), name=name)
+        return
+    nodes = [drain] + [m.add(h.Signal(), name=f"{name}_{k}") for k in range(1, count)] + [rail]
+    for k in range(count):
+        m.add(device(d=nodes[k], g=gate, s=nodes[k + 1], b=rail), name=f"{name}{chr(ord('a') + k)}")
 
 
 def column_module(topology, slice_cell):

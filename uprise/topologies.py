@@ -56,6 +56,7 @@ PN_FIRST_PASS = 2.6
 
 TABLE = {
     "std_1": Topology("std_1", stages=4, wn=0.42, wp=1.09),
+    "stk_1": Topology("stk_1", stages=4, wn=0.42, wp=1.30, stack=2),
 }
 
 

@@ -20,6 +20,8 @@ POLY_END = 0.13         # poly.8
 LI_END = 0.08           # li.5
 TAP_END = 0.12          # licon.7
 DIFF_SPACE = 0.27       # diff/tap.3
+POLY_SPACE = 0.21       # poly.2
+LI_SPACE = 0.17         # li.3
 
 # ============================================================================
 # Metal
@@ -49,6 +51,20 @@ STRIP_ROWS = {
     "db": DIFF_END + 2 * LICON + 4 * GATE_SPACE + 2 * frame.GATE_L,
 }
 STRIP_LENGTH = 2 * DIFF_END + 3 * LICON + 4 * GATE_SPACE + 2 * frame.GATE_L
+
+# ============================================================================
+# Strip of two stacked stages: drain, two gates, shared source, two gates, drain
+# ============================================================================
+
+_GATE_PAIR = 2 * frame.GATE_L + POLY_SPACE
+STACK_ROWS = {
+    "da": DIFF_END,
+    "ga": DIFF_END + LICON + GATE_SPACE,
+    "s": DIFF_END + LICON + 2 * GATE_SPACE + _GATE_PAIR,
+    "gb": DIFF_END + 2 * LICON + 3 * GATE_SPACE + _GATE_PAIR,
+    "db": DIFF_END + 2 * LICON + 4 * GATE_SPACE + 2 * _GATE_PAIR,
+}
+STACK_LENGTH = 2 * DIFF_END + 3 * LICON + 4 * GATE_SPACE + 2 * _GATE_PAIR
 
 
 def snap(value):
