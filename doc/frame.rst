@@ -105,8 +105,60 @@ The first-pass P/N of 2.6 is the ratio of VDD/Idsat at W = 1 um, L = 0.15 um, tt
 1.80 V, which ngspice gives as 9838 ohm for pfet_01v8 and 3775 ohm for nfet_01v8 with the kit's
 combined models (``cd benches && ngspice -b idsat.sp``). So Wn = 0.42 um and Wp = 1.09 um.
 
-6 Open items
+6 Stacked slice
+===============
+
+The stacked slice ``uprise_dly4_stk_1`` is drawn at Wn = 0.42 um and Wp = 1.30 um (P/N 3.1), the
+largest pair that the sizing may pick, and it passes DRC and LVS in the 7.82 um frame. Every stage
+is an nfet pair in series to VGND and a pfet pair in series to VPWR, and the two gates of a pair
+are joined by a poly bar that carries their contact. The outer strips (na, pa) hold stages 1 and 2
+and stand at the bottom of the frame. The inner strips (nb, pb) hold stages 3 and 4 and stand at
+the top. A strip is 1.97 um long, so the two columns overlap by 0.90 um in y.
+
+The strips and the gate contact lanes are placed as given below, in microns.
+
+==========  ================  ============  ===================================
+item        x                 y             holds
+==========  ================  ============  ===================================
+left lane   contact at 0.78                 stage 1 contact, A and X via stacks
+na          1.055 to 1.475    0.18 to 2.15  nfets of stages 1 and 2
+na lane     contact at 1.75                 stage 2 contact of na
+nb lane     contact at 1.95                 stage 4 contact
+nb          2.225 to 2.645    1.25 to 3.22  nfets of stages 3 and 4
+met1 hop    2.865 to 3.095    1.25 to 2.80  n3 over the n2 row
+pb          3.31 to 4.61      1.25 to 3.22  pfets of stages 3 and 4
+pb lane     contact at 4.93                 stage 3 contact
+pa          5.405 to 6.705    0.18 to 2.15  pfets of stages 1 and 2
+right lane  contact at 7.025                stage 2 contact of pa
+==========  ================  ============  ===================================
+
+Poly and the gate contacts end at 7.16 um, the pad of the right-lane contact, which is 0.20 um
+short of the n tap. The lanes are those of the x budget. The 0.205 um that W = 7.82 um leaves over
+the 7.615 um budget falls 0.145 um between nb and the n-well line and 0.06 um between the
+right-lane contact and the n tap.
+
+The nets reach across the columns as listed in the next table.
+
+=========  ==================================================================================
+net        route
+=========  ==================================================================================
+A          met2 from y = 0 to a via stack at y 0.325, li1 up the left lane to stage 1
+stage 1    two poly rows (y 0.49 and 0.85) from the left lane to pa, below the inner strips
+n1         li1 row at y 0.24 to 0.41 below the inner strips, up the na lane and the right lane
+n2         li1 row at y 1.81 to 1.98 across the inner strips, to the stage 3 contact
+n3         li1 at y 1.31 to 1.48, met1 hop in the n-p gap, li1 at y 2.57 to 2.74 across nb
+X          li1 row at y 2.99 to 3.16 above na, via stack at y 3.075, met2 up to y = 3.40
+sources    met1 stubs to the nearest rail at y 1.05 to 1.28 (outer) and 2.12 to 2.35 (inner)
+=========  ==================================================================================
+
+The n2 row lies between the drain and source contacts of the inner strips, one li1 space (0.17 um)
+from the inner source row, and the stage 2 contacts lie one li1 space below it. Neither gap has
+slack, so a longer inner strip must move the inner column down or n2 onto met2. The pa gates of
+stage 1 are fed through 6.2 um of poly and n2 runs 5.6 um on li1, so both nets carry more series
+resistance than in the std slice, and PEX gives their figures.
+
+7 Open items
 ============
 
-The stacked and cap chains are budgeted but not drawn. Their budgets hold only if a DRC-clean
-trial confirms the lanes, and that trial stands in ``signoff/pending``.
+The cap chain is budgeted but not drawn. Its budget holds only if a DRC-clean trial confirms the
+lanes, and that trial stands in ``signoff/pending``.

@@ -56,15 +56,15 @@ STRIP_LENGTH = 2 * DIFF_END + 3 * LICON + 4 * GATE_SPACE + 2 * frame.GATE_L
 # Strip of two stacked stages: drain, two gates, shared source, two gates, drain
 # ============================================================================
 
-_GATE_PAIR = 2 * frame.GATE_L + POLY_SPACE
+GATE_PAIR = 2 * frame.GATE_L + POLY_SPACE
 STACK_ROWS = {
     "da": DIFF_END,
     "ga": DIFF_END + LICON + GATE_SPACE,
-    "s": DIFF_END + LICON + 2 * GATE_SPACE + _GATE_PAIR,
-    "gb": DIFF_END + 2 * LICON + 3 * GATE_SPACE + _GATE_PAIR,
-    "db": DIFF_END + 2 * LICON + 4 * GATE_SPACE + 2 * _GATE_PAIR,
+    "s": DIFF_END + LICON + 2 * GATE_SPACE + GATE_PAIR,
+    "gb": DIFF_END + 2 * LICON + 3 * GATE_SPACE + GATE_PAIR,
+    "db": DIFF_END + 2 * LICON + 4 * GATE_SPACE + 2 * GATE_PAIR,
 }
-STACK_LENGTH = 2 * DIFF_END + 3 * LICON + 4 * GATE_SPACE + 2 * _GATE_PAIR
+STACK_LENGTH = 2 * DIFF_END + 3 * LICON + 4 * GATE_SPACE + 2 * GATE_PAIR
 
 
 def snap(value):

@@ -212,7 +212,7 @@ def source_to_rail(cell, kind, xs, y):
 def dly4_stk(topology):
     cell = frame_cell(topology.cell)
     h = r.LICON / 2
-    pair = snap(2 * frame.GATE_L + r.POLY_SPACE)
+    pair = snap(r.GATE_PAIR)
     pad = snap(h + r.PC_POLY)
     n_lane = r.PC_TO_DIFF + r.LICON + r.PC_POLY + r.POLY_SPACE + r.POLY_END
     p_lane = r.PC_TO_PDIFF + r.LICON + r.PC_POLY + r.POLY_SPACE + r.POLY_END
