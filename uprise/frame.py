@@ -12,7 +12,7 @@ that fixes these values is worked in the frame chapter of the datasheet.
 # ============================================================================
 
 SITE = 0.46
-WIDTH = 7.82            # 17 sites: the stacked chain at P/N 3.1 needs 7.26
+WIDTH = 7.82            # 17 sites: the stacked chain at P/N 3.1 needs 7.615
 HEIGHT = 3.40
 GRID = 0.005
 

@@ -54,8 +54,8 @@ class Topology:
 # pfet_01v8 and 3775 ohm for nfet_01v8 in ngspice, so each stage's edges match.
 PN_FIRST_PASS = 2.6
 
-# stk_1 is drawn at P/N 3.1, the largest the sizing may pick, so that its
-# layout proves the frame width before the bench settles the size.
+# A stacked pfet pair loses more drive than a stacked nfet pair, so stk_1
+# takes P/N 3.1, the largest the sizing may pick. Its layout sets the frame.
 TABLE = {
     "std_1": Topology("std_1", stages=4, wn=0.42, wp=1.09),
     "stk_1": Topology("stk_1", stages=4, wn=0.42, wp=1.30, stack=2),
