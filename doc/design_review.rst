@@ -54,8 +54,8 @@ The first review's findings are given in the table below.
      - serious
      - The x budget of all five central cells is worked in the frame chapter, and W is set from
        it (7.82 um).
-     - The frame chapter. drc of each further cell as it lands, and the stacked trial listed in
-       ``signoff/pending``.
+     - The frame chapter, and drc of uprise_dly4_stk_1, the widest cell, at P/N 3.1. drc of each
+       further cell as it lands.
    * - R5
      - A topology that misses 5 % blocks every release, while "at least three" gates nothing.
      - serious
@@ -118,8 +118,8 @@ The second review's cases are given in the table below, with what was done for e
        the stacked slice would not fit a width of 5.52 um.
      - serious
      - Gate contacts sit in lanes of 0.55 um to 1.055 um, and W = 7.82 um holds the stacked chain
-       at P/N 3.1 (7.615 um). The DRC-clean trial of the stacked slice is not drawn yet.
-     - The frame chapter. The trial stands in ``signoff/pending``.
+       at P/N 3.1 (7.615 um). The stacked slice is drawn at P/N 3.1 in that frame.
+     - drc and lvs of uprise_dly4_stk_1 and uprise_col8_stk_1 in every ``signoff run``.
    * - S4
      - out_of_reach may stand at a release, which ships a cell that fails its specification and
        contradicts the rule that no release is cut while the pending list holds a row.
@@ -149,7 +149,8 @@ in the table below.
      - serious
      - Lanes between strips are 0.75 um (n) and 0.795 um (p). The stacked chain then needs
        7.615 um, which W = 7.82 um holds, and x_nw = 3.13 um stays within its window.
-     - The frame chapter, and the stacked trial in ``signoff/pending``.
+     - drc and lvs of uprise_dly4_stk_1 in every ``signoff run``. The cap chain's lanes wait for
+       its drawing, which stands in ``signoff/pending``.
    * - F2
      - Ranked by balance_area alone, a std slice at 6 % imbalance (84.5) ranks ahead of a stacked
        slice at 3.5 % (87.6), so a topology that fails heads the table.

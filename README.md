@@ -18,6 +18,8 @@ The cells built so far are listed below. The rest of the plan stands in `signoff
 |---|---|---|---|
 | uprise_dly4_std_1 | four inverters, X = A | nfet_01v8 0.42/0.15, pfet_01v8 1.09/0.15 | 7.82 x 3.40 |
 | uprise_col8_std_1 | eight std_1 slices stacked, taps t1 to t7 labelled | as above | 7.82 x 27.20 |
+| uprise_dly4_stk_1 | four inverters of stacked pairs, X = A | nfet_01v8 2 x 0.42/0.15, pfet_01v8 2 x 1.30/0.15 | 7.82 x 3.40 |
+| uprise_col8_stk_1 | eight stk_1 slices stacked, taps t1 to t7 labelled | as above | 7.82 x 27.20 |
 
 The ports of every slice and column are A, VGND, VPWR and X, in that order. Wells are tied inside
 each cell, and the LEF class is BLOCK. The frame and its x budget are in `doc/frame.rst`.
