@@ -4,10 +4,9 @@
 from uprise import frame
 from uprise.layout import rules as r
 from uprise.layout.rules import snap
-from uprise.magic import LayoutError, MagCell
+from uprise.magic import LayoutError, MagCell, units
 
 W, H = frame.WIDTH, frame.HEIGHT
-PORTS = ["A", "VGND", "VPWR", "X"]
 
 # Strips start here, so both stand clear of the p-diffusion keep-out
 STRIP_Y = (0.27, 1.88)
@@ -24,7 +23,7 @@ TAP_N = (W - 0.46, W - 0.18)
 
 def check_frame(cell):
     """Refuses any shape that enters a y keep-out or leaves the outline."""
-    for layer, boxes in cell.rects.items():
+    for layer in cell.rects:
         for box in cell.shapes(layer):
             x0, y0, x1, y1 = box
             if x0 < -1e-9 or x1 > W + 1e-9 or y0 < -1e-9 or y1 > H + 1e-9:
@@ -58,7 +57,7 @@ def frame_cell(name):
     cell.label("metal1", W - frame.RAIL, 0, W, H, "VPWR", port=3)
     tap(cell, "psubdiff", "psubdiffcont", TAP_P, frame.KEEPOUT["psubdiff"])
     tap(cell, "nsubdiff", "nsubdiffcont", TAP_N, frame.KEEPOUT["nsubdiff"])
-    cell.properties["FIXED_BBOX"] = f"0 0 {round(W * 200)} {round(H * 200)}"
+    cell.properties["FIXED_BBOX"] = f"0 0 {units(W)} {units(H)}"
     cell.properties["LEFclass"] = "BLOCK"
     return cell
 
@@ -67,10 +66,10 @@ def tap(cell, diff, cont, xs, keep):
     """Full-height tap under a rail, contacted up to the rail."""
     y0, y1 = keep, H - keep
     cell.rect(diff, xs[0], y0, xs[1], y1)
-    lx = contacts_x = r.contacts_across(xs[0], xs[1], margin=0.04)[0]
+    lx = r.contacts_across(xs[0], xs[1], margin=0.04)[0]
     ys = r.contacts_across(y0, y1, margin=r.TAP_END)
     for y in ys:
-        cell.rect(cont, contacts_x, y, contacts_x + r.LICON, y + r.LICON)
+        cell.rect(cont, lx, y, lx + r.LICON, y + r.LICON)
     cell.rect("locali", lx, ys[0] - r.LI_END, lx + r.LICON, ys[-1] + r.LICON + r.LI_END)
     for y in r.contacts_across(ys[0], ys[-1] + r.LICON, size=r.MCON, pitch=r.MCON_PITCH, margin=0):
         cell.rect("viali", lx, y, lx + r.MCON, y + r.MCON)
@@ -97,6 +96,12 @@ def gate_contact(cell, x, yc):
     cell.rect("poly", snap(x - h - r.PC_POLY_END), snap(yc - h - r.PC_POLY),
               snap(x + h + r.PC_POLY_END), snap(yc + h + r.PC_POLY))
     cell.rect("polycont", snap(x - h), snap(yc - h), snap(x + h), snap(yc + h))
+
+
+def io_labels(cell, x_out=frame.X_IO):
+    w = frame.W_IO / 2
+    cell.label("metal2", snap(frame.X_IO - w), 0, snap(frame.X_IO + w), 0.14, "A", port=1, direction="input")
+    cell.label("metal2", snap(x_out - w), snap(H - 0.14), snap(x_out + w), H, "X", port=4, direction="output")
 
 
 def strip(cell, kind, x0, x1, y0, rows=r.STRIP_ROWS, length=r.STRIP_LENGTH):
@@ -172,10 +177,7 @@ def dly4_std(topology):
     via_stack(cell, LANE_LEFT, snap(lower["da"] + h), up=False)
     via_stack(cell, LANE_LEFT, snap(upper["db"] + h), up=True)
 
-    w = frame.W_IO / 2
-    cell.label("metal2", snap(frame.X_IO - w), 0, snap(frame.X_IO + w), 0.14, "A", port=1, direction="input")
-    cell.label("metal2", snap(frame.X_IO - w), snap(H - 0.14), snap(frame.X_IO + w), H, "X", port=4,
-               direction="output")
+    io_labels(cell)
     return check_frame(cell)
 
 
@@ -316,11 +318,9 @@ def dly4_stk(topology):
               snap(high["db"] + r.LICON))
     via_stack(cell, LANE_LEFT, snap(high["db"] + h), up=True)
 
-    w = frame.W_IO / 2
-    cell.label("metal2", snap(frame.X_IO - w), 0, snap(frame.X_IO + w), 0.14, "A", port=1, direction="input")
-    cell.label("metal2", snap(frame.X_IO - w), snap(H - 0.14), snap(frame.X_IO + w), H, "X", port=4,
-               direction="output")
+    io_labels(cell)
     return check_frame(cell)
+
 
 GENERATORS = {1: dly4_std, 2: dly4_stk}
 
