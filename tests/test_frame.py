@@ -50,22 +50,14 @@ def test_shape_outside_the_outline_is_refused():
         slice.check_frame(cell_with("metal1", frame.WIDTH - 0.2, 1.0, frame.WIDTH + 0.005, 2.0))
 
 
-def test_std_slice_is_built_inside_its_frame():
-    cell = slice.generate(topologies.get("std_1"))
+@pytest.mark.parametrize("name, contacts", [("std_1", 4), ("stk_1", 5)])
+def test_slice_is_built_inside_its_frame(name, contacts):
+    cell = slice.generate(topologies.get(name))
     assert cell.properties["FIXED_BBOX"] == f"0 0 {round(frame.WIDTH * 200)} {round(H * 200)}"
     ports = {label.text: label.port for label in cell.labels if label.port}
     assert ports == {"A": 1, "VGND": 2, "VPWR": 3, "X": 4}
     assert len(cell.shapes("ndiff")) == len(cell.shapes("pdiff")) == 2
-    assert len(cell.shapes("polycont")) == 4
-
-
-def test_stacked_slice_is_built_inside_its_frame():
-    cell = slice.generate(topologies.get("stk_1"))
-    assert cell.properties["FIXED_BBOX"] == f"0 0 {round(frame.WIDTH * 200)} {round(H * 200)}"
-    ports = {label.text: label.port for label in cell.labels if label.port}
-    assert ports == {"A": 1, "VGND": 2, "VPWR": 3, "X": 4}
-    assert len(cell.shapes("ndiff")) == len(cell.shapes("pdiff")) == 2
-    assert len(cell.shapes("polycont")) == 5
+    assert len(cell.shapes("polycont")) == contacts
     for layer in ("ndiff", "pdiff", "poly", "polycont"):
         assert max(x1 for _, _, x1, _ in cell.shapes(layer)) < slice.TAP_N[0]
 
