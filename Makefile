@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG  := signoff/uprise.toml
 CELLS    = $(shell $(PY) -c "from uprise.layout.__main__ import names; print(' '.join(names()))")
 
-.PHONY: all venv mag schematics lef verilog views install-views extract signoff check test pending clean
+.PHONY: all venv mag schematics lef verilog views install-views extract trial edges signoff check test pending clean
 
 all: views signoff
 
@@ -56,6 +56,24 @@ install-views: views
 extract: mag
 	signoff extract $(CONFIG)
 
+# Per-slice rise and fall delays of each extracted column at tt, one ngspice run per column
+COLUMNS = $(filter uprise_col8_%,$(CELLS))
+
+edges: extract
+	@for cell in $(COLUMNS); do \
+	    $(PY) -m uprise.edges build/extracted/$$cell.spice --cell $$cell --out build/edges/$$cell \
+	        > build/edges.$$cell.txt 2>&1 & \
+	done; status=0; for job in $$(jobs -p); do wait $$job || status=1; done; \
+	for cell in $(COLUMNS); do echo "== $$cell"; cat build/edges.$$cell.txt; done; exit $$status
+
+# The widest cells of the plan, drawn in the frame before they join the library
+trial: venv
+	$(PY) -m uprise.layout --set trial --out build/trial/mag
+	$(PY) -m uprise.schematic --set trial --out build/trial/spice
+	set -o pipefail; signoff run signoff/trial.toml --only drc,lvs 2>&1 | tee build/trial/signoff.txt
+	@grep -q -E '^SIGNOFF PARTIAL' build/trial/signoff.txt && ! grep -q -E '^FAIL' build/trial/signoff.txt \
+	    || { echo "the trial cells did not pass drc and lvs"; exit 1; }
+
 # ============================================================================
 # Sign-off and tests
 # ============================================================================
@@ -77,6 +95,7 @@ check:
 	@$(call timed,venv,$(MAKE) --no-print-directory venv)
 	@$(call timed,pytest,$(MAKE) --no-print-directory test)
 	@$(call timed,views,$(MAKE) --no-print-directory views)
+	@$(call timed,trial,$(MAKE) --no-print-directory trial)
 	@mkdir -p build
 	@$(call timed,signoff,set -o pipefail; signoff run $(CONFIG) 2>&1 | tee build/signoff.txt)
 	@tail -n 1 build/signoff.txt | grep -q -E '^SIGNOFF (PASS|OPEN)' || { echo "sign-off did not end in PASS or OPEN"; exit 1; }

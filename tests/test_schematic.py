@@ -35,3 +35,20 @@ def test_stacked_slice_has_two_devices_in_series_per_side():
     assert len(re.findall(r"sky130_fd_pr__pfet_01v8\n\+ w='1.3' l='0.15'", text)) == 8
     nfets = re.findall(r"^\+ (\S+) (\S+) (\S+) VGND \n\+ sky130_fd_pr__nfet", text, re.M)
     assert nfets[:2] == [("n1", "A", "mn1_1"), ("mn1_1", "A", "VGND")]
+
+
+def test_cap_units_load_nodes_one_to_three_from_the_rails():
+    text = schematic.netlist(schematic.slice_module(topologies.get("cap_1")))
+    loads = re.findall(r"^xc([np])(\d)u\d\n\+ (\S+) (\S+) (\S+) (\S+) \n\+ sky130_fd_pr__(\w+)", text, re.M)
+    nodes = [node for side, _, _, node, _, _, _ in loads if side == "n"]
+    assert nodes == ["n1", "n2", "n2", "n3"]
+    for side, _, d, _, s, b, device in loads:
+        rail = "VGND" if side == "n" else "VPWR"
+        assert (d, s, b) == (rail, rail, rail)
+        assert device.startswith(side + "fet_01v8")
+
+
+def test_drive_2_doubles_stage_4_only():
+    text = schematic.netlist(schematic.slice_module(topologies.get("std_2")))
+    assert len(re.findall(r"^xmn4", text, re.M)) == 2
+    assert len(re.findall(r"^xmn[123]\b", text, re.M)) == 3

@@ -29,5 +29,5 @@ def test_pn_matches_the_kit_models():
     # the pfet is the weaker device, by the ratio the std slice is sized to
     assert values["rp"] > values["rn"]
     assert values["rp"] / values["rn"] == pytest.approx(topologies.PN_FIRST_PASS, rel=0.01)
-    std = topologies.get("std_1")
-    assert std.wp / std.wn == pytest.approx(values["rp"] / values["rn"], rel=0.01)
+    stage = topologies.get("std_1").stages[0]
+    assert stage.wp / stage.wn == pytest.approx(values["rp"] / values["rn"], rel=0.01)

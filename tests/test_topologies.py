@@ -6,25 +6,49 @@ import dataclasses
 import pytest
 
 from uprise import topologies
-from uprise.topologies import Topology, TopologyError
+from uprise.topologies import Stage, Topology, TopologyError
 
 
-def test_nfet_under_042_is_refused():
+def slice_of(*stages):
+    return Topology("std_1", "slice", tuple(stages))
+
+
+def four(**values):
+    return slice_of(*(Stage(**{"wn": 0.42, "wp": 1.09, **values}) for _ in range(4)))
+
+
+def test_nfet_under_042_is_refused_and_042_accepted():
     with pytest.raises(TopologyError, match="nfet width 0.41 um is under 0.42 um"):
-        Topology("std_1", stages=4, wn=0.41, wp=1.09).check()
-
-
-def test_nfet_of_042_is_accepted():
-    assert Topology("std_1", stages=4, wn=0.42, wp=1.09).check().wn == 0.42
+        four(wn=0.41).check()
+    assert four(wn=0.42).check().stages[0].wn == 0.42
 
 
 def test_other_limits():
     with pytest.raises(TopologyError, match="pfet width"):
-        Topology("std_1", stages=4, wn=0.42, wp=0.415).check()
-    with pytest.raises(TopologyError, match="four stages"):
-        Topology("std_1", stages=3, wn=0.42, wp=1.09).check()
+        four(wp=0.415).check()
+    with pytest.raises(TopologyError, match="gate length"):
+        four(l=0.145).check()
+    with pytest.raises(TopologyError, match="4 stages, not 3"):
+        slice_of(*(Stage(0.42, 1.09) for _ in range(3))).check()
+    with pytest.raises(TopologyError, match="out of range"):
+        four(fingers=3).check()
+    with pytest.raises(TopologyError, match="kind"):
+        Topology("std_1", "nokit", ()).check()
+
+
+def test_stage_4_takes_no_cap_units():
+    stages = [Stage(0.42, 1.09)] * 3 + [Stage(0.42, 1.09, caps=1)]
+    with pytest.raises(TopologyError, match="stage 4 takes no cap units"):
+        slice_of(*stages).check()
+
+
+def test_narrowed_pfet_must_be_snapped():
+    """Two thirds of 1.09 um is off the grid; the snapped 0.725 um is a legal width."""
+    stages = [Stage(0.42, 1.09), Stage(0.42, 1.09 * 2 / 3), Stage(0.42, 1.09), Stage(0.42, 1.09)]
     with pytest.raises(TopologyError, match="grid"):
-        Topology("std_1", stages=4, wn=0.4225, wp=1.09).check()
+        slice_of(*stages).check()
+    stages[1] = Stage(0.42, 0.725)
+    assert slice_of(*stages).check().stages[1].wp == 0.725
 
 
 def test_unknown_topology_fails():
@@ -32,9 +56,18 @@ def test_unknown_topology_fails():
         topologies.get("nokit_1")
 
 
-def test_std_1_row():
+def test_rows_of_the_table():
     std = topologies.get("std_1")
     assert (std.cell, std.column) == ("uprise_dly4_std_1", "uprise_col8_std_1")
-    assert std.wp / std.wn == pytest.approx(topologies.PN_FIRST_PASS, abs=0.01)
+    assert std.stages[0].wp / std.stages[0].wn == pytest.approx(topologies.PN_FIRST_PASS, abs=0.01)
+    assert topologies.get("stk_1").stages[0].wp / 0.42 == pytest.approx(topologies.PN_LARGEST, abs=0.01)
+    assert [stage.fingers for stage in topologies.get("std_2").stages] == [1, 1, 1, 2]
+    caps = [stage.caps for stage in topologies.get("cap_1").stages]
+    assert caps[0] - caps[1] + caps[2] - caps[3] == 0
     with pytest.raises(dataclasses.FrozenInstanceError):
-        std.wn = 0.5
+        std.name = "std_2"
+
+
+def test_library_and_trial_sets_are_apart():
+    assert not set(topologies.LIBRARY) & set(topologies.TRIAL)
+    assert [t.name for t in topologies.built()] == list(topologies.LIBRARY)

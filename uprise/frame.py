@@ -3,8 +3,9 @@
 # ----------------------------------------------------------------------------
 """Library frame of the Uprise slices, in microns.
 
-The origin is the lower left corner and the column runs upwards. The x budget
-that fixes these values is worked in the frame chapter of the datasheet.
+The origin is the lower left corner and the column runs upwards. Gates run in
+y and diffusion strips in x, nfets low and pfets in an n-well band at the top.
+The budget that fixes these values is worked in the frame chapter.
 """
 
 # ============================================================================
@@ -12,46 +13,60 @@ that fixes these values is worked in the frame chapter of the datasheet.
 # ============================================================================
 
 SITE = 0.46
-WIDTH = 7.82            # 17 sites: the stacked chain at P/N 3.1 needs 7.615
+WIDTH = 7.82            # 17 sites: cap_2 needs 7.65 and stk_2 7.53
 HEIGHT = 3.40
 GRID = 0.005
 
 # ============================================================================
-# Rails, well and I/O track
+# Rails, well band and I/O track
 # ============================================================================
 
 RAIL = 0.48             # VGND at x = 0, VPWR at x = WIDTH - RAIL
-X_NWELL = 3.13          # n-well from here to WIDTH, full height
-X_IO = 0.78             # centre of the met2 track of A and X
+Y_NWELL = 1.29          # n-well band from here to HEIGHT, over the full width
+X_IO = 0.825            # centre of the met2 track of A and X, over the first gate contact
 W_IO = 0.28
+
+# ============================================================================
+# Device rows in y
+# ============================================================================
+
+Y_NDIFF = 0.34          # n strips start here
+Y_PDIFF = 1.47          # p strips start here, 0.18 inside the well
+Y_GATE = 1.08           # centre of the gate contact row in the n-p gap
+STRAP_VGND = (0.12, 0.40)
+STRAP_VPWR = (3.00, 3.28)
 
 # ============================================================================
 # Keep-outs from y = 0 and y = HEIGHT
 # ============================================================================
 
+# (from the bottom edge, from the top edge)
 KEEPOUT = {
-    "pdiff": 0.18,
-    "nsubdiff": 0.18,
-    "ndiff": 0.135,
-    "psubdiff": 0.135,
-    "poly": 0.12,
-    "polycont": 0.12,
-    "locali": 0.12,
-    "metal1": 0.12,
+    "ndiff": (0.34, 0.34),
+    "psubdiff": (0.13, 0.13),
+    "pdiff": (0.18, 0.18),
+    "nsubdiff": (0.18, 0.18),
+    "poly": (0.12, 0.12),
+    "polycont": (0.12, 0.12),
+    "locali": (0.12, 0.12),
+    "metal1": (0.12, 0.12),
 }
 
-# Layers that may reach the y edges, and where in x
+# Layers that may reach a y edge, where in x, and which edges
 EDGE_LAYERS = {
-    "metal1": [(0.0, RAIL), (WIDTH - RAIL, WIDTH)],
-    "nwell": [(X_NWELL, WIDTH)],
-    "pwell": [(0.0, X_NWELL)],
-    "metal2": [(X_IO - W_IO / 2, X_IO + W_IO / 2)],
+    "metal1": [(0.0, RAIL, "both"), (WIDTH - RAIL, WIDTH, "both")],
+    "nwell": [(0.0, WIDTH, "top")],
+    "pwell": [(0.0, WIDTH, "bottom")],
+    "metal2": [(X_IO - W_IO / 2, X_IO + W_IO / 2, "both")],
 }
+
+# Least distance of the n-well band from the bottom edge (nwell.2a)
+NWELL_FROM_BOTTOM = 1.27
 
 # Device layers and the keep-out that governs them
 KEEPOUT_OF = {
-    "pdiff": "pdiff", "pdiffc": "pdiff", "pmos": "pdiff",
-    "ndiff": "ndiff", "ndiffc": "ndiff", "nmos": "ndiff",
+    "pdiff": "pdiff", "pdiffc": "pdiff",
+    "ndiff": "ndiff", "ndiffc": "ndiff",
     "nsubdiff": "nsubdiff", "nsubdiffcont": "nsubdiff",
     "psubdiff": "psubdiff", "psubdiffcont": "psubdiff",
     "poly": "poly", "polycont": "polycont",

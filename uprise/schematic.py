@@ -31,11 +31,23 @@ def slice_module(topology):
     m.VGND = h.Port()
     m.VPWR = h.Port()
     m.X = h.Output()
-    nodes = [m.A] + [m.add(h.Signal(), name=f"n{k}") for k in range(1, topology.stages)] + [m.X]
-    for k in range(topology.stages):
+    count = len(topology.stages)
+    nodes = [m.A] + [m.add(h.Signal(), name=f"n{k}") for k in range(1, count)] + [m.X]
+    for k, stage in enumerate(topology.stages):
         a, y = nodes[k], nodes[k + 1]
-        for side, kind, w, rail in (("n", topology.nfet, topology.wn, m.VGND), ("p", topology.pfet, topology.wp, m.VPWR)):
-            stack(m, f"m{side}{k + 1}", mos(kind, w, topology.l), topology.stack, a, y, rail)
+        for side, kind, w, rail in (("n", topology.nfet, stage.wn, m.VGND), ("p", topology.pfet, stage.wp, m.VPWR)):
+            for finger in range(stage.fingers):
+                name = f"m{side}{k + 1}" + (f"f{finger + 1}" if finger else "")
+                stack(m, name, mos(kind, w, stage.l), stage.stack, a, y, rail)
+
+        # cap units sit in the next stage's island, so they take its strip widths
+        if stage.caps:
+            following = topology.stages[k + 1]
+            for unit in range(stage.caps):
+                for side, kind, w, rail in (("n", topology.nfet, following.wn, m.VGND),
+                                            ("p", topology.pfet, following.wp, m.VPWR)):
+                    device = mos(kind, w, topology.cap_l)
+                    m.add(device(d=rail, g=y, s=rail, b=rail), name=f"c{side}{k + 1}u{unit + 1}")
     return m
 
 
@@ -67,8 +79,8 @@ def netlist(module):
     return HEADER + "\n" + buffer.getvalue()
 
 
-def modules():
-    for topology in topologies.built():
+def modules(selection=None):
+    for topology in selection or topologies.built():
         cell = slice_module(topology)
         yield topology.cell, cell
         yield topology.column, column_module(topology, cell)
@@ -76,7 +88,7 @@ def modules():
 
 def main(argv=None):
     views.write("python -m uprise.schematic", "build/views/spice", ".spice",
-                ((name, netlist(module)) for name, module in modules()), argv)
+                lambda selection: ((name, netlist(module)) for name, module in modules(selection)), argv)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# topologies.py : topology table of the delay slices
+# topologies.py : topology table of the Uprise cells
 # ----------------------------------------------------------------------------
 from dataclasses import dataclass
 
@@ -10,40 +10,76 @@ class TopologyError(ValueError):
     pass
 
 
+KINDS = ("slice", "buffer", "endcap")
+
+
 @dataclass(frozen=True)
-class Topology:
-    name: str
-    stages: int
+class Stage:
+    """One inverter: its devices, stack height, fingers and the cap units on its output."""
     wn: float
     wp: float
     l: float = frame.GATE_L
     stack: int = 1
+    fingers: int = 1
+    caps: int = 0
+
+
+@dataclass(frozen=True)
+class Topology:
+    name: str
+    kind: str
+    stages: tuple = ()
     nfet: str = "nfet_01v8"
     pfet: str = "pfet_01v8"
+    cap_l: float = frame.GATE_L
 
     @property
     def cell(self):
-        return f"uprise_dly4_{self.name}"
+        prefix = {"slice": "uprise_dly4", "buffer": "uprise_clkbuf", "endcap": "uprise_endcap"}[self.kind]
+        return f"{prefix}_{self.name}"
 
     @property
     def column(self):
         return f"uprise_col8_{self.name}"
 
     def check(self):
-        if self.wn < frame.NFET_MIN_W:
-            raise TopologyError(
-                f"{self.cell}: nfet width {self.wn} um is under {frame.NFET_MIN_W} um, "
-                "the least outside the standard-cell area")
-        if self.wp < frame.PFET_MIN_W:
-            raise TopologyError(f"{self.cell}: pfet width {self.wp} um is under {frame.PFET_MIN_W} um")
-        if self.l < frame.GATE_L:
-            raise TopologyError(f"{self.cell}: gate length {self.l} um is under {frame.GATE_L} um")
-        if self.stages != 4:
-            raise TopologyError(f"{self.cell}: a slice has four stages, not {self.stages}")
-        for value in (self.wn, self.wp, self.l):
-            if abs(value / frame.GRID - round(value / frame.GRID)) > 1e-6:
-                raise TopologyError(f"{self.cell}: {value} um is off the {frame.GRID} um grid")
+        if self.kind not in KINDS:
+            raise TopologyError(f"{self.name}: kind {self.kind!r} is not one of {', '.join(KINDS)}")
+        wanted = {"slice": 4, "buffer": 2, "endcap": 0}[self.kind]
+        if len(self.stages) != wanted:
+            raise TopologyError(f"{self.cell}: a {self.kind} has {wanted} stages, not {len(self.stages)}")
+        if self.kind == "slice" and self.stages[-1].caps:
+            raise TopologyError(f"{self.cell}: X is loaded by the next slice, so stage 4 takes no cap units")
+        for number, stage in enumerate(self.stages, 1):
+            where = f"{self.cell} stage {number}"
+            if stage.wn < frame.NFET_MIN_W:
+                raise TopologyError(
+                    f"{where}: nfet width {stage.wn} um is under {frame.NFET_MIN_W} um, "
+                    "the least outside the standard-cell area")
+            if stage.wp < frame.PFET_MIN_W:
+                raise TopologyError(f"{where}: pfet width {stage.wp} um is under {frame.PFET_MIN_W} um")
+            if stage.l < frame.GATE_L:
+                raise TopologyError(f"{where}: gate length {stage.l} um is under {frame.GATE_L} um")
+            if stage.stack not in (1, 2) or stage.fingers not in (1, 2) or stage.caps < 0:
+                raise TopologyError(f"{where}: stack {stage.stack}, fingers {stage.fingers} "
+                                    f"and caps {stage.caps} are out of range")
+            for value in (stage.wn, stage.wp, stage.l):
+                on_grid(where, value)
+        if self.cap_l < frame.GATE_L:
+            raise TopologyError(f"{self.cell}: cap unit length {self.cap_l} um is under {frame.GATE_L} um")
+        on_grid(self.cell, self.cap_l)
         return self
+
+
+def on_grid(where, value):
+    if abs(value / frame.GRID - round(value / frame.GRID)) > 1e-6:
+        raise TopologyError(f"{where}: {value} um is off the {frame.GRID} um grid")
+
+
+def chain(name, wn, wp, stack=1, drive=1, caps=(0, 0, 0, 0), **devices):
+    """Four equal inverters; drive 2 doubles stage 4 as two fingers."""
+    stages = tuple(Stage(wn, wp, stack=stack, caps=caps[k], fingers=drive if k == 3 else 1) for k in range(4))
+    return Topology(name, "slice", stages, **devices)
 
 
 # ============================================================================
@@ -54,12 +90,26 @@ class Topology:
 # pfet_01v8 and 3775 ohm for nfet_01v8 in ngspice, so each stage's edges match.
 PN_FIRST_PASS = 2.6
 
-# A stacked pfet pair loses more drive than a stacked nfet pair, so stk_1
-# takes P/N 3.1, the largest the sizing may pick. Its layout sets the frame.
+# A stacked pfet pair loses more drive than a stacked nfet pair, so the
+# stacked chains take P/N 3.1, the largest the sizing may pick.
+PN_LARGEST = 3.1
+
+# Cap units of one gate across both strips on nodes 1 to 3, 1-2-1, so that
+# C1 - C2 + C3 - C4 = 0 with C4 the next slice's input.
+CAPS_121 = (1, 2, 1, 0)
+
 TABLE = {
-    "std_1": Topology("std_1", stages=4, wn=0.42, wp=1.09),
-    "stk_1": Topology("stk_1", stages=4, wn=0.42, wp=1.30, stack=2),
+    "std_1": chain("std_1", 0.42, 1.09),
+    "stk_1": chain("stk_1", 0.42, 1.30, stack=2),
+    "cap_1": chain("cap_1", 0.42, 1.09, caps=CAPS_121),
+    "std_2": chain("std_2", 0.42, 1.09, drive=2),
+    "stk_2": chain("stk_2", 0.42, 1.30, stack=2, drive=2),
+    "cap_2": chain("cap_2", 0.42, 1.09, drive=2, caps=CAPS_121),
 }
+
+# Cells of the library, and cells drawn only as trials of the frame
+LIBRARY = ("std_1", "stk_1")
+TRIAL = ("stk_2", "cap_2", "cap_1")
 
 
 def get(name):
@@ -70,4 +120,9 @@ def get(name):
 
 
 def built():
-    return [get(name) for name in TABLE]
+    return [get(name) for name in LIBRARY]
+
+
+def trials():
+    return [get(name) for name in TRIAL]
+

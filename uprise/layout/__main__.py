@@ -1,24 +1,25 @@
 # ----------------------------------------------------------------------------
-# __main__.py : writes build/mag for every cell and column
+# __main__.py : writes the .mag of every cell and column
 # ----------------------------------------------------------------------------
 from uprise import topologies, views
-from uprise.layout import column, slice
+from uprise.layout import chain, column
 
 
-def cells():
-    for topology in topologies.built():
-        yield slice.generate(topology)
-        yield column.col8(topology)
+def cells(selection):
+    for topology in selection:
+        yield chain.generate(topology)
+        if topology.kind == "slice":
+            yield column.col8(topology)
 
 
-def names():
-    for topology in topologies.built():
-        yield topology.cell
-        yield topology.column
+def names(selection=None):
+    for cell in cells(selection or topologies.built()):
+        yield cell.name
 
 
 def main(argv=None):
-    views.write("python -m uprise.layout", "build/mag", ".mag", ((cell.name, cell.text()) for cell in cells()), argv)
+    views.write("python -m uprise.layout", "build/mag", ".mag",
+                lambda selection: ((cell.name, cell.text()) for cell in cells(selection)), argv)
 
 
 if __name__ == "__main__":

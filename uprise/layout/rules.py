@@ -22,6 +22,8 @@ TAP_END = 0.12          # licon.7
 DIFF_SPACE = 0.27       # diff/tap.3
 POLY_SPACE = 0.21       # poly.2
 LI_SPACE = 0.17         # li.3
+TAP_SPACE = 0.27        # diff/tap.3, tap to diffusion
+POLY_DIFF = 0.075       # poly.4
 
 # ============================================================================
 # Metal
@@ -38,34 +40,6 @@ M1_VIA_END = 0.085      # via.5a
 M2_VIA = 0.055          # m2.4
 M2_VIA_END = 0.085      # m2.5
 M1_SPACE = 0.14         # m1.2
-
-# ============================================================================
-# Strip of two stages: drain, gate, shared source, gate, drain
-# ============================================================================
-
-STRIP_ROWS = {
-    "da": DIFF_END,
-    "ga": DIFF_END + LICON + GATE_SPACE,
-    "s": DIFF_END + LICON + 2 * GATE_SPACE + frame.GATE_L,
-    "gb": DIFF_END + 2 * LICON + 3 * GATE_SPACE + frame.GATE_L,
-    "db": DIFF_END + 2 * LICON + 4 * GATE_SPACE + 2 * frame.GATE_L,
-}
-STRIP_LENGTH = 2 * DIFF_END + 3 * LICON + 4 * GATE_SPACE + 2 * frame.GATE_L
-
-# ============================================================================
-# Strip of two stacked stages: drain, two gates, shared source, two gates, drain
-# ============================================================================
-
-GATE_PAIR = 2 * frame.GATE_L + POLY_SPACE
-STACK_ROWS = {
-    "da": DIFF_END,
-    "ga": DIFF_END + LICON + GATE_SPACE,
-    "s": DIFF_END + LICON + 2 * GATE_SPACE + GATE_PAIR,
-    "gb": DIFF_END + 2 * LICON + 3 * GATE_SPACE + GATE_PAIR,
-    "db": DIFF_END + 2 * LICON + 4 * GATE_SPACE + 2 * GATE_PAIR,
-}
-STACK_LENGTH = 2 * DIFF_END + 3 * LICON + 4 * GATE_SPACE + 2 * GATE_PAIR
-
 
 def snap(value):
     return round(round(value / frame.GRID) * frame.GRID, 4)

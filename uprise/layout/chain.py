@@ -1,0 +1,154 @@
+# ----------------------------------------------------------------------------
+# chain.py : layout of the inverter chains in the slice frame
+# ----------------------------------------------------------------------------
+from dataclasses import dataclass
+
+from uprise import frame
+from uprise.layout import pieces
+from uprise.layout import rules as r
+from uprise.layout.rules import snap
+from uprise.magic import LayoutError
+
+H = frame.HEIGHT
+HALF = r.LICON / 2
+
+
+@dataclass
+class Island:
+    """One diffusion island: its strips, and its contacts and gates from left to right."""
+    wn: float
+    wp: float
+    items: list
+    x0: float = 0.0
+
+    def place(self, x0):
+        self.x0 = x0
+        self.xs = []
+        x, previous = snap(x0 + r.DIFF_END), None
+        for kind, size in self.items:
+            if previous is not None:
+                x = snap(x + (r.POLY_SPACE if previous == kind == "G" else r.GATE_SPACE))
+            self.xs.append(x)
+            x = snap(x + size)
+            previous = "G" if kind == "G" else "C"
+        self.x1 = snap(x + r.DIFF_END)
+        return self.x1
+
+    def where(self, kind):
+        return [x for (k, _), x in zip(self.items, self.xs) if k == kind]
+
+    @property
+    def drain(self):
+        return self.where("D")[0]
+
+    @property
+    def pad(self):
+        return self.xs[0]
+
+
+# ============================================================================
+# Islands of a chain
+# ============================================================================
+
+def islands(topology):
+    """One island per stage; the cap units of a node sit ahead of the stage that it drives."""
+    result = []
+    caps_in = 0
+    for stage in topology.stages:
+        items = []
+        for _ in range(caps_in):
+            items += [("S", r.LICON), ("G", topology.cap_l)]
+        gates = [("G", stage.l)] * stage.stack
+        items += [("S", r.LICON)] + gates + [("D", r.LICON)]
+        if stage.fingers == 2:
+            items += gates + [("S", r.LICON)]
+        result.append(Island(stage.wn, stage.wp, items))
+        caps_in = stage.caps
+    x = pieces.X_FIRST
+    for island in result:
+        x = snap(island.place(x) + r.DIFF_SPACE)
+    return result
+
+
+def need(topology):
+    """Width that the chain needs, with the frame's margin on the right."""
+    return snap(islands(topology)[-1].x1 + frame.WIDTH - pieces.X_LAST)
+
+
+def rows(y0, width):
+    return r.contacts_across(y0, snap(y0 + width))
+
+
+# ============================================================================
+# Drawing
+# ============================================================================
+
+def draw_island(cell, island):
+    n_rows = rows(frame.Y_NDIFF, island.wn)
+    p_rows = rows(frame.Y_PDIFF, island.wp)
+    n_top = snap(frame.Y_NDIFF + island.wn)
+    p_top = snap(frame.Y_PDIFF + island.wp)
+    pad_bottom = snap(frame.Y_GATE - HALF - r.LI_END)
+    pad_top = snap(frame.Y_GATE + HALF + r.LI_END)
+    if n_top + r.PC_TO_DIFF > frame.Y_GATE - HALF + 1e-9 or n_rows[-1] + r.LICON + r.LI_END + r.LI_SPACE > pad_bottom + 1e-9:
+        raise LayoutError(f"{cell.name}: an nfet of {island.wn} um reaches the gate contact row")
+    if p_rows[0] - r.LI_END - r.LI_SPACE < pad_top - 1e-9:
+        raise LayoutError(f"{cell.name}: a pfet of {island.wp} um puts its first contact too near the gate row")
+    if p_top + r.POLY_END > H - frame.KEEPOUT["poly"][1] + 1e-9:
+        raise LayoutError(f"{cell.name}: a pfet of {island.wp} um leaves no room for its end cap")
+
+    cell.rect("ndiff", island.x0, frame.Y_NDIFF, island.x1, n_top)
+    cell.rect("pdiff", island.x0, frame.Y_PDIFF, island.x1, p_top)
+
+    # diffusion contacts, sources down or up to their straps, drains across the gap
+    for (kind, _), x in zip(island.items, island.xs):
+        if kind == "G":
+            continue
+        x1 = snap(x + r.LICON)
+        for y in n_rows:
+            cell.rect("ndiffc", x, y, x1, snap(y + r.LICON))
+        for y in p_rows:
+            cell.rect("pdiffc", x, y, x1, snap(y + r.LICON))
+        n_end = snap(n_rows[-1] + r.LICON + r.LI_END)
+        p_end = snap(p_rows[0] - r.LI_END)
+        if kind == "S":
+            low, _ = pieces.strap_mcon(cell, x, "VGND")
+            cell.rect("locali", x, low, x1, n_end)
+            _, high = pieces.strap_mcon(cell, x, "VPWR")
+            cell.rect("locali", x, p_end, x1, high)
+        else:
+            cell.rect("locali", x, snap(n_rows[0] - r.LI_END), x1, snap(p_rows[-1] + r.LICON + r.LI_END))
+
+    # gates, joined in the gate row by one bar that carries the contact
+    gates = [(x, size) for (kind, size), x in zip(island.items, island.xs) if kind == "G"]
+    for x, length in gates:
+        cell.rect("poly", x, snap(frame.Y_NDIFF - r.POLY_END), snap(x + length), snap(p_top + r.POLY_END))
+    x_end = snap(gates[-1][0] + gates[-1][1])
+    cell.rect("poly", snap(island.pad - r.PC_POLY), snap(frame.Y_GATE - HALF - r.PC_POLY_END),
+              x_end, snap(frame.Y_GATE + HALF + r.PC_POLY_END))
+    pieces.gate_contact(cell, island.pad)
+
+
+def link(cell, source, target):
+    """li along the gate row from one island's drain column to the next island's contact."""
+    cell.rect("locali", source.drain, snap(frame.Y_GATE - HALF), snap(target.pad + r.LICON),
+              snap(frame.Y_GATE + HALF))
+
+
+def generate(topology):
+    cell = pieces.frame_cell(topology.cell)
+    chain = islands(topology)
+    if chain[-1].x1 > pieces.X_LAST + 1e-9:
+        raise LayoutError(f"{cell.name}: the chain ends at {chain[-1].x1} um, past {pieces.X_LAST} um")
+    if abs(chain[0].pad + HALF - frame.X_IO) > 1e-9:
+        raise LayoutError(f"{cell.name}: the first gate contact is not on the I/O track")
+
+    for island in chain:
+        draw_island(cell, island)
+    for source, target in zip(chain, chain[1:]):
+        link(cell, source, target)
+
+    pieces.input_a(cell)
+    pieces.output_x(cell, snap(chain[-1].drain + HALF))
+    pieces.io_labels(cell)
+    return pieces.check_frame(cell)
