@@ -7,7 +7,10 @@ Uprise design review
 
 The plan was reviewed before any design work, and its findings (R1 to R8) are carried here with
 the test or run that covers each. A second review of the plan raised four cases (S1 to S4), and
-the changes made for them were reviewed once more (F1 to F5). Every finding is listed below with
+the changes made for them were reviewed once more (F1 to F5). The drawn first frame was reviewed
+against all eleven cells (G1 to G5), and the turned frame that replaced it was reviewed before it
+was drawn (H1 to H4). The fixes of R3, R4, S3 and F1 name the first frame's lanes and keep-outs,
+which change C6 replaced. The drc runs that cover them now run on the turned frame. Every finding is listed below with
 its failing case, severity, the fix or the reason for none, and what covers it. A cover named as a
 later issue has not run yet and stands in ``signoff/pending``.
 
@@ -179,6 +182,112 @@ in the table below.
        issue t0 is A and t8 is X, and t1 to t7 are labelled.
      - The labels t1 to t7 in uprise_col8_std_1. The final column stands in ``signoff/pending``.
 
+1.4 Review of the drawn first frame
+-----------------------------------
+
+The first frame as drawn (W = 7.82 um, poly in x, strips in y, gate contacts in lanes) was
+reviewed against all eleven cells of the plan, by reading and arithmetic. Its findings are given
+in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G1
+     - Drive 2 doubles stage 4 as two fingers, as the kit's clkdlybuf4s15_2 does. In the first
+       frame stk_2 needs 9.335 um and its n side passes the n-well line, cap_2 needs 8.455 um,
+       and fingers stacked in y need 3.61 um of 3.40.
+     - serious
+     - The devices are turned (change C6). Fingers and stacked gates now cost x, and the drawn
+       budget holds every cell in W = 7.82 um.
+     - ``make trial``: drc and lvs of uprise_dly4_stk_2, uprise_dly4_cap_2 and
+       uprise_dly4_cap_1 and of a column of eight of each, run in every CI run. The width test
+       in ``tests/test_frame.py``.
+   * - G2
+     - std_1 contacted stages 1 and 3 in one lane and stages 2 and 4 in the other, so every far
+       gate switched on the falling edge of A. The extracted column showed tpLH - tpHL of
+       -0.72 ps on each inner slice.
+     - serious
+     - Every stage is drawn as the same island moved along x, and its gates are contacted in
+       the n-p gap, so both edges of A meet two pull-downs and two pull-ups through the same
+       access. Inner slices of the new std_1 column show -0.16 ps, and the remainder follows
+       the extra wiring on node X (frame chapter, section 6).
+     - ``make edges``, per-slice figures in the frame chapter. The test that every stage is
+       drawn alike in ``tests/test_frame.py``. Later the study rows.
+   * - G3
+     - clkbuf_1's input is 44 % of stk_1's, so slice 8 of a stk_1 column drives a lighter load.
+     - minor
+     - Not in this change. The clock buffer is sized, and slice 8 handled, when the buffer is
+       drawn.
+     - ``plan:cell:uprise_clkbuf_1`` in ``signoff/pending``.
+   * - G4
+     - A cap unit of an nfet and a pfet gate is not level independent, and the pfet column
+       cost x in the first frame.
+     - minor
+     - In the turned frame a cap unit is one gate across both strips, so each unit holds an
+       nfet and a pfet at no extra x. The trial draws one gate of L 0.15 um. The unit is chosen
+       when cap_1 joins the library.
+     - ``plan:cell:uprise_dly4_cap_1`` in ``signoff/pending``.
+   * - G5
+     - The topology table could not describe a two-stage buffer, per-stage widths, fingers,
+       gate lengths or cap units, and 2/3 of 1.09 um is off the 5 nm grid.
+     - minor
+     - The table holds a kind and one row per stage (widths, length, stack, fingers, cap
+       units). A derived width must be snapped to the grid, so the narrowed pull-up is 0.725 um.
+     - ``tests/test_topologies.py``.
+
+1.5 Review of the turned frame
+------------------------------
+
+Change C6 was reviewed before any cell was drawn in it, by a fresh reviewer who got only the
+plan, the first frame's chapter and the change. The reviewer worked Magic and KLayout trials of
+stacked slices and found the faults in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - H1
+     - The estimate's stack (0.34 + Wn + a 0.705 um gap) puts p diffusion at 1.465 um, only
+       0.175 um inside a well that starts at 1.29 um (diff/tap.8).
+     - minor
+     - The p strips start 0.18 um inside the well (1.47 um), and the well edge may lie from
+       1.27 um (nwell.2a) to 1.29 um.
+     - ``tests/test_frame.py`` (constants), and drc of every eight-slice column.
+   * - H2
+     - Drive 2 halves stage 4's rise and fall coefficients while node 3 carries both fingers'
+       gates, so C1 - C2 + C3 - C4/2 leaves 1.5 input gates of first-order skew load in std_2,
+       stk_2 and cap_2. The 1-2-1 cap units do not remove it.
+     - serious
+     - None in this change, which draws the drive-2 cells only as trials. They are sized or
+       given a compensating load when they join the library.
+     - ``skew_load`` in the topology table and its listed misses in
+       ``tests/test_topologies.py``. ``plan:design:drive2_balance`` in ``signoff/pending``.
+   * - H3
+     - The change's budget does not add up (std_1 4.18 um against 4.26 um), endcap_1 has no
+       budget, and no routing is counted.
+     - minor
+     - The frame chapter gives the drawn terms of every cell, routing included, and sets W
+       from the drawn need of the six table rows.
+     - ``test_width_is_the_first_multiple_of_a_site_that_holds_every_row``.
+   * - H4
+     - With gates in y, the end cap no longer flanks any gate with dummy poly and no longer
+       closes wells, and the outer gates of a chain have no poly neighbour.
+     - minor
+     - None in this change. The end cap's purpose is restated when it is drawn. Every stage
+       of a chain has the same island, and the kit's models carry no poly-proximity term.
+     - ``plan:cell:uprise_endcap_1`` in ``signoff/pending``.
+
 2 Changes to the plan
 =====================
 
@@ -192,4 +301,5 @@ C2  every topology also has a tap-loaded run and a binding row imbalance_loaded 
 C3  balanced topologies rank first by imbalance x own area, delay per um2 stays on frame area
 C4  out_of_reach is a reason in a pending row, and such a row blocks a release
 C5  a column's ports are A, VGND, VPWR and X, and t0 to t8 are labelled at slice junctions
+C6  gates in y and strips in x, one island per stage, W = 7.82 um, x_io = 0.825 um, replacing C1
 ==  ===========================================================================================

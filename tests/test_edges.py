@@ -136,3 +136,10 @@ def test_second_reading_agrees_or_fails():
         edges.second_reading({"check_tplh": 100.02e-12, "check_tphl": 90e-12}, result)
     with pytest.raises(EdgeError, match="no check_tphl"):
         edges.second_reading({"check_tplh": 100e-12}, result)
+
+
+def test_ports_on_a_continuation_line_are_read():
+    text = ".SUBCKT uprise_col8_std_1\n+ A VGND VPWR X \n.ENDS\n"
+    assert edges.subckt_ports(text, "uprise_col8_std_1") == ["A", "VGND", "VPWR", "X"]
+    with pytest.raises(EdgeError, match="not A VGND VPWR X"):
+        edges.subckt_ports(".SUBCKT uprise_col8_std_1\n+ A VGND X \n.ENDS\n", "uprise_col8_std_1")

@@ -71,3 +71,29 @@ def test_rows_of_the_table():
 def test_library_and_trial_sets_are_apart():
     assert not set(topologies.LIBRARY) & set(topologies.TRIAL)
     assert [t.name for t in topologies.built()] == list(topologies.LIBRARY)
+
+
+# ============================================================================
+# First-order skew load
+# ============================================================================
+
+def test_skew_load_by_hand():
+    # node loads of 2, 3, 3 and 1 input gates, stage 4 of two fingers: 2 - 3 + 3 - 1/2
+    stages = [Stage(0.42, 1.09, caps=1), Stage(0.42, 1.09, caps=2), Stage(0.42, 1.09, caps=1),
+              Stage(0.42, 1.09, fingers=2)]
+    assert topologies.skew_load(slice_of(*stages[:3], Stage(0.42, 1.09))) == 0
+    assert topologies.skew_load(slice_of(*stages)) == pytest.approx(1.5)
+    assert topologies.skew_load(four()) == 0
+
+
+@pytest.mark.parametrize("name", ["std_1", "stk_1", "cap_1"])
+def test_drive_1_rows_cancel(name):
+    assert topologies.skew_load(topologies.get(name)) == 0
+
+
+# Listed misses: stage 4's two fingers halve its coefficients while node 3 carries
+# both of their gates, so 1.5 input gates stay uncancelled (design review H2).
+@pytest.mark.xfail(strict=True, reason="H2: drive 2 leaves 1.5 input gates of skew load")
+@pytest.mark.parametrize("name", ["std_2", "stk_2", "cap_2"])
+def test_drive_2_rows_cancel(name):
+    assert topologies.skew_load(topologies.get(name)) == 0

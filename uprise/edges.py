@@ -48,6 +48,7 @@ def tap_names(ends):
 
 
 def subckt_ports(text, cell):
+    text = re.sub(r"\n\+", " ", text)
     match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
     if not match:
         raise EdgeError(f"the netlist holds no .subckt {cell}")

@@ -112,6 +112,27 @@ LIBRARY = ("std_1", "stk_1")
 TRIAL = ("stk_2", "cap_2", "cap_1")
 
 
+def gate_area(stage, length=None):
+    return (stage.wn + stage.wp) * (length or stage.l) * stage.stack * stage.fingers
+
+
+def skew_load(topology):
+    """First-order rise/fall skew of a slice, as gate areas of its own input.
+
+    Stage k pulls node k with a strength that its fingers multiply, and the
+    edge of A alternates at every stage, so the skew goes as
+    C1/f1 - C2/f2 + C3/f3 - C4/f4, with C4 the next slice's input.
+    """
+    stages = topology.stages
+    loads = []
+    for k, stage in enumerate(stages):
+        following = stages[k + 1] if k + 1 < len(stages) else stages[0]
+        unit = following.wn + following.wp
+        loads.append(gate_area(following) + stage.caps * unit * topology.cap_l)
+    total = sum((-1) ** k * load / stage.fingers for k, (load, stage) in enumerate(zip(loads, stages)))
+    return round(total / gate_area(stages[0]), 6)
+
+
 def get(name):
     try:
         return TABLE[name].check()
