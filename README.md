@@ -2,19 +2,23 @@
 
 Uprise is a library of clock delay slices for SKY130 and the study that ranks them for rise/fall
 balance per um2 after extraction, beside the kit's own hd delay cells. A slice is a four-stage,
-non-inverting delay element (A to X) drawn to a fixed frame of 3.40 um by 7.82 um, so slices stack
-end to end into a column with no routing. X of one slice lands on A of the next on a met2 track
-at x = 0.78 um, and the VGND and VPWR rails run through on met1 at the two sides.
+non-inverting delay element (A to X) drawn to a fixed frame of 7.82 um by 3.40 um, so slices
+stack end to end into a column with no routing. Gates run in y and diffusion strips in x, with
+the nfets low and the pfets in an n-well band at the top of each slice. X of one slice lands on
+A of the next on a met2 track at x = 0.825 um, and the VGND and VPWR rails run through on met1 at
+the two sides.
 
-Every cell comes from one topology table (`uprise/topologies.py`). The same row drives the layout
-generator, which writes Magic `.mag` text directly, and the Hdl21 schematic, which is netlisted
-to SPICE. The schematic is never derived from the layout.
+Every cell comes from one topology table (`uprise/topologies.py`), which gives each stage's
+widths, stack, fingers and cap units. The same row drives the layout generator, which writes
+Magic `.mag` text directly, and the Hdl21 schematic, which is netlisted to SPICE. The schematic is
+never derived from the layout.
 
 ## Cells
 
-The cells built so far are listed below. The rest of the plan stands in `signoff/pending`.
+The library cells built so far are listed below. The rest of the plan stands in
+`signoff/pending`.
 
-| cell | function | devices | size (um) |
+| cell | function | devices per stage | size (um) |
 |---|---|---|---|
 | uprise_dly4_std_1 | four inverters, X = A | nfet_01v8 0.42/0.15, pfet_01v8 1.09/0.15 | 7.82 x 3.40 |
 | uprise_col8_std_1 | eight std_1 slices stacked, taps t1 to t7 labelled | as above | 7.82 x 27.20 |
@@ -22,7 +26,10 @@ The cells built so far are listed below. The rest of the plan stands in `signoff
 | uprise_col8_stk_1 | eight stk_1 slices stacked, taps t1 to t7 labelled | as above | 7.82 x 27.20 |
 
 The ports of every slice and column are A, VGND, VPWR and X, in that order. Wells are tied inside
-each cell, and the LEF class is BLOCK. The frame and its x budget are in `doc/frame.rst`.
+each cell, and the LEF class is BLOCK. The frame, its budget for every cell of the plan and the
+per-slice edges of both columns are in `doc/frame.rst`. The widest cells of the plan (stk_2,
+cap_2 and cap_1) are drawn as trials of the frame and checked by `make trial`; they are not
+library cells yet.
 
 ## Commands
 
@@ -35,7 +42,9 @@ Two commands do all the set-up on a fresh machine and run the work.
 
 CI runs `bash .ci/run`, which checks the tools and calls `make check`. Other targets are
 `make mag`, `make schematics`, `make lef`, `make verilog`, `make views`, `make install-views`
-(copies build/views into views/ for a commit) and `make extract`.
+(copies build/views into views/ for a commit), `make extract`, `make trial` (drc and lvs of the
+trial cells, also run by `make check`) and `make edges` (per-slice rise and fall delays of each
+extracted column at tt, one ngspice run per column).
 
 ## Tools
 
