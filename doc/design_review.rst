@@ -8,8 +8,8 @@ Uprise design review
 The plan was reviewed before any design work, and its findings (R1 to R8) are carried here with
 the test or run that covers each. A second review of the plan raised four cases (S1 to S4), and
 the changes made for them were reviewed once more (F1 to F5). The drawn first frame was reviewed
-against all eleven cells (G1 to G5), and the turned frame that replaced it was reviewed before it
-was drawn (H1 to H4). The fixes of R3, R4, S3 and F1 name the first frame's lanes and keep-outs,
+against all eleven cells (G1 to G5), and the turned frame that replaced it was reviewed as it was
+first drawn (H1 to H4). The fixes of R3, R4, S3 and F1 name the first frame's lanes and keep-outs,
 which change C6 replaced. The drc runs that cover them now run on the turned frame. Every finding is listed below with
 its failing case, severity, the fix or the reason for none, and what covers it. A cover named as a
 later issue has not run yet and stands in ``signoff/pending``.
@@ -244,9 +244,10 @@ in the table below.
 1.5 Review of the turned frame
 ------------------------------
 
-Change C6 was reviewed before any cell was drawn in it, by a fresh reviewer who got only the
-plan, the first frame's chapter and the change. The reviewer worked Magic and KLayout trials of
-stacked slices and found the faults in the table below.
+Change C6 was reviewed by a fresh reviewer who got only the plan, the first frame's chapter and
+the change. The review ran while the first cells were being drawn in the turned frame, and its
+findings were taken into the drawn cells afterwards. The reviewer worked Magic and KLayout trials
+of stacked slices and found the faults in the table below.
 
 .. list-table::
    :header-rows: 1
