@@ -40,12 +40,12 @@ def slice_module(topology):
                 name = f"m{side}{k + 1}" + (f"f{finger + 1}" if finger else "")
                 stack(m, name, mos(kind, w, stage.l), stage.stack, a, y, rail)
 
-        # cap units sit in the next stage's island, so they take its strip widths
+        # cap units
         if stage.caps:
-            following = topology.stages[k + 1]
+            driven = topologies.following(topology, k)
             for unit in range(stage.caps):
-                for side, kind, w, rail in (("n", topology.nfet, following.wn, m.VGND),
-                                            ("p", topology.pfet, following.wp, m.VPWR)):
+                for side, kind, w, rail in (("n", topology.nfet, driven.wn, m.VGND),
+                                            ("p", topology.pfet, driven.wp, m.VPWR)):
                     device = mos(kind, w, topology.cap_l)
                     m.add(device(d=rail, g=y, s=rail, b=rail), name=f"c{side}{k + 1}u{unit + 1}")
     return m

@@ -112,6 +112,14 @@ LIBRARY = ("std_1", "stk_1")
 TRIAL = ("stk_2", "cap_2", "cap_1")
 
 
+def following(topology, k):
+    """The stage that stage k drives; stage 4 drives the next slice's stage 1.
+
+    Cap units on stage k's output are drawn in this stage's island, so they take its strip widths.
+    """
+    return topology.stages[(k + 1) % len(topology.stages)]
+
+
 def gate_area(stage, length=None):
     return (stage.wn + stage.wp) * (length or stage.l) * stage.stack * stage.fingers
 
@@ -126,9 +134,8 @@ def skew_load(topology):
     stages = topology.stages
     loads = []
     for k, stage in enumerate(stages):
-        following = stages[k + 1] if k + 1 < len(stages) else stages[0]
-        unit = following.wn + following.wp
-        loads.append(gate_area(following) + stage.caps * unit * topology.cap_l)
+        driven = following(topology, k)
+        loads.append(gate_area(driven) + stage.caps * (driven.wn + driven.wp) * topology.cap_l)
     total = sum((-1) ** k * load / stage.fingers for k, (load, stage) in enumerate(zip(loads, stages)))
     return round(total / gate_area(stages[0]), 6)
 

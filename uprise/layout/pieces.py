@@ -14,8 +14,8 @@ TAP_P = ((0.13, 0.41), (0.13, snap(frame.Y_NWELL - 0.13)))                 # dif
 TAP_N = ((snap(W - 0.46), snap(W - 0.18)), (frame.Y_PDIFF, snap(H - 0.18)))   # diff/tap.10
 
 # First and last x that a slice's diffusion may take
-X_FIRST = snap(TAP_P[0][1] + r.TAP_SPACE)
-X_LAST = snap(TAP_N[0][0] - r.TAP_SPACE)
+X_FIRST = snap(TAP_P[0][1] + r.DIFF_SPACE)
+X_LAST = snap(TAP_N[0][0] - r.DIFF_SPACE)
 
 # met2 jog of X, from the last drain over to the I/O track
 Y_X_JOG = (2.30, 2.58)

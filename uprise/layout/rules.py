@@ -22,8 +22,6 @@ TAP_END = 0.12          # licon.7
 DIFF_SPACE = 0.27       # diff/tap.3
 POLY_SPACE = 0.21       # poly.2
 LI_SPACE = 0.17         # li.3
-TAP_SPACE = 0.27        # diff/tap.3, tap to diffusion
-POLY_DIFF = 0.075       # poly.4
 
 # ============================================================================
 # Metal
