@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG  := signoff/uprise.toml
 CELLS    = $(shell $(PY) -c "from uprise.layout.__main__ import names; print(' '.join(names()))")
 
-.PHONY: all venv mag schematics lef verilog views install-views extract trial edges signoff check test pending clean
+.PHONY: all venv mag schematics lef verilog views install-views extract trial junctions signoff check test pending clean
 
 all: views signoff
 
@@ -56,15 +56,9 @@ install-views: views
 extract: mag
 	signoff extract $(CONFIG)
 
-# Per-slice rise and fall delays of each extracted column at tt, one ngspice run per column
-COLUMNS = $(filter uprise_col8_%,$(CELLS))
-
-edges: extract
-	@for cell in $(COLUMNS); do \
-	    $(PY) -m uprise.edges build/extracted/$$cell.spice --cell $$cell --out build/edges/$$cell \
-	        > build/edges.$$cell.txt 2>&1 & \
-	done; status=0; for job in $$(jobs -p); do wait $$job || status=1; done; \
-	for cell in $(COLUMNS); do echo "== $$cell"; cat build/edges.$$cell.txt; done; exit $$status
+# Entry edges, exit loads and per-slice edges of the final columns at both corners
+junctions: extract
+	$(PY) -m uprise.junctions --extracted build/extracted --out build/junctions
 
 # The widest cells of the plan, drawn in the frame before they join the library
 trial: venv

@@ -12,18 +12,23 @@ CASES = Path(__file__).parent / "cases" / "edges"
 NAMES = edges.tap_names(["A", "X"])
 
 
-def column(tplh, tphl, peaks=None):
-    """Taps from per-slice delays in ps, input rising at 50 ps and falling at 5050 ps."""
+def column(tplh, tphl, peaks=None, edges=None):
+    """Taps from per-slice delays in ps, input rising at 50 ps and falling at 5050 ps.
+
+    edges gives each tap's 20-80 % rise and fall times in ps, 40 and 30 ps by default.
+    """
     rise, fall = [50.0], [5050.0]
     for up, down in zip(tplh, tphl):
         rise.append(rise[-1] + up)
         fall.append(fall[-1] + down)
     peaks = peaks or [1.8] * len(rise)
+    edges = edges or [(40.0, 30.0)] * len(rise)
     result = []
-    for name, up, down, peak in zip(NAMES, rise, fall, peaks):
+    for name, up, down, peak, (slope_up, slope_down) in zip(NAMES, rise, fall, peaks, edges):
         kept = peak > 0.9
         result.append({"name": name, "peak": peak, "trough": 0.0,
-                       "rise": up * 1e-12 if kept else None, "fall": down * 1e-12 if kept else None})
+                       "rise": up * 1e-12 if kept else None, "fall": down * 1e-12 if kept else None,
+                       "up": slope_up * 1e-12 if kept else None, "down": slope_down * 1e-12 if kept else None})
     return result
 
 
@@ -50,6 +55,15 @@ def test_worked_column():
     assert result["worst_slice"] == 3
     assert result["lost_at"] == 0
 
+    # inner taps rise in 40 ps and fall in 30 ps, A in 60 ps both ways, X in 44 and 33 ps
+    assert result["slices"][0]["input_up"] == pytest.approx(60)
+    assert result["slices"][1]["input_down"] == pytest.approx(30)
+    assert result["entry_ratio_up"] == pytest.approx(1.5)
+    assert result["entry_ratio_down"] == pytest.approx(2.0)
+    assert result["exit_ratio_up"] == pytest.approx(1.1)
+    assert result["exit_ratio_down"] == pytest.approx(1.1)
+    assert result["entry_within"] == 0
+
 
 @pytest.mark.parametrize("second, sixth, worst", [(90, 80, 6), (80, 90, 2)])
 def test_worst_slice_in_both_orders(second, sixth, worst):
@@ -69,6 +83,22 @@ def test_pulse_lost_just_under_half_vdd(peak, lost_at):
         assert set(result) == {"slices", "lost_at"}
         assert len(result["slices"]) == 4
         assert "lost_at = 5" in edges.report(result)
+
+
+@pytest.mark.parametrize("up, down, within", [(44.0, 30.0, 1), (44.01, 30.0, 0), (40.0, 26.99, 0),
+                                               (36.0, 27.0, 1), (35.99, 30.0, 0)])
+def test_entry_edge_just_inside_and_just_past_ten_percent(up, down, within):
+    edges_in = [(up, down)] + [(40.0, 30.0)] * 8
+    result = edges.figures(column([100] * 8, [90] * 8, edges=edges_in), 1.8)
+    assert result["entry_within"] == within
+
+
+@pytest.mark.parametrize("first, last", [(30.0, 50.0), (50.0, 30.0)])
+def test_entry_and_exit_are_read_from_their_own_ends(first, last):
+    edges_in = [(first, first)] + [(40.0, 40.0)] * 7 + [(last, last)]
+    result = edges.figures(column([100] * 8, [100] * 8, edges=edges_in), 1.8)
+    assert result["entry_ratio_up"] == pytest.approx(first / 40)
+    assert result["exit_ratio_down"] == pytest.approx(last / 40)
 
 
 def test_crossing_tap_without_its_crossing_fails():
@@ -106,9 +136,9 @@ def test_deck_probes_ports_outside_and_taps_inside(monkeypatch):
     with pytest.raises(EdgeError, match="no sky130A model library"):
         edges.deck(CASES / "column.spice", "uprise_col8_std_1", ["A", "X"], 1.8)
     text = edges.deck(CASES / "column.spice", "uprise_col8_std_1", ["A", "X"], 1.8, header=CASES / "worked.out")
-    assert "targ v(a) val=0.9 rise=1" in text and "targ v(x) val=0.9 fall=1" in text
-    assert "targ v(xdut.t7) val=0.9 rise=1" in text
-    assert ".tran 2e-12 3e-08 0 2e-12" in text
+    assert "targ v(a) val=0.9 rise=3" in text and "targ v(x) val=0.9 fall=3" in text
+    assert "targ v(xdut.t7) val=0.9 rise=3" in text
+    assert ".tran 2e-12 4e-08 0 2e-12" in text
     assert "xdut  a vgnd vpwr x uprise_col8_std_1" in text
     with pytest.raises(EdgeError, match="no net t0"):
         edges.deck(CASES / "column.spice", "uprise_col8_std_1", ["t0", "t8"], 1.8, header=CASES / "worked.out")
@@ -128,14 +158,28 @@ def test_command_line_failures(monkeypatch, tmp_path):
 
 def test_second_reading_agrees_or_fails():
     result = edges.figures(column([100] * 8, [90] * 8), 1.8)
-    values = {"check_tplh": 100e-12, "check_tphl": 90.004e-12}
+    crossings = {"low_rise": 10e-12, "high_rise": 50e-12, "high_fall": 20e-12, "low_fall": 50e-12}
+    values = {"check_tplh": 100e-12, "check_tphl": 90.004e-12, **crossings}
     assert edges.second_reading(values, result) == pytest.approx(0.004, abs=1e-6)
     with pytest.raises(EdgeError, match="tphl"):
-        edges.second_reading({"check_tplh": 100e-12, "check_tphl": 100e-12}, result)
+        edges.second_reading({**values, "check_tphl": 100e-12}, result)
     with pytest.raises(EdgeError, match="tplh"):
-        edges.second_reading({"check_tplh": 100.02e-12, "check_tphl": 90e-12}, result)
+        edges.second_reading({**values, "check_tplh": 100.02e-12}, result)
     with pytest.raises(EdgeError, match="no check_tphl"):
-        edges.second_reading({"check_tplh": 100e-12}, result)
+        edges.second_reading({"check_tplh": 100e-12, **crossings}, result)
+
+
+@pytest.mark.parametrize("name, value, edge", [("high_rise", 50.02e-12, "input_up"),
+                                               ("low_fall", 49.98e-12, "input_down")])
+def test_second_reading_of_the_edges_fails_past_a_hundredth_of_a_ps(name, value, edge):
+    result = edges.figures(column([100] * 8, [90] * 8), 1.8)
+    values = {"check_tplh": 100e-12, "check_tphl": 90e-12,
+              "low_rise": 10e-12, "high_rise": 50e-12, "high_fall": 20e-12, "low_fall": 50e-12}
+    with pytest.raises(EdgeError, match=edge):
+        edges.second_reading({**values, name: value}, result)
+    del values["low_rise"]
+    with pytest.raises(EdgeError, match="no low_rise"):
+        edges.second_reading(values, result)
 
 
 def test_ports_on_a_continuation_line_are_read():

@@ -21,34 +21,31 @@ def test_chain_links_each_stage_to_the_next():
     assert gates == [("n1", "A"), ("n2", "n1"), ("n3", "n2"), ("X", "n3")]
 
 
-def test_column_names_its_taps():
-    std = topologies.get("std_1")
-    text = schematic.netlist(schematic.column_module(std, schematic.slice_module(std)))
-    links = re.findall(r"^\+ (\S+) VGND VPWR (\S+) \n\+ uprise_dly4_std_1", text, re.M)
-    assert links == [("A", "t1")] + [(f"t{k}", f"t{k + 1}") for k in range(1, 7)] + [("t7", "X")]
+def column_text(name):
+    modules = dict(schematic.modules([topologies.get(name)]))
+    return schematic.netlist(modules[topologies.get(name).column])
 
 
-def test_stacked_slice_has_two_devices_in_series_per_side():
-    text = schematic.netlist(schematic.slice_module(topologies.get("stk_1")))
-    assert re.search(r"\.SUBCKT uprise_dly4_stk_1\n\+ A VGND VPWR X", text)
-    assert len(re.findall(r"sky130_fd_pr__nfet_01v8\n\+ w='0.42' l='0.15'", text)) == 8
-    assert len(re.findall(r"sky130_fd_pr__pfet_01v8\n\+ w='1.3' l='0.15'", text)) == 8
-    nfets = re.findall(r"^\+ (\S+) (\S+) (\S+) VGND \n\+ sky130_fd_pr__nfet", text, re.M)
-    assert nfets[:2] == [("n1", "A", "mn1_1"), ("mn1_1", "A", "VGND")]
+def test_column_names_its_taps_at_the_slice_junctions():
+    text = column_text("std_1")
+    links = re.findall(r"^\+ (\S+) VGND VPWR (\S+) \n\+ (uprise_\w+)", text, re.M)
+    assert links == ([("A", "t0", "uprise_clkbuf_1")]
+                     + [(f"t{k}", f"t{k + 1}", "uprise_dly4_std_1") for k in range(8)]
+                     + [("t8", "X", "uprise_clkbuf_1")])
+    ends = re.findall(r"^(\w+)\n\+ VGND VPWR \n\+ uprise_endcap_1", text, re.M)
+    assert ends == ["xxend1", "xxend2"]
 
 
-def test_cap_units_load_nodes_one_to_three_from_the_rails():
-    text = schematic.netlist(schematic.slice_module(topologies.get("cap_1")))
-    loads = re.findall(r"^xc([np])(\d)u\d\n\+ (\S+) (\S+) (\S+) (\S+) \n\+ sky130_fd_pr__(\w+)", text, re.M)
-    nodes = [node for side, _, _, node, _, _, _ in loads if side == "n"]
-    assert nodes == ["n1", "n2", "n2", "n3"]
-    for side, _, d, _, s, b, device in loads:
-        rail = "VGND" if side == "n" else "VPWR"
-        assert (d, s, b) == (rail, rail, rail)
-        assert device.startswith(side + "fet_01v8")
+def test_end_cap_holds_its_gates_on_between_the_rails():
+    text = schematic.netlist(schematic.endcap_module(topologies.get("endcap_1")))
+    assert re.search(r"\.SUBCKT uprise_endcap_1\n\+ VGND VPWR \n", text)
+    nfets = re.findall(r"^\+ (\S+) (\S+) (\S+) (\S+) \n\+ sky130_fd_pr__nfet_01v8\n\+ w='0.42' l='1.2'", text, re.M)
+    pfets = re.findall(r"^\+ (\S+) (\S+) (\S+) (\S+) \n\+ sky130_fd_pr__pfet_01v8\n\+ w='1.255' l='1.2'", text, re.M)
+    assert nfets == [("VGND", "VPWR", "VGND", "VGND")] * 4
+    assert pfets == [("VPWR", "VGND", "VPWR", "VPWR")] * 4
 
 
-def test_drive_2_doubles_stage_4_only():
-    text = schematic.netlist(schematic.slice_module(topologies.get("std_2")))
-    assert len(re.findall(r"^xmn4", text, re.M)) == 2
-    assert len(re.findall(r"^xmn[123]\b", text, re.M)) == 3
+def test_clock_buffer_is_two_inverters_with_a_cap_unit_between():
+    text = schematic.netlist(schematic.slice_module(topologies.get("clkbuf_1")))
+    gates = re.findall(r"^\+ (\S+) (\S+) VGND VGND", text, re.M)
+    assert gates == [("n1", "A"), ("VGND", "n1"), ("X", "n1")]

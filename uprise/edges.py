@@ -3,12 +3,10 @@
 # ----------------------------------------------------------------------------
 import argparse
 import json
-import math
-import os
 import re
-import subprocess
 from pathlib import Path
 
+from uprise import spice
 from uprise.layout.column import SLICES
 
 
@@ -26,21 +24,17 @@ LOAD    = 5e-15
 PERIODS = 3
 STEP    = 2e-12
 START   = (PERIODS - 1) * PERIOD
+STOP    = (PERIODS + 1) * PERIOD
 
-CHECKED = 4             # the slice read twice
+CHECKED = 4             # the slice read twice, and the edges of its input tap
 AGREE   = 0.01          # ps
+LOW     = 0.2           # transitions from 20 to 80 % of VDD
+HIGH    = 0.8
+ENTRY   = 0.10          # the entry edge within 10 % of an inner slice's input edge
 
 CORNER  = "tt_025C_1v80"
 VDD     = 1.80
 PORTS   = ("A", "VGND", "VPWR", "X")
-
-# The sky130 models want HSPICE compatibility. One thread keeps parallel runs
-# off each other's cores, and it goes in .spiceinit to be in force before the
-# deck is parsed.
-SPICEINIT = """set ngbehavior=hsa
-set ng_nomodcheck
-set num_threads=1
-"""
 
 
 def tap_names(ends):
@@ -67,18 +61,6 @@ def probe(name, ports, text):
     return f"v(xdut.{name.lower()})"
 
 
-def corner_lines(header):
-    if header is not None:
-        return [f".include {header.resolve()}"]
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise EdgeError(f"PDK_ROOT is not set, so the {CORNER} models cannot be found")
-    library = Path(root) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    if not library.is_file():
-        raise EdgeError(f"no sky130A model library at {library}")
-    return [f".lib {library} tt", ".temp 25"]
-
-
 def deck(netlist, cell, ends, vdd, header=None):
     text = netlist.read_text()
     ports = subckt_ports(text, cell)
@@ -88,7 +70,7 @@ def deck(netlist, cell, ends, vdd, header=None):
     lines = [
         f"* edges of {cell}, one crossing per tap in period {PERIODS}",
         f".include {netlist.resolve()}",
-        *corner_lines(header),
+        *spice.model_lines(EdgeError, header),
         "",
         "* supplies, clock and load",
         f"vvpwr vpwr 0 {vdd:g}",
@@ -97,24 +79,38 @@ def deck(netlist, cell, ends, vdd, header=None):
         f"xdut  {' '.join(port.lower() for port in ports)} {cell}",
         f"cload x    0 {LOAD:g}",
         "",
-        f".tran {STEP:g} {PERIODS * PERIOD:g} 0 {STEP:g}",
+        f".tran {STEP:g} {STOP:g} 0 {STEP:g}",
     ]
 
-    # Crossings are printed relative to START, because ngspice gives an
-    # absolute time only six digits and would round a 20 ns crossing to 0.1 ps.
+    # Every tap is read at the crossing of A's third edge, counted from time 0, so
+    # a column slower than half a period still pairs its edges. The simulation
+    # runs a fourth period to let that edge reach X. Crossings are printed
+    # relative to START, because ngspice gives an absolute time only six digits
+    # and would round a 20 ns crossing to 0.1 ps.
+    low, high = LOW * vdd, HIGH * vdd
     for index, node in enumerate(probes):
         lines += [
-            f".meas tran rise{index}   trig at={START:g} targ {node} val={half:g} rise=1 td={START:g}",
-            f".meas tran fall{index}   trig at={START:g} targ {node} val={half:g} fall=1 td={START:g}",
-            f".meas tran peak{index}   max {node} from={START:g} to={PERIODS * PERIOD:g}",
-            f".meas tran trough{index} min {node} from={START:g} to={PERIODS * PERIOD:g}",
+            f".meas tran rise{index}   trig at={START:g} targ {node} val={half:g} rise={PERIODS}",
+            f".meas tran fall{index}   trig at={START:g} targ {node} val={half:g} fall={PERIODS}",
+            f".meas tran peak{index}   max {node} from={START:g} to={STOP:g}",
+            f".meas tran trough{index} min {node} from={START:g} to={STOP:g}",
+            f".meas tran up{index}     trig {node} val={low:g} rise={PERIODS} "
+            f"targ {node} val={high:g} rise={PERIODS}",
+            f".meas tran down{index}   trig {node} val={high:g} fall={PERIODS} "
+            f"targ {node} val={low:g} fall={PERIODS}",
         ]
 
     # second reading of one slice, by ngspice's own trigger and target
     before, after = probes[CHECKED - 1], probes[CHECKED]
     for edge, sense in (("tplh", "rise"), ("tphl", "fall")):
-        lines.append(f".meas tran check_{edge} trig {before} val={half:g} {sense}=1 td={START:g} "
-                     f"targ {after} val={half:g} {sense}=1 td={START:g}")
+        lines.append(f".meas tran check_{edge} trig {before} val={half:g} {sense}={PERIODS} "
+                     f"targ {after} val={half:g} {sense}={PERIODS}")
+
+    # second reading of one tap's edges, from its own 20 and 80 % crossings
+    for level, value in (("low", low), ("high", high)):
+        for sense in ("rise", "fall"):
+            lines.append(f".meas tran {level}_{sense} trig at={START:g} targ {before} val={value:g} "
+                         f"{sense}={PERIODS}")
     return "\n".join(lines + [".end", ""])
 
 
@@ -122,44 +118,8 @@ def deck(netlist, cell, ends, vdd, header=None):
 # Output of ngspice
 # ============================================================================
 
-HEADING = "Measurements for Transient Analysis"
-RESULT  = re.compile(r"^(\w+)\s*=\s*(\S+)((?:\s+\w+=\s*\S+)*)\s*$")
-
-
-def number(text):
-    value = float(text)
-    if not math.isfinite(value):
-        raise ValueError(text)
-    return value
-
-
 def read_measurements(text):
-    """Every line of the measurement block must read as name = number."""
-    lines = text.splitlines()
-    starts = [index for index, line in enumerate(lines) if line.strip() == HEADING]
-    if len(starts) != 1:
-        raise EdgeError(f"ngspice printed {len(starts)} blocks of transient measurements, not one")
-
-    values = {}
-    for index in range(starts[0] + 1, len(lines)):
-        line = lines[index].strip()
-        if not line:
-            if values:
-                break
-            continue
-        if line.startswith("Total analysis time"):
-            break
-        match = RESULT.match(line)
-        try:
-            if not match:
-                raise ValueError(line)
-            value = number(match.group(2))
-            for pair in re.findall(r"=\s*(\S+)", match.group(3)):
-                number(pair)
-        except ValueError:
-            raise EdgeError(f"cannot read ngspice output line {index + 1}: {lines[index]!r}") from None
-        values[match.group(1).lower()] = value
-    return values
+    return spice.read_measurements(text, EdgeError)
 
 
 def taps(values, names):
@@ -171,7 +131,7 @@ def taps(values, names):
             if f"{key}{index}" not in values:
                 raise EdgeError(f"ngspice printed no {key}{index} (tap {name})")
             tap[key] = values[f"{key}{index}"]
-        for key in ("rise", "fall"):
+        for key in ("rise", "fall", "up", "down"):
             tap[key] = values.get(f"{key}{index}")
         result.append(tap)
     return result
@@ -195,12 +155,11 @@ def figures(column, vdd):
         if not crosses(tap, vdd):
             lost_at = index
             break
-        for key in ("rise", "fall"):
+        for key in ("rise", "fall", "up", "down"):
             if tap[key] is None:
                 raise EdgeError(f"ngspice printed no {key}{index}, yet tap {tap['name']} crosses VDD/2")
 
-        # A column slower than half a period would pair this fall with the
-        # previous pulse, so it is refused instead of measured.
+        # a fall before its own rise is a glitch, not a pulse
         if tap["fall"] <= tap["rise"]:
             raise EdgeError(f"tap {tap['name']} falls before it rises in period {PERIODS}")
 
@@ -210,7 +169,8 @@ def figures(column, vdd):
     for k in range(1, len(reached)):
         tplh = (reached[k]["rise"] - reached[k - 1]["rise"]) * 1e12
         tphl = (reached[k]["fall"] - reached[k - 1]["fall"]) * 1e12
-        slices.append({"slice": k, "tplh": tplh, "tphl": tphl, "diff": tplh - tphl})
+        slices.append({"slice": k, "tplh": tplh, "tphl": tphl, "diff": tplh - tphl,
+                       "input_up": reached[k - 1]["up"] * 1e12, "input_down": reached[k - 1]["down"] * 1e12})
     if lost_at:
         return {"slices": slices, "lost_at": lost_at}
 
@@ -223,6 +183,7 @@ def figures(column, vdd):
     worst = max(range(len(slices)), key=lambda k: imbalances[k])
     return {
         "slices": slices,
+        **transitions(column),
         "tplh": tplh,
         "tphl": tphl,
         "rise_minus_fall": tplh - tphl,
@@ -232,6 +193,23 @@ def figures(column, vdd):
         "worst_slice": slices[worst]["slice"],
         "lost_at": 0,
     }
+
+
+def transitions(column):
+    """The input edges of slice 1 and the output edges of the last slice against the inner taps.
+
+    Each ratio is the end tap's 20-80 % transition over the mean of the inner
+    taps, which are both the outputs of slices 1 to 7 and the inputs of slices
+    2 to 8.
+    """
+    inner = column[1:-1]
+    result = {}
+    for key in ("up", "down"):
+        mean = sum(tap[key] for tap in inner) / len(inner)
+        result[f"entry_ratio_{key}"] = column[0][key] / mean
+        result[f"exit_ratio_{key}"] = column[-1][key] / mean
+    result["entry_within"] = int(all(abs(result[f"entry_ratio_{key}"] - 1) <= ENTRY + 1e-9 for key in ("up", "down")))
+    return result
 
 
 def second_reading(values, result):
@@ -247,15 +225,29 @@ def second_reading(values, result):
             raise EdgeError(f"slice {CHECKED} {edge} is {row[edge]:.3f} ps from the taps but "
                             f"{values[name] * 1e12:.3f} ps by ngspice's own measure")
         worst = max(worst, error)
+
+    row = result["slices"][CHECKED - 1]
+    for edge, first, second in (("input_up", "low_rise", "high_rise"), ("input_down", "high_fall", "low_fall")):
+        for name in (first, second):
+            if name not in values:
+                raise EdgeError(f"ngspice printed no {name}")
+        crossing = (values[second] - values[first]) * 1e12
+        error = abs(row[edge] - crossing)
+        if error > AGREE:
+            raise EdgeError(f"slice {CHECKED} {edge} is {row[edge]:.3f} ps by trigger and target but "
+                            f"{crossing:.3f} ps from its 20 and 80 % crossings")
+        worst = max(worst, error)
     return worst
 
 
 def report(result):
     lines = []
     if result["slices"]:
-        lines.append(f"{'slice':>5}  {'tplh (ps)':>10}  {'tphl (ps)':>10}  {'diff (ps)':>10}")
+        lines.append(f"{'slice':>5}  {'tplh (ps)':>10}  {'tphl (ps)':>10}  {'diff (ps)':>10}  "
+                     f"{'in up (ps)':>10}  {'in down (ps)':>12}")
         for row in result["slices"]:
-            lines.append(f"{row['slice']:>5}  {row['tplh']:>10.3f}  {row['tphl']:>10.3f}  {row['diff']:>10.3f}")
+            lines.append(f"{row['slice']:>5}  {row['tplh']:>10.3f}  {row['tphl']:>10.3f}  {row['diff']:>10.3f}  "
+                         f"{row['input_up']:>10.3f}  {row['input_down']:>12.3f}")
         lines.append("")
     for name, value in result.items():
         if name == "slices":
@@ -278,20 +270,6 @@ def rounded(value):
 # Run
 # ============================================================================
 
-def simulate(out):
-    """ngspice -b in its own folder, stdout and stderr kept apart."""
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    with open(out / "ngspice.log", "w") as log, open(out / "ngspice.err", "w") as err:
-        try:
-            status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=out, stdout=log, stderr=err,
-                                    env=environment).returncode
-        except FileNotFoundError:
-            raise EdgeError("ngspice is not on PATH") from None
-    if status != 0:
-        raise EdgeError(f"ngspice exited with status {status}, see {out / 'ngspice.err'}")
-    return (out / "ngspice.log").read_text()
-
-
 def measure(netlist, cell, ends, out, vdd=VDD, header=None):
     netlist, out = Path(netlist), Path(out)
     if not netlist.is_file():
@@ -300,12 +278,8 @@ def measure(netlist, cell, ends, out, vdd=VDD, header=None):
         raise EdgeError(f"no header at {header}")
     text = deck(netlist, cell, ends, vdd, None if header is None else Path(header))
 
-    # run folder
-    out.mkdir(parents=True, exist_ok=True)
     (out / "edges.json").unlink(missing_ok=True)
-    (out / ".spiceinit").write_text(SPICEINIT)
-    (out / "deck.sp").write_text(text)
-    values = read_measurements(simulate(out))
+    values = read_measurements(spice.run(out, text, EdgeError))
     result = figures(taps(values, tap_names(ends)), vdd)
     if not result["lost_at"]:
         result["second_reading_error"] = second_reading(values, result)

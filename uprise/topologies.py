@@ -25,6 +25,15 @@ class Stage:
 
 
 @dataclass(frozen=True)
+class Decap:
+    """Gates of an end cap: nfets tied on to VPWR in the n row, pfets tied on to VGND in the well."""
+    gates: int
+    l: float
+    wn: float
+    wp: float
+
+
+@dataclass(frozen=True)
 class Topology:
     name: str
     kind: str
@@ -32,11 +41,11 @@ class Topology:
     nfet: str = "nfet_01v8"
     pfet: str = "pfet_01v8"
     cap_l: float = frame.GATE_L
+    decap: Decap = None
 
     @property
     def cell(self):
-        prefix = {"slice": "uprise_dly4", "buffer": "uprise_clkbuf", "endcap": "uprise_endcap"}[self.kind]
-        return f"{prefix}_{self.name}"
+        return f"uprise_dly4_{self.name}" if self.kind == "slice" else f"uprise_{self.name}"
 
     @property
     def column(self):
@@ -48,8 +57,13 @@ class Topology:
         wanted = {"slice": 4, "buffer": 2, "endcap": 0}[self.kind]
         if len(self.stages) != wanted:
             raise TopologyError(f"{self.cell}: a {self.kind} has {wanted} stages, not {len(self.stages)}")
-        if self.kind == "slice" and self.stages[-1].caps:
-            raise TopologyError(f"{self.cell}: X is loaded by the next slice, so stage 4 takes no cap units")
+        if self.stages and self.stages[-1].caps:
+            raise TopologyError(f"{self.cell}: X is loaded by the next cell, so stage {len(self.stages)} "
+                                "takes no cap units")
+        if (self.kind == "endcap") != (self.decap is not None):
+            raise TopologyError(f"{self.cell}: an end cap, and only an end cap, has decap gates")
+        if self.decap is not None:
+            self.check_decap()
         for number, stage in enumerate(self.stages, 1):
             where = f"{self.cell} stage {number}"
             if stage.wn < frame.NFET_MIN_W:
@@ -69,6 +83,18 @@ class Topology:
             raise TopologyError(f"{self.cell}: cap unit length {self.cap_l} um is under {frame.GATE_L} um")
         on_grid(self.cell, self.cap_l)
         return self
+
+    def check_decap(self):
+        decap = self.decap
+        if decap.gates < 1:
+            raise TopologyError(f"{self.cell}: {decap.gates} decap gates")
+        if decap.wn < frame.NFET_MIN_W or decap.wp < frame.PFET_MIN_W:
+            raise TopologyError(f"{self.cell}: decap widths {decap.wn} and {decap.wp} um are under "
+                                f"{frame.NFET_MIN_W} um")
+        if decap.l < frame.GATE_L:
+            raise TopologyError(f"{self.cell}: decap length {decap.l} um is under {frame.GATE_L} um")
+        for value in (decap.l, decap.wn, decap.wp):
+            on_grid(self.cell, value)
 
 
 def on_grid(where, value):
@@ -98,6 +124,15 @@ PN_LARGEST = 3.1
 # C1 - C2 + C3 - C4 = 0 with C4 the next slice's input.
 CAPS_121 = (1, 2, 1, 0)
 
+# The clock buffer is two std_1 stages, so its A loads like a slice's A. One cap
+# unit on its inner node slows the edge into stage 2 to about that of a cap_1
+# stage 4, so slice 1 of both the std_1 and the cap_1 column sees an inner
+# slice's input edge within 10 %.
+CLKBUF_1 = Topology("clkbuf_1", "buffer", (Stage(0.42, 1.09, caps=1), Stage(0.42, 1.09)))
+
+# Four long gates per row fill the end cap from the p tap to the n tap.
+ENDCAP_1 = Topology("endcap_1", "endcap", decap=Decap(gates=4, l=1.2, wn=0.42, wp=1.255))
+
 TABLE = {
     "std_1": chain("std_1", 0.42, 1.09),
     "stk_1": chain("stk_1", 0.42, 1.30, stack=2),
@@ -105,11 +140,21 @@ TABLE = {
     "std_2": chain("std_2", 0.42, 1.09, drive=2),
     "stk_2": chain("stk_2", 0.42, 1.30, stack=2, drive=2),
     "cap_2": chain("cap_2", 0.42, 1.09, drive=2, caps=CAPS_121),
+    "clkbuf_1": CLKBUF_1,
+    "endcap_1": ENDCAP_1,
 }
 
 # Cells of the library, and cells drawn only as trials of the frame
-LIBRARY = ("std_1", "stk_1")
-TRIAL = ("stk_2", "cap_2", "cap_1")
+LIBRARY = ("endcap_1", "clkbuf_1", "std_1", "stk_1", "cap_1")
+TRIAL = ("stk_2", "cap_2")
+
+# Each column stands between an entry and an exit buffer, closed by an end cap at both ends
+COLUMN_BUFFER = "clkbuf_1"
+COLUMN_END = "endcap_1"
+
+
+def slices(selection):
+    return [topology for topology in selection if topology.kind == "slice"]
 
 
 def following(topology, k):
@@ -153,4 +198,13 @@ def built():
 
 def trials():
     return [get(name) for name in TRIAL]
+
+
+def with_column_cells(selection):
+    """The selection, led by the end cap and buffer that its columns place where it lacks them."""
+    selection = list(selection)
+    if not slices(selection):
+        return selection
+    names = {topology.name for topology in selection}
+    return [get(name) for name in (COLUMN_END, COLUMN_BUFFER) if name not in names] + selection
 

@@ -2,12 +2,16 @@
 # __main__.py : writes the .mag of every cell and column
 # ----------------------------------------------------------------------------
 from uprise import topologies, views
-from uprise.layout import chain, column
+from uprise.layout import chain, column, endcap
+
+
+def generate(topology):
+    return endcap.generate(topology) if topology.kind == "endcap" else chain.generate(topology)
 
 
 def cells(selection):
-    for topology in selection:
-        yield chain.generate(topology)
+    for topology in topologies.with_column_cells(selection):
+        yield generate(topology)
         if topology.kind == "slice":
             yield column.col8(topology)
 

@@ -1,8 +1,6 @@
 # ----------------------------------------------------------------------------
 # chain.py : layout of the inverter chains in the slice frame
 # ----------------------------------------------------------------------------
-from dataclasses import dataclass
-
 from uprise import frame
 from uprise.layout import pieces
 from uprise.layout import rules as r
@@ -11,39 +9,6 @@ from uprise.magic import LayoutError
 
 H = frame.HEIGHT
 HALF = r.LICON / 2
-
-
-@dataclass
-class Island:
-    """One diffusion island: its strips, and its contacts and gates from left to right."""
-    wn: float
-    wp: float
-    items: list
-    x0: float = 0.0
-
-    def place(self, x0):
-        self.x0 = x0
-        self.xs = []
-        x, previous = snap(x0 + r.DIFF_END), None
-        for kind, size in self.items:
-            if previous is not None:
-                x = snap(x + (r.POLY_SPACE if previous == kind == "G" else r.GATE_SPACE))
-            self.xs.append(x)
-            x = snap(x + size)
-            previous = "G" if kind == "G" else "C"
-        self.x1 = snap(x + r.DIFF_END)
-        return self.x1
-
-    def where(self, kind):
-        return [x for (k, _), x in zip(self.items, self.xs) if k == kind]
-
-    @property
-    def drain(self):
-        return self.where("D")[0]
-
-    @property
-    def pad(self):
-        return self.xs[0]
 
 
 # ============================================================================
@@ -62,7 +27,7 @@ def islands(topology):
         items += [("S", r.LICON)] + gates + [("D", r.LICON)]
         if stage.fingers == 2:
             items += gates + [("S", r.LICON)]
-        result.append(Island(stage.wn, stage.wp, items))
+        result.append(pieces.Island(stage.wn, stage.wp, items))
         caps_in = stage.caps
     x = pieces.X_FIRST
     for island in result:
@@ -75,17 +40,13 @@ def need(topology):
     return snap(islands(topology)[-1].x1 + frame.WIDTH - pieces.X_LAST)
 
 
-def rows(y0, width):
-    return r.contacts_across(y0, snap(y0 + width))
-
-
 # ============================================================================
 # Drawing
 # ============================================================================
 
 def draw_island(cell, island):
-    n_rows = rows(frame.Y_NDIFF, island.wn)
-    p_rows = rows(frame.Y_PDIFF, island.wp)
+    n_rows = pieces.rows(frame.Y_NDIFF, island.wn)
+    p_rows = pieces.rows(frame.Y_PDIFF, island.wp)
     n_top = snap(frame.Y_NDIFF + island.wn)
     p_top = snap(frame.Y_PDIFF + island.wp)
     pad_bottom = snap(frame.Y_GATE - HALF - r.LI_END)

@@ -1,34 +1,51 @@
 # ----------------------------------------------------------------------------
-# column.py : eight stacked delay slices with labelled taps
+# column.py : study column of eight slices between buffers and end caps
 # ----------------------------------------------------------------------------
-from uprise import frame
+from uprise import frame, topologies
 from uprise.layout.rules import snap
-from uprise.magic import MagCell
+from uprise.magic import LayoutError, MagCell
 
 SLICES = 8
+PIN = 0.14
+
+
+def positions(topology):
+    """(instance, cell) from the bottom up: end cap, entry buffer, slices, exit buffer, end cap."""
+    if topology.kind != "slice":
+        raise LayoutError(f"a column holds delay slices, not the {topology.kind} {topology.cell}")
+    end = topologies.get(topologies.COLUMN_END).cell
+    buffer = topologies.get(topologies.COLUMN_BUFFER).cell
+    return ([("xend1", end), ("xbuf1", buffer)]
+            + [(f"x{k}", topology.cell) for k in range(1, SLICES + 1)]
+            + [("xbuf2", buffer), ("xend2", end)])
+
+
+def tap_heights():
+    """t0 sits above the entry buffer, t8 below the exit buffer."""
+    return {f"t{k}": snap((k + 2) * frame.HEIGHT) for k in range(SLICES + 1)}
 
 
 def col8(topology):
-    width, height = frame.WIDTH, frame.HEIGHT
-    total = snap(SLICES * height)
+    width = frame.WIDTH
+    placed = positions(topology)
+    total = snap(len(placed) * frame.HEIGHT)
     cell = MagCell(topology.column)
-    for k in range(SLICES):
-        cell.use(topology.cell, f"x{k + 1}", 0, snap(k * height))
+    for k, (instance, name) in enumerate(placed):
+        cell.use(name, instance, 0, snap(k * frame.HEIGHT))
 
-    # rails and tap labels drawn in the column itself, so every label sits on its own paint
+    # rails and labels drawn in the column itself, so every label sits on its own paint
     cell.rect("metal1", 0, 0, frame.RAIL, total)
     cell.rect("metal1", width - frame.RAIL, 0, width, total)
     cell.label("metal1", 0, 0, frame.RAIL, total, "VGND", port=2)
     cell.label("metal1", width - frame.RAIL, 0, width, total, "VPWR", port=3)
     x0, x1 = snap(frame.X_IO - frame.W_IO / 2), snap(frame.X_IO + frame.W_IO / 2)
-    cell.rect("metal2", x0, 0, x1, 0.14)
-    cell.label("metal2", x0, 0, x1, 0.14, "A", port=1, direction="input")
-    cell.rect("metal2", x0, snap(total - 0.14), x1, total)
-    cell.label("metal2", x0, snap(total - 0.14), x1, total, "X", port=4, direction="output")
-    for k in range(1, SLICES):
-        y = snap(k * height)
-        cell.rect("metal2", x0, snap(y - 0.07), x1, snap(y + 0.07))
-        cell.label("metal2", x0, snap(y - 0.07), x1, snap(y + 0.07), f"t{k}")
+    cell.rect("metal2", x0, 0, x1, PIN)
+    cell.label("metal2", x0, 0, x1, PIN, "A", port=1, direction="input")
+    cell.rect("metal2", x0, snap(total - PIN), x1, total)
+    cell.label("metal2", x0, snap(total - PIN), x1, total, "X", port=4, direction="output")
+    for name, y in tap_heights().items():
+        cell.rect("metal2", x0, snap(y - PIN / 2), x1, snap(y + PIN / 2))
+        cell.label("metal2", x0, snap(y - PIN / 2), x1, snap(y + PIN / 2), name)
 
     cell.properties["FIXED_BBOX"] = f"0 0 {round(width * 200)} {round(total * 200)}"
     cell.properties["LEFclass"] = "BLOCK"

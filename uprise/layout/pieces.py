@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------
 # pieces.py : frame, taps, straps and via stacks shared by every cell
 # ----------------------------------------------------------------------------
+from dataclasses import dataclass
+
 from uprise import frame
 from uprise.layout import rules as r
 from uprise.layout.rules import snap
@@ -19,6 +21,48 @@ X_LAST = snap(TAP_N[0][0] - r.DIFF_SPACE)
 
 # met2 jog of X, from the last drain over to the I/O track
 Y_X_JOG = (2.30, 2.58)
+
+
+# ============================================================================
+# Diffusion islands
+# ============================================================================
+
+@dataclass
+class Island:
+    """One diffusion island: its strips, and its contacts and gates from left to right."""
+    wn: float
+    wp: float
+    items: list
+    x0: float = 0.0
+
+    def place(self, x0):
+        self.x0 = x0
+        self.xs = []
+        x, previous = snap(x0 + r.DIFF_END), None
+        for kind, size in self.items:
+            if previous is not None:
+                x = snap(x + (r.POLY_SPACE if previous == kind == "G" else r.GATE_SPACE))
+            self.xs.append(x)
+            x = snap(x + size)
+            previous = "G" if kind == "G" else "C"
+        self.x1 = snap(x + r.DIFF_END)
+        return self.x1
+
+    def where(self, kind):
+        return [x for (k, _), x in zip(self.items, self.xs) if k == kind]
+
+    @property
+    def drain(self):
+        return self.where("D")[0]
+
+    @property
+    def pad(self):
+        return self.xs[0]
+
+
+def rows(y0, width):
+    """Bottom edges of the contact rows across a strip."""
+    return r.contacts_across(y0, snap(y0 + width))
 
 
 # ============================================================================

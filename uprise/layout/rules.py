@@ -20,6 +20,7 @@ POLY_END = 0.13         # poly.8
 LI_END = 0.08           # li.5
 TAP_END = 0.12          # licon.7
 DIFF_SPACE = 0.27       # diff/tap.3
+DIFF_TO_WELL = 0.34     # diff/tap.9
 POLY_SPACE = 0.21       # poly.2
 LI_SPACE = 0.17         # li.3
 

@@ -1,0 +1,94 @@
+# ----------------------------------------------------------------------------
+# spice.py : ngspice runs in their own folders
+# ----------------------------------------------------------------------------
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+# The sky130 models want HSPICE compatibility. One thread keeps parallel runs
+# off each other's cores, and it goes in .spiceinit to be in force before the
+# deck is parsed.
+SPICEINIT = """set ngbehavior=hsa
+set ng_nomodcheck
+set num_threads=1
+"""
+
+TYPICAL = ("tt", 25)
+
+
+def model_lines(error, header=None, corner=TYPICAL):
+    """The bench header that signoff supplies, or the kit's combined models at a corner."""
+    if header is not None:
+        return [f".include {Path(header).resolve()}"]
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise error("PDK_ROOT is not set, so the models cannot be found")
+    library = Path(root) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    if not library.is_file():
+        raise error(f"no sky130A model library at {library}")
+    process, temp = corner
+    return [f".lib {library} {process}", f".temp {temp}"]
+
+
+def run(out, text, error):
+    """Writes deck.sp into out and runs ngspice -b there, stdout and stderr kept apart."""
+    out = Path(out)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / ".spiceinit").write_text(SPICEINIT)
+    (out / "deck.sp").write_text(text)
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    with open(out / "ngspice.log", "w") as log, open(out / "ngspice.err", "w") as err:
+        try:
+            status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=out, stdout=log, stderr=err,
+                                    env=environment).returncode
+        except FileNotFoundError:
+            raise error("ngspice is not on PATH") from None
+    if status != 0:
+        raise error(f"ngspice exited with status {status}, see {out / 'ngspice.err'}")
+    return (out / "ngspice.log").read_text()
+
+
+# ============================================================================
+# Output of ngspice
+# ============================================================================
+
+HEADING = "Measurements for Transient Analysis"
+RESULT  = re.compile(r"^(\w+)\s*=\s*(\S+)((?:\s+\w+=\s*\S+)*)\s*$")
+
+
+def number(text):
+    value = float(text)
+    if not math.isfinite(value):
+        raise ValueError(text)
+    return value
+
+
+def read_measurements(text, error):
+    """Every line of the measurement block must read as name = number."""
+    lines = text.splitlines()
+    starts = [index for index, line in enumerate(lines) if line.strip() == HEADING]
+    if len(starts) != 1:
+        raise error(f"ngspice printed {len(starts)} blocks of transient measurements, not one")
+
+    values = {}
+    for index in range(starts[0] + 1, len(lines)):
+        line = lines[index].strip()
+        if not line:
+            if values:
+                break
+            continue
+        if line.startswith("Total analysis time"):
+            break
+        match = RESULT.match(line)
+        try:
+            if not match:
+                raise ValueError(line)
+            value = number(match.group(2))
+            for pair in re.findall(r"=\s*(\S+)", match.group(3)):
+                number(pair)
+        except ValueError:
+            raise error(f"cannot read ngspice output line {index + 1}: {lines[index]!r}") from None
+        values[match.group(1).lower()] = value
+    return values

@@ -18,18 +18,20 @@ never derived from the layout.
 The library cells built so far are listed below. The rest of the plan stands in
 `signoff/pending`.
 
-| cell | function | devices per stage | size (um) |
+| cell | function | devices | size (um) |
 |---|---|---|---|
-| uprise_dly4_std_1 | four inverters, X = A | nfet_01v8 0.42/0.15, pfet_01v8 1.09/0.15 | 7.82 x 3.40 |
-| uprise_col8_std_1 | eight std_1 slices stacked, taps t1 to t7 labelled | as above | 7.82 x 27.20 |
-| uprise_dly4_stk_1 | four inverters of stacked pairs, X = A | nfet_01v8 2 x 0.42/0.15, pfet_01v8 2 x 1.30/0.15 | 7.82 x 3.40 |
-| uprise_col8_stk_1 | eight stk_1 slices stacked, taps t1 to t7 labelled | as above | 7.82 x 27.20 |
+| uprise_dly4_std_1 | four inverters, X = A | per stage nfet_01v8 0.42/0.15, pfet_01v8 1.09/0.15 | 7.82 x 3.40 |
+| uprise_dly4_stk_1 | four inverters of stacked pairs, X = A | per stage nfet_01v8 2 x 0.42/0.15, pfet_01v8 2 x 1.30/0.15 | 7.82 x 3.40 |
+| uprise_dly4_cap_1 | std_1 with MOS gate caps 1-2-1 on nodes 1 to 3, X = A | as std_1, each cap unit one 0.15 um gate across both strips | 7.82 x 3.40 |
+| uprise_clkbuf_1 | two-stage clock buffer, X = A | two std_1 stages | 7.82 x 3.40 |
+| uprise_endcap_1 | no logic: taps, decap, the I/O track passed through | nfet_01v8 4 x 0.42/1.2 on VPWR, pfet_01v8 4 x 1.255/1.2 on VGND | 7.82 x 3.40 |
+| uprise_col8_std_1, _stk_1, _cap_1 | end cap, clkbuf_1, eight slices, clkbuf_1, end cap; taps t0 to t8 labelled | the above | 7.82 x 40.80 |
 
-The ports of every slice and column are A, VGND, VPWR and X, in that order. Wells are tied inside
-each cell, and the LEF class is BLOCK. The frame, its budget for every cell of the plan and the
-per-slice edges of both columns are in `doc/frame.rst`. The widest cells of the plan (stk_2,
-cap_2 and cap_1) are drawn as trials of the frame and checked by `make trial`; they are not
-library cells yet.
+The ports of every slice, buffer and column are A, VGND, VPWR and X, in that order, and those
+of the end cap are VGND and VPWR. Wells are tied inside each cell, and the LEF class is BLOCK.
+The frame, its budget for every cell of the plan, the buffer, the end cap and the per-slice edges
+of the columns are in `doc/frame.rst`. The drive-2 cells stk_2 and cap_2 are drawn as trials of
+the frame and checked by `make trial`; they are not library cells yet.
 
 ## Commands
 
@@ -43,8 +45,9 @@ Two commands do all the set-up on a fresh machine and run the work.
 CI runs `bash .ci/run`, which checks the tools and calls `make check`. Other targets are
 `make mag`, `make schematics`, `make lef`, `make verilog`, `make views`, `make install-views`
 (copies build/views into views/ for a commit), `make extract`, `make trial` (drc and lvs of the
-trial cells, also run by `make check`) and `make edges` (per-slice rise and fall delays of each
-extracted column at tt, one ngspice run per column).
+trial cells, also run by `make check`) and `make junctions` (the entry edge and exit load of each
+final column and its per-slice rise and fall delays at both corners, one ngspice run per
+column, pin and corner).
 
 ## Tools
 
