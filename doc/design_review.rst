@@ -180,7 +180,8 @@ in the table below.
      - A and X are the column's ports. t0 to t8 are labelled at the slice junctions, so in the
        final column t0 and t8 are the buffer junctions. In the eight-slice column of the first
        issue t0 is A and t8 is X, and t1 to t7 are labelled.
-     - The labels t1 to t7 in uprise_col8_std_1. The final column stands in ``signoff/pending``.
+     - ``test_final_column_stacks_twelve_cells_with_taps_at_the_slice_junctions`` and lvs of
+       the three final columns in every ``signoff run``.
 
 1.4 Review of the drawn first frame
 -----------------------------------
@@ -223,16 +224,19 @@ in the table below.
      - clkbuf_1's input is 44 % of stk_1's, so slice 8 of a stk_1 column drives a lighter load.
      - minor
      - Not in this change. The clock buffer is sized, and slice 8 handled, when the buffer is
-       drawn.
-     - ``plan:cell:uprise_clkbuf_1`` in ``signoff/pending``.
+       drawn. Change C7 keeps one buffer of std stages and reports slices 1 and 8 of the stk_1
+       column apart (frame chapter, section 4).
+     - ``make junctions``: the exit load of the stk_1 column is 0.534 at both corners, against
+       1.000 and 0.999 for std_1 and cap_1.
    * - G4
      - A cap unit of an nfet and a pfet gate is not level independent, and the pfet column
        cost x in the first frame.
      - minor
      - In the turned frame a cap unit is one gate across both strips, so each unit holds an
-       nfet and a pfet at no extra x. The trial draws one gate of L 0.15 um. The unit is chosen
-       when cap_1 joins the library.
-     - ``plan:cell:uprise_dly4_cap_1`` in ``signoff/pending``.
+       nfet and a pfet at no extra x. Change C7 keeps one gate of L 0.15 um, because L 0.30 um
+       would raise W to 8.74 um (frame chapter, section 6).
+     - drc and lvs of uprise_dly4_cap_1 and its column in every ``signoff run``; the inner
+       slices of the cap_1 column in ``make junctions``. The study rows of cap_1 come later.
    * - G5
      - The topology table could not describe a two-stage buffer, per-stage widths, fingers,
        gate lengths or cap units, and 2/3 of 1.09 um is off the 5 nm grid.
@@ -287,7 +291,68 @@ of stacked slices and found the faults in the table below.
      - minor
      - None in this change. The end cap's purpose is restated when it is drawn. Every stage
        of a chain has the same island, and the kit's models carry no poly-proximity term.
-     - ``plan:cell:uprise_endcap_1`` in ``signoff/pending``.
+       Change C7 restates it: taps, decap and the I/O track, with no dummy poly.
+     - drc, lvs and the endcap bench of uprise_endcap_1 in every ``signoff run``.
+
+1.6 Review of the clock buffer, end cap and final column
+--------------------------------------------------------
+
+Change C7 was reviewed by one fresh reviewer who got only the plan, the frame chapter and the
+change, before the cells were drawn. The reviewer worked Magic and ngspice trials of its own and
+found the faults in the table below. The first drawing of the cells went on while the review
+ran, and every finding was taken into the cells before they were committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - K1
+     - The end cap's unlabelled met2 track extracts as a node held only by capacitors. In the
+       reviewer's own extraction ngspice could not solve the operating point, and its last
+       fallback left a false supply current of 0.46 nA (C) to 3.9 nA (RC), far above the
+       leakage of a decap. With the track removed, the models give the end cap no leakage
+       path at all.
+     - serious
+     - ``signoff extract`` ties such a node to ground through 1e15 ohm, so the bench's operating
+       point solves and reads a current at the simulator's floor. No shunt is added, because
+       its own current would become the figure. The leakage row is kept as a detector of a
+       short or a wrong tie between the rails, and its limit says so.
+     - The endcap bench in every ``signoff run`` (rows endcap_leakage and endcap_decap).
+       ``tests/test_decap.py``.
+   * - K2
+     - The inner slices of a cap_1 column take their input edge from a stage 4 whose input
+       node carries a cap unit, so a buffer of two plain std stages gives slice 1 an edge 12 %
+       faster at ss_100C_1v60. The extracted column confirmed it (entry ratio 0.84 to 0.86
+       at both corners).
+     - serious
+     - One cap unit on the buffer's inner node, so its stage 2 is driven like a cap_1 stage 4.
+       The buffer needs 3.70 um.
+     - ``make junctions``, entry ratios of every final column at both corners in the frame
+       chapter.
+   * - K3
+     - The column run can observe only the labelled taps, so the exit buffer's A load cannot
+       be read from it, and the t8 edge as a stand-in moves only about half as much as the
+       load.
+     - minor
+     - The A pin capacitance of uprise_clkbuf_1 and of each slice is measured by charge on
+       their own extracted netlists, and the ratio of the two is the exit load. The t8 edge
+       is printed beside it as the column's view.
+     - ``make junctions`` and ``tests/test_pincap.py``.
+   * - K4
+     - The change gave as the reason for the 1-2-1 cancellation that a node's charge over its
+       full swing is the same on both edges. A delay ends at 50 % of the swing, and the charge
+       to that point depends on the direction (1.88 fF against 1.56 fF for one unit).
+     - minor
+     - The reason is replaced. The gates (1, 1, 1, 1) and the cap units (1, 2, 1, 0) each have
+       a zero alternating sum, so on either edge of A the units that rise equal the units that
+       fall, and any level dependence that every unit shares cancels to first order.
+     - The frame chapter's cap unit section. The inner slices of the cap_1 column in
+       ``make junctions``.
 
 2 Changes to the plan
 =====================
@@ -303,4 +368,7 @@ C3  balanced topologies rank first by imbalance x own area, delay per um2 stays 
 C4  out_of_reach is a reason in a pending row, and such a row blocks a release
 C5  a column's ports are A, VGND, VPWR and X, and t0 to t8 are labelled at slice junctions
 C6  gates in y and strips in x, one island per stage, W = 7.82 um, x_io = 0.825 um, replacing C1
+C7  clkbuf_1 of two std_1 stages with one cap unit between them, an end cap of taps and decap
+    with the I/O track passed through and no dummy poly, a cap unit of one 0.15 um gate, and
+    the twelve-position final column; stk_1's slices 1 and 8 are reported apart
 ==  ===========================================================================================

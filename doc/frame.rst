@@ -114,8 +114,8 @@ right end                              0.73    diff/tap.3 0.27, n tap 0.28, 0.18
 =====================================  ======  ==================================================
 
 The need of every cell of the plan follows from those terms. It is given in the next table, in
-microns, as drawn by ``uprise/layout/chain.py`` for the six rows of the topology table and as
-worked from the same terms for the rest. The own width is the first multiple of 0.46 um that
+microns, as drawn by ``uprise/layout`` for the rows of the topology table and as worked from
+the same terms for the rest. The own width is the first multiple of 0.46 um that
 holds the need.
 
 ==========  ===============================================  =====  =========  ===============
@@ -123,32 +123,172 @@ cell        chain                                            need   own width  d
 ==========  ===============================================  =====  =========  ===============
 std_1       four islands                                     5.30   5.52       library
 stk_1       four stacked islands                             6.74   6.90       library
-cap_1       std_1 with cap units 1-2-1 on nodes 1 to 3       7.22   7.36       trial
+cap_1       std_1 with cap units 1-2-1 on nodes 1 to 3       7.22   7.36       library
 std_2       std_1 with stage 4 of two fingers                5.78   5.98       not yet
 stk_2       stk_1 with stage 4 of two stacked fingers        7.58   7.82       trial
 cap_2       cap_1 with stage 4 of two fingers                7.70   7.82       trial
 hvt_1       as std_1                                         5.30   5.52       not yet
 lvt_1       as std_1                                         5.30   5.52       not yet
-clkbuf_1    one island, stage 2 of two fingers               3.70   4.14       not yet
-clkbuf_2    one island, stage 2 of four fingers              4.66   5.06       not yet
-endcap_1    taps, decap and the I/O track                    any    7.82       not yet
+clkbuf_1    two std_1 stages, one cap unit between them      3.70   4.14       library
+clkbuf_2    clkbuf_1 with stage 2 of two fingers             4.18   4.60       not yet
+endcap_1    four decap gates of 1.2 um per row, taps         7.82   7.82       library
 ==========  ===============================================  =====  =========  ===============
 
-cap_2 sets the library width at W = 7.82 um, 0.12 um above its need. The first budget of the
+cap_2 sets the library width at W = 7.82 um, 0.12 um above its need. The end cap's decap is
+sized to fill the frame from the p tap to the n tap. The first budget of the
 turned frame gave 7.36 um with shared sources, which the routing above rules out. Gate length in
 the inner stages costs x alone, at 1 um of x per um of length.
 
-4 Trials of the widest cells
+4 Clock buffer
+==============
+
+uprise_clkbuf_1 is two inverters of the std_1 stage (nfet_01v8 0.42/0.15 um, pfet_01v8
+1.09/0.15 um), drawn by the chain generator as two islands with one cap unit (section 6) on the
+node between them. Its A is therefore a std_1 slice's A, and its stage 2 drives the next cell as
+a slice's stage 4 does. The cap unit slows the edge into stage 2 to about the edge that a cap_1
+stage 4 receives, so one buffer serves both the std_1 and the cap_1 column. With two plain
+stages, slice 1 of the cap_1 column saw an input edge 14 to 16 % faster than an inner slice's at
+both corners (review finding K2, ``make junctions`` on that drawing before commit dc9f5ed). Each
+stage has the P/N of 2.6 of the slices, so the buffer is balanced stage by stage.
+
+The buffer has two jobs in a column. Slice 1 must see an input transition within 10 % of the
+one an inner slice sees, and the exit buffer's A must load slice 8 within 10 % of a slice's own
+A. Both are given in the table below from ``make junctions`` at commit dc9f5ed. The entry ratio
+is the 20 to 80 % transition at t0 over the mean at t1 to t7. The exit load is the A pin
+capacitance of uprise_clkbuf_1 over that of the slice, each measured by the charge that A's
+source gives over a 100 ps edge on the cell's own extracted netlist and checked against the gate
+area and the extracted wiring on A (``uprise/pincap.py``). The last two columns show the same
+load as the column sees it, the transition at t8 over the mean at t1 to t7.
+
+=================  ============  =========  =========  ======  ======  =========  =========
+column             corner        entry up   entry dn   A fF    load    t8 up      t8 dn
+=================  ============  =========  =========  ======  ======  =========  =========
+uprise_col8_std_1  tt_025C_1v80  1.033      1.043      2.550   1.001   0.992      0.996
+uprise_col8_std_1  ss_100C_1v60  1.057      1.013      2.518   1.000   0.994      0.995
+uprise_col8_cap_1  tt_025C_1v80  0.928      0.934      2.554   0.999   1.003      1.002
+uprise_col8_cap_1  ss_100C_1v60  0.933      0.924      2.522   0.999   1.002      1.001
+uprise_col8_stk_1  tt_025C_1v80  0.537      0.538      4.779   0.534   0.752      0.758
+uprise_col8_stk_1  ss_100C_1v60  0.521      0.502      4.716   0.534   0.772      0.757
+=================  ============  =========  =========  ======  ======  =========  =========
+
+The A pin of uprise_clkbuf_1 measures 2.551 fF at tt and 2.519 fF at ss. The std_1 and cap_1
+columns meet both jobs at both corners. stk_1's input is two stacked gates per side (4.78 fF) and
+its stage 4 is a stacked pair, so a buffer of std stages cannot serve it (review finding G3).
+The stk_1 column uses the same uprise_clkbuf_1, and its slices 1 and 8 are reported apart from
+the inner slices 2 to 7. At tt slice 1 takes 447.6 ps and slice 8 450.2 ps against 472.0 ps for
+an inner slice, and slice 8's tpLH - tpHL is -4.9 ps (1.1 % of its delay) against -0.26 to
+-0.53 ps inside.
+
+5 End cap
+=========
+
+uprise_endcap_1 closes each end of a column, so that the entry and exit buffers have a frame
+cell above and below them, as every slice has. It has no logic. It holds both taps of the
+frame, decap between VPWR and VGND in the rest of its area, and the I/O track as a plain met2
+wire from y = 0 to 3.40 um with no label, so the column's A lies on the lower edge of the bottom
+end cap and X on the upper edge of the top one. Its ports are VGND and VPWR. No dummy poly is
+drawn. With gates in y, no gate of a neighbouring cell faces the end cap across an edge, and
+every stage of a chain is the same island, so its outer gates meet the same neighbours on both
+edges of A (review finding H4).
+
+The decap is four nfet_01v8 gates of 0.42/1.2 um held on by VPWR over n diffusion on VGND, and
+four pfet_01v8 gates of 1.255/1.2 um held on by VGND over p diffusion on VPWR. The n and p gates
+run over the same x, so each row has its own gate contacts in the gap, and the rows in y are
+given in the next table.
+
+=====================  ============  ==========================================================
+shape                  y             binding rule
+=====================  ============  ==========================================================
+n strip (Wn 0.42)      0.34 to 0.76  diff/tap.9 against the band of the cell below
+n gate contacts        0.95 to 1.12  licon.14, 0.19 from n diffusion
+n gate ends            up to 1.20    licon.8a
+p gate ends            from 1.41     poly.2, 0.21 from the n gate ends
+p gate contacts        1.49 to 1.66  licon.8a
+p strip (Wp 1.255)     1.895..3.15   0.235 from the p gate contacts (licon.9 with psdm.5a),
+                                     poly end cap and keep-out at the top edge
+=====================  ============  ==========================================================
+
+A met1 bus over each contact row takes the n gates to the VPWR rail and the p gates to the VGND
+rail, and the strips' contacts reach the straps as a slice's sources do. In x, the four gates
+with five contact columns fill 0.68 to 7.09 um, the span of a chain.
+
+Because it has no logic, the end cap has its own signoff bench, ``endcap``
+(``uprise/decap.py``), which stands in for the logic check. It holds VPWR at VDD with 1 V of AC
+on it and reads the capacitance at 1 MHz and the DC supply current, on the netlist that
+``signoff extract`` writes. The hand figure is the gate area times epsilon_ox / toxe of the
+kit's models (4.148 nm for nfet_01v8 and 4.23 nm for pfet_01v8), which gives 65.96 fF. The rows
+of ``signoff/uprise.toml`` and the figures of ``signoff run signoff/uprise.toml --only spec`` at
+commit dc9f5ed are given below.
+
+==================  ============  ===================  ==========
+row                 corner        limit                measured
+==================  ============  ===================  ==========
+endcap_decap        tt_025C_1v80  at least 60 fF       68.95 fF
+endcap_decap_ratio  tt_025C_1v80  0.9 to 1.25          1.045
+endcap_leakage      ss_100C_1v60  at most 1 pW         0.0007 pW
+==================  ============  ===================  ==========
+
+The decap limit is nine tenths of the hand figure, so losing one pfet gate (12 fF) fails it,
+and the ratio band fails a factor of 2 either way. The kit's models give the end cap no leakage
+path, because the 01v8 devices carry no gate current (igcmod = igbmod = 0), every junction is
+at zero bias and no well diode is extracted. Its supply current is therefore at the simulator's
+floor, and the leakage row detects a short or a wrong tie between the rails. The kit's
+sky130_fd_sc_hd__decap_8 shows 3.4 pW at ss_100C_1v60 in its Liberty. ``signoff extract`` ties
+the unlabelled track to ground through 1e15 ohm, so the operating point solves (review finding
+K1).
+
+6 Cap unit
+==========
+
+A cap unit is one gate of L 0.15 um across both strips, drawn as a source contact and a gate at
+the left of the island of the stage that the node drives, so it has that stage's widths (nfet
+0.42 um, pfet 1.09 um). Its nfet has drain, source and body on VGND, and its pfet has them on
+VPWR. One unit is thus the gate area of one input, and it costs 0.48 um of x.
+uprise_dly4_cap_1 carries 1, 2 and 1 units on nodes 1 to 3, so with the next slice's input as C4
+the node loads are 2, 3, 2 and 1 input gates.
+
+The gates (1, 1, 1, 1) and the units (1, 2, 1, 0) each have a zero alternating sum, so on
+either edge of A the units that rise equal the units that fall. Any level dependence that every
+unit shares then cancels to first order. A unit is not level independent (the review's trial
+found 1.88 fF from 0 to 0.9 V against 1.56 fF from 0.9 to 1.8 V), and it is not the charge over
+the full swing that sets a delay (review finding K4). A unit of L 0.30 um would cost 0.63 um and
+take cap_2 to 8.30 um, which would raise W to 8.74 um for every cell, so the 0.15 um unit was
+chosen for area (review finding G4). The same unit sits on the clock buffer's inner node.
+
+7 Final column
+==============
+
+A study column holds twelve cells in the same orientation, 40.80 um tall, as listed below from
+the bottom up.
+
+========  ====================  ==============  =========================================
+position  cell                  y (um)          junction above it
+========  ====================  ==============  =========================================
+1         uprise_endcap_1       0 to 3.40       A enters on the track at y = 0
+2         uprise_clkbuf_1       3.40 to 6.80    t0
+3 to 10   eight slices          6.80 to 34.00   t1 to t7 between slices, t8 above slice 8
+11        uprise_clkbuf_1       34.00 to 37.40
+12        uprise_endcap_1       37.40 to 40.80  X leaves on the track at y = 40.80
+========  ====================  ==============  =========================================
+
+The ports are A, VGND, VPWR and X. The taps t0 to t8 are labelled on the met2 track at the slice
+junctions (y = 6.80 + 3.40 k um), so slice k runs from t(k-1) to tk and the buffers stay out of
+every slice (review finding F5). The column draws its own rails and labels over the placed cells.
+Columns are built for std_1, stk_1 and cap_1.
+
+8 Trials of the widest cells
 ============================
 
-uprise_dly4_stk_2, uprise_dly4_cap_2 and uprise_dly4_cap_1, and a column of eight of each, are
-drawn from the topology table and checked by ``make trial``, which runs ``signoff run
-signoff/trial.toml --only drc,lvs``. At commit bde967b all six cells had no violation in the
-KLayout deck and in Magic's full rules, and matched their schematics (20, 18 and 16 devices per
-slice). The trial cells are not library cells and stay in ``signoff/pending`` until their own
-issues. The trial runs in every CI run, so a change to the frame that breaks them fails CI.
+uprise_dly4_stk_2 and uprise_dly4_cap_2, and a final column of each, are drawn from the topology
+table and checked by ``make trial``, which runs ``signoff run signoff/trial.toml --only
+drc,lvs``. The trial columns place uprise_clkbuf_1 where the plan puts uprise_clkbuf_2. At commit
+bde967b the trial also held uprise_dly4_cap_1 and bare columns of eight, and all six cells had
+no violation in the KLayout deck and in Magic's full rules and matched their schematics (20, 18
+and 16 devices per slice). uprise_dly4_cap_1 has since joined the library. The trial cells stay
+in ``signoff/pending`` until their own issues. The trial runs in every CI run, so a change to
+the frame that breaks them fails CI.
 
-5 Both edges of A
+9 Both edges of A
 =================
 
 When A rises, stages 1 to 4 switch their nfet, pfet, nfet and pfet in turn, and when A falls the
@@ -176,8 +316,8 @@ faster than it falls, so that extra load gives every slice a small negative tpLH
 path back from the last stage to the I/O track is the same length for any linear chain, so the
 cure is in the sizing, which the study sets.
 
-6 Per-slice edges, first frame and turned frame
-===============================================
+10 Per-slice edges
+==================
 
 The per-slice rise/fall difference tpLH - tpHL of the eight-slice columns at tt_025C_1v80 is
 given below, in ps. The column is driven at A by a 10 ns clock with 100 ps ramps and loaded with
@@ -214,11 +354,56 @@ the slice delay). In stk_1 it changed from +0.41 ps to -0.43 ps (0.09 %), which 
 the extra load on node X gives. The schematic column, with equal node loads, shows no systematic
 difference (within 0.03 ps). The same schematic column with 0.96 fF added from each of t1 to t7
 to VGND (a one-off edit of that netlist, measured the same way) shows -0.25 ps on every inner
-slice, so the turned frame's remainder is the X wiring of section 5 and not an access edge. The
-study bench turns these figures into rows.
+slice, so the turned frame's remainder is the X wiring of section 9 and not an access edge.
 
-7 Sizing of the std slice
-=========================
+In the final column (section 7) slice 1 is driven by the entry buffer and slice 8 drives the
+exit buffer, so the end slices join the inner ones. The per-slice tpLH - tpHL at tt_025C_1v80 of
+the final columns and of the eight-slice columns without buffers is given below, in ps. The
+final columns' figures come from ``make junctions`` at commit dc9f5ed. The eight-slice columns
+are those of commit 4be2df1 (std_1 and stk_1 as library columns, cap_1 as a trial column),
+extracted by a one-off ``signoff extract`` with parasitics = "rc" and measured by ``python -m
+uprise.edges`` of commit dc9f5ed.
+
+=====  ===========  ===========  ===========  ===========  ===========  ===========
+slice  std_1 bare   std_1 final  stk_1 bare   stk_1 final  cap_1 bare   cap_1 final
+=====  ===========  ===========  ===========  ===========  ===========  ===========
+1      -4.133       -0.393       -6.634       -0.592       -4.144       -0.021
+2      -0.162       -0.160       -0.399       -0.490       0.121        0.132
+3      -0.159       -0.162       -0.428       -0.430       0.094        0.123
+4      -0.161       -0.168       -0.383       -0.435       0.231        0.097
+5      -0.170       -0.166       -0.328       -0.376       0.143        0.120
+6      -0.162       -0.164       -0.741       -0.261       0.135        0.239
+7      -0.074       -0.126       -0.284       -0.525       0.154        0.143
+8      -1.486       -0.089       -8.388       -4.908       -1.506       0.118
+=====  ===========  ===========  ===========  ===========  ===========  ===========
+
+The buffers bring slice 1 of std_1 and cap_1 to within 0.4 ps of the inner slices, and slice 8
+of both to within 0.1 ps. The worst slice of the final columns is 0.24 % of the slice delay for
+std_1 (slice 1), 0.10 % for cap_1 and 1.08 % for stk_1, whose slice 8 drives the lighter
+buffer (section 4). The inner slices hold within 0.11 % in every column.
+
+At ss_100C_1v60 the same run gives the differences below, in ps. Every slice of std_1 and cap_1
+falls within 0.4 ps of its column's mean, and the systematic part (-2.3 ps in std_1, -2.1 ps in
+cap_1, -6.4 ps in stk_1, 0.6 to 0.9 % of the slice delay) is the P/N of 2.6 and 3.1, which was
+set at tt.
+
+=====  ===========  ===========  ===========
+slice  std_1 final  stk_1 final  cap_1 final
+=====  ===========  ===========  ===========
+1      -1.828       -4.849       -1.922
+2      -2.261       -6.471       -2.087
+3      -2.259       -6.385       -2.110
+4      -2.261       -6.395       -2.144
+5      -2.262       -6.344       -2.071
+6      -2.255       -6.233       -2.061
+7      -2.208       -6.468       -2.070
+8      -2.202       -6.028       -2.117
+=====  ===========  ===========  ===========
+
+The study bench turns these figures into rows.
+
+11 Sizing of the std slice
+==========================
 
 The first-pass P/N of 2.6 is the ratio of VDD/Idsat at W = 1 um, L = 0.15 um, tt, 25 C and
 1.80 V, which ngspice gives as 9838 ohm for pfet_01v8 and 3775 ohm for nfet_01v8 with the kit's
@@ -228,8 +413,8 @@ deck reads each current twice, at the operating point and at the end of a drain 
 their ratio. The stacked slice takes Wp = 1.30 um (P/N 3.1), the largest that the sizing may
 pick.
 
-8 Topology table
-================
+12 Topology table
+=================
 
 ``uprise/topologies.py`` holds one row per cell. A row gives the cell's kind (slice, buffer or end
 cap), its device flavours, the length of its cap units and one entry per stage, as listed below.
@@ -244,14 +429,16 @@ fingers    1, or 2 for a stage doubled about its drain
 caps       cap units on the stage's output, drawn in the next stage's island
 =========  ==============================================================================
 
-A derived width is snapped to the grid before it enters the table, so two thirds of 1.09 um is
-written as 0.725 um. ``skew_load`` gives the first-order rise/fall skew load of a slice, C1/f1 -
+A slice has four stages and a buffer two, and the last stage of either takes no cap units. An
+end cap has no stages and instead gives its decap as a count of gates, their length and the
+widths of the n and the p row. A derived width is snapped to the grid before it enters the
+table, so two thirds of 1.09 um is written as 0.725 um. ``skew_load`` gives the first-order rise/fall skew load of a slice, C1/f1 -
 C2/f2 + C3/f3 - C4/f4 in input gates, where fk is stage k's finger count. It is zero for std_1,
 stk_1 and cap_1, and 1.5 for the three drive-2 rows (review finding H2).
 
-9 Open items
-============
+13 Open items
+=============
 
-The trial cells, the drive-2 skew load, the clock buffer and the end cap stand in
-``signoff/pending``. The cap unit of the trial (one gate of L 0.15 um across both strips) is
-chosen afresh when uprise_dly4_cap_1 joins the library.
+The trial cells and the drive-2 skew load stand in ``signoff/pending``. The end slices of the
+stk_1 column are reported apart from its inner slices (section 4). The P/N of every chain was
+set at tt, and the ss figures of section 10 are left to the study.

@@ -42,11 +42,7 @@ def tap_names(ends):
 
 
 def subckt_ports(text, cell):
-    text = re.sub(r"\n\+", " ", text)
-    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
-    if not match:
-        raise EdgeError(f"the netlist holds no .subckt {cell}")
-    ports = match.group(1).split()
+    ports = spice.subckt_ports(text, cell, EdgeError)
     if sorted(port.upper() for port in ports) != sorted(PORTS):
         raise EdgeError(f"{cell} has ports {' '.join(ports)}, not {' '.join(PORTS)}")
     return ports

@@ -126,11 +126,7 @@ def topology_of(cell):
 
 
 def subckt_ports(text, cell):
-    text = re.sub(r"\n\+", " ", text)
-    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
-    if not match:
-        raise PinError(f"the netlist holds no .subckt {cell}")
-    ports = [port.upper() for port in match.group(1).split()]
+    ports = [port.upper() for port in spice.subckt_ports(text, cell, PinError)]
     if ports != list(PORTS):
         raise PinError(f"{cell} has ports {' '.join(ports)}, not {' '.join(PORTS)}")
 

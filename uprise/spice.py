@@ -50,6 +50,15 @@ def run(out, text, error):
     return (out / "ngspice.log").read_text()
 
 
+def subckt_ports(text, cell, error):
+    """Ports of a .subckt, read across continuation lines."""
+    text = re.sub(r"\n\+", " ", text)
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, re.M | re.I)
+    if not match:
+        raise error(f"the netlist holds no .subckt {cell}")
+    return match.group(1).split()
+
+
 # ============================================================================
 # Output of ngspice
 # ============================================================================
