@@ -97,3 +97,38 @@ def test_drive_1_rows_cancel(name):
 @pytest.mark.parametrize("name", ["std_2", "stk_2", "cap_2"])
 def test_drive_2_rows_cancel(name):
     assert topologies.skew_load(topologies.get(name)) == 0
+
+
+# ============================================================================
+# Buffer and end cap rows
+# ============================================================================
+
+def test_buffer_and_end_cap_rows():
+    buffer, end = topologies.get("clkbuf_1"), topologies.get("endcap_1")
+    assert (buffer.cell, end.cell) == ("uprise_clkbuf_1", "uprise_endcap_1")
+    assert [stage.caps for stage in buffer.stages] == [1, 0]
+    assert end.stages == () and end.decap.gates == 4
+
+
+def test_garbled_buffer_and_end_cap_rows_are_refused():
+    with pytest.raises(TopologyError, match="2 stages, not 3"):
+        Topology("clkbuf_1", "buffer", (Stage(0.42, 1.09),) * 3).check()
+    with pytest.raises(TopologyError, match="stage 2 takes no cap units"):
+        Topology("clkbuf_1", "buffer", (Stage(0.42, 1.09), Stage(0.42, 1.09, caps=1))).check()
+    with pytest.raises(TopologyError, match="only an end cap, has decap"):
+        Topology("endcap_1", "endcap").check()
+    with pytest.raises(TopologyError, match="only an end cap, has decap"):
+        Topology("clkbuf_1", "buffer", (Stage(0.42, 1.09),) * 2, decap=topologies.ENDCAP_1.decap).check()
+    with pytest.raises(TopologyError, match="0 stages, not 1"):
+        Topology("endcap_1", "endcap", (Stage(0.42, 1.09),), decap=topologies.ENDCAP_1.decap).check()
+    with pytest.raises(TopologyError, match="decap length 0.1 um"):
+        Topology("endcap_1", "endcap", decap=topologies.Decap(4, 0.1, 0.42, 1.255)).check()
+    with pytest.raises(TopologyError, match="off the 0.005 um grid"):
+        Topology("endcap_1", "endcap", decap=topologies.Decap(4, 1.2, 0.42, 1.2525)).check()
+
+
+def test_columns_bring_their_end_cap_and_buffer():
+    names = [topology.name for topology in topologies.with_column_cells([topologies.get("stk_2")])]
+    assert names == ["endcap_1", "clkbuf_1", "stk_2"]
+    assert [t.name for t in topologies.with_column_cells([topologies.get("clkbuf_1")])] == ["clkbuf_1"]
+    assert [t.name for t in topologies.with_column_cells(topologies.built())] == list(topologies.LIBRARY)
