@@ -298,9 +298,9 @@ of stacked slices and found the faults in the table below.
 --------------------------------------------------------
 
 Change C7 was reviewed by one fresh reviewer who got only the plan, the frame chapter and the
-change, before the cells were drawn. The reviewer worked Magic and ngspice trials of its own and
-found the faults in the table below. The first drawing of the cells went on while the review
-ran, and every finding was taken into the cells before they were committed.
+change. The review started before any cell of the change was drawn, and the first drawing went
+on while it ran. The reviewer worked Magic and ngspice trials of its own and found the faults in
+the table below, and every finding was taken into the cells before they were committed.
 
 .. list-table::
    :header-rows: 1
