@@ -9,11 +9,7 @@ from pathlib import Path
 
 from uprise import edges, pincap, spice, topologies
 
-# corner name: process, temperature, VDD
-CORNERS = {
-    "tt_025C_1v80": ("tt", 25, 1.80),
-    "ss_100C_1v60": ("ss", 100, 1.60),
-}
+CORNERS = spice.CORNERS
 ENDS = ("t0", "t8")
 
 

@@ -17,6 +17,12 @@ set num_threads=1
 
 TYPICAL = ("tt", 25)
 
+# corner name: process, temperature, VDD
+CORNERS = {
+    "tt_025C_1v80": ("tt", 25, 1.80),
+    "ss_100C_1v60": ("ss", 100, 1.60),
+}
+
 
 def model_lines(error, header=None, corner=TYPICAL):
     """The bench header that signoff supplies, or the kit's combined models at a corner."""

@@ -1,0 +1,86 @@
+=========================
+Uprise Liberty and Verilog
+=========================
+
+1 Characterisation
+==================
+
+Every library cell is characterised at tt_025C_1v80 and ss_100C_1v60 by ``uprise/characterise.py``
+(``make liberty``), on the RC netlist that ``signoff extract`` writes and with the kit's combined
+models at the corner's process and temperature. Each cell and corner is one ngspice session with
+one thread, in its own folder under ``build/characterise``, and a pool of ``nproc`` workers takes
+the sessions. A session first finds the leakage at two operating points (A low, A high) and then
+runs one transient per grid point, so the models are loaded once per session. The Liberty goes to
+``views/lib/uprise__CORNER.lib``, one library per corner.
+
+A is driven by a straight ramp, up and then down half a period later, and X carries a capacitor
+as its load. The thresholds and the grid of every table are given below.
+
+==================  =====================================================================
+item                value
+==================  =====================================================================
+delay               50 % of A to 50 % of X
+transition          20 to 80 % of VDD, with no derating
+index_1             input transition 0.02, 0.04, 0.08, 0.16, 0.32 and 0.64 ns
+index_2             load 0.0025, 0.005, 0.01 and 0.02 pF
+==================  =====================================================================
+
+The input transitions run from a slice's own output edge (about 40 ps at tt) to four times the
+edge of a stacked slice at ss (about 160 ps), and the loads from one slice's A (2.55 fF) to
+20 fF.
+
+2 Figures
+=========
+
+The figures of each cell are taken as listed in the next table.
+
+===================  ==============================================================================
+figure               taken as
+===================  ==============================================================================
+cell_rise, fall      delay of X's rising and falling edge
+rise, fall           transition of X's rising and falling edge
+transition
+A capacitance        charge that A's source gives over the rising edge and takes back over the
+                     falling edge, over VDD, at 0.04 ns and 0.0025 pF; the two must agree within 2 %
+leakage              VDD times the current from VPWR with A low and with A high, and their mean as
+                     the cell's figure
+rise_power,          energy that VPWR gives over the edge's half period, less the leakage over it,
+fall_power           and on the rising edge less the load's C V^2, which VPWR also gives
+===================  ==============================================================================
+
+The leakage operating points take a gmin of 1e-15 S. At ngspice's own 1e-12 S the conductance from
+the middle node of an off stack to ground doubled the leakage of uprise_dly4_stk_1 at tt
+(27.95 pW against 13.98 pW, as reported by ``signoff run --only liberty,arcs`` before the change).
+The end cap has no input, so its one leakage state is taken with both rails held, and at the
+simulator's floor its figure takes either sign and is given by its size.
+
+3 Columns
+=========
+
+A final column adds 12 cells of delay, so a full grid of transients would cost too much. The input
+edge reaches only the entry buffer and the load only the exit buffer, so a column's tables are
+separable. Each column is simulated along its row at the least load (six points), along its
+column at 0.04 ns (three more points) and at the far corner (0.64 ns, 0.02 pF). Every other point
+is composed as v(s, 0.0025) + v(0.04, C) - v(0.04, 0.0025). The far corner is composed too and
+must agree with its simulation within 0.5 % for delays and transitions and 2 % for energies, or
+the run fails.
+
+The half period of a column's pulse is the input ramp, 1.15 times the delay that its cells add up
+to at that point (eight slices at the reference point, the entry buffer at the input edge and the
+exit buffer at the load) and 0.5 ns. The columns run with a 10 ps step, and the cells with 1 ps.
+On a column of std_1 at tt the 10 ps step moved the delay by 5.6 ps of 1500 ps and the transition
+by 0.5 ps of 46 ps against a 2 ps step.
+
+4 Verilog delays
+================
+
+The Verilog view of each cell holds its function (``buf (X, A)``) and a ``specify`` path from A to
+X whose rise and fall delays are cell_rise and cell_fall of the tt_025C_1v80 Liberty at 0.04 ns
+and 0.0025 pF, a point of the grid. ``uprise/verilog.py`` reads them from the committed Liberty, so
+the Verilog rebuilds alike wherever the Liberty is characterised again. The end cap's module has
+the rails only.
+
+5 Sign-off
+==========
+
+RUN_RESULTS

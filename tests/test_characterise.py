@@ -1,0 +1,164 @@
+# ----------------------------------------------------------------------------
+# test_characterise.py : characteriser output, figures and tables
+# ----------------------------------------------------------------------------
+from pathlib import Path
+
+import pytest
+
+from uprise import characterise
+from uprise.characterise import CharacteriseError
+
+CASES = Path(__file__).parent / "cases" / "characterise"
+POINTS = [(0.04, 0.0025, 2.0), (0.04, 0.02, 2.0)]
+
+
+def read(name):
+    return characterise.read((CASES / name).read_text(), len(POINTS))
+
+
+def test_worked_output_by_hand():
+    result = characterise.figures(read("worked.out"), POINTS, 1.8)
+    assert result["leakage_nw"] == pytest.approx({"low": 0.9, "high": 1.08})
+    first, second = result["points"]
+    assert (first["delay_rise"], first["delay_fall"]) == pytest.approx((0.15, 0.16))
+    assert (second["transition_rise"], second["transition_fall"]) == pytest.approx((0.18, 0.16))
+
+    # VPWR's charge times VDD, less leakage over 2 ns, less C V^2 on the rising edge
+    assert first["energy_rise"] == pytest.approx((1.8e-14 * 1.8 - 6e-10 * 1.8 * 2e-9 - 2.5e-15 * 3.24) * 1e12)
+    assert first["energy_fall"] == pytest.approx((1.5e-14 * 1.8 - 5e-10 * 1.8 * 2e-9) * 1e12)
+    assert second["energy_rise"] == pytest.approx((5.4e-14 * 1.8 - 6e-10 * 1.8 * 2e-9 - 2e-14 * 3.24) * 1e12)
+    assert first["input_rise"] == pytest.approx(0.0025)
+
+
+@pytest.mark.parametrize("name, match", [("garbled.out", "cannot read ngspice line"),
+                                         ("failed_measure.out", "a measure failed"),
+                                         ("missing_point.out", "point 1 is missing")])
+def test_garbled_or_short_output_fails(name, match):
+    with pytest.raises(CharacteriseError, match=match):
+        read(name)
+
+
+def test_missing_leakage_fails():
+    text = (CASES / "worked.out").read_text().replace("leakage_high", "leakage_hi")
+    with pytest.raises(CharacteriseError, match="leakage_high 0 times"):
+        characterise.read(text, len(POINTS))
+
+
+def test_negative_leakage_and_a_non_delay_are_refused():
+    values = read("worked.out")
+    values["leakage_low"] = -1e-12
+    with pytest.raises(CharacteriseError, match="not a leakage"):
+        characterise.figures(values, POINTS, 1.8)
+    values = read("worked.out")
+    values["points"][1]["delay_fall"] = -1e-12
+    with pytest.raises(CharacteriseError, match="fall delay"):
+        characterise.figures(values, POINTS, 1.8)
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(CharacteriseError, match="no netlist"):
+        characterise.characterise(CASES / "absent.spice", "uprise_dly4_std_1", "tt_025C_1v80", tmp_path)
+    assert not (tmp_path / "deck.sp").exists()
+
+
+# ============================================================================
+# Tables
+# ============================================================================
+
+def grid_result(value):
+    points = []
+    for slew in characterise.SLEWS:
+        for load in characterise.LOADS:
+            row = {"slew": slew, "load": load}
+            for key in ("delay_rise", "delay_fall", "transition_rise", "transition_fall",
+                        "energy_rise", "energy_fall", "input_rise", "input_fall"):
+                row[key] = value(slew, load)
+            points.append(row)
+    return {"points": points}
+
+
+@pytest.mark.parametrize("value", [lambda slew, load: slew + 100 * load, lambda slew, load: 100 * slew + load])
+def test_tables_run_rows_by_input_transition_and_columns_by_load(value):
+    tables = characterise.tables(grid_result(value))
+    for i, slew in enumerate(characterise.SLEWS):
+        for j, load in enumerate(characterise.LOADS):
+            assert tables["cell_rise"][i][j] == pytest.approx(value(slew, load))
+    assert len(tables["fall_power"]) == len(characterise.SLEWS)
+
+
+def test_pin_capacitance_needs_both_edges_alike():
+    result = grid_result(lambda slew, load: 0.0025)
+    assert characterise.pin_capacitance(result) == pytest.approx((0.0025, 0.0025))
+    for row in result["points"]:
+        row["input_fall"] = 0.0026
+    with pytest.raises(CharacteriseError, match="gives back"):
+        characterise.pin_capacitance(result)
+
+
+def test_column_window_follows_its_cells():
+    assert characterise.window("cell", 0.06) == pytest.approx(0.1 + 2.0)
+    assert characterise.window("column", 0.06, estimate=2.0) == pytest.approx(0.1 + 2.3 + 0.5)
+    with pytest.raises(CharacteriseError, match="needs the delay"):
+        characterise.window("column", 0.06)
+
+
+def test_column_estimate_takes_the_input_edge_at_entry_and_the_load_at_exit():
+    def result(delay):
+        return {"points": [{"slew": slew, "load": load, "delay_rise": delay(slew, load), "delay_fall": 0.0}
+                           for slew in characterise.SLEWS for load in characterise.LOADS]}
+    slice_result = result(lambda slew, load: 0.16)
+    buffer_result = result(lambda slew, load: slew + 10 * load)
+    estimate = characterise.column_estimate(slice_result, buffer_result)
+    # 8 slices, entry buffer at (0.64 ns, 2.5 fF), exit buffer at (0.04 ns, 20 fF)
+    assert estimate(0.64, 0.02) == pytest.approx(8 * 0.16 + (0.64 + 0.025) + (0.04 + 0.2))
+
+
+def test_deck_sets_every_grid_point():
+    text = characterise.deck(CASES / "worked.out", "uprise_dly4_std_1", "ss_100C_1v60",
+                             characterise.grid("cell"), 1)
+    assert text.count("\ntran 1p ") == len(characterise.SLEWS) * len(characterise.LOADS)
+    assert "alter cload = 0.02p" in text and "vvpwr vpwr 0 1.6" in text
+    assert "\nunlet delay_rise" in text
+
+
+# ============================================================================
+# Columns
+# ============================================================================
+
+def simulated(value, corner_offset=0.0):
+    """Simulated rows of a column's grid, the far corner moved by corner_offset."""
+    points = []
+    for slew, load, _ in characterise.grid("column", estimate=lambda slew, load: 2.0):
+        row = {"slew": slew, "load": load}
+        for key in characterise.QUANTITIES:
+            row[key] = value(slew, load)
+        if (slew, load) == (characterise.SLEWS[-1], characterise.LOADS[-1]):
+            row["delay_rise"] += corner_offset
+        points.append(row)
+    return {"points": points}
+
+
+def test_column_grid_is_its_row_its_column_and_far_corner():
+    pairs = [(slew, load) for slew, load, _ in characterise.grid("column", estimate=lambda slew, load: 2.0)]
+    assert len(pairs) == len(characterise.SLEWS) + len(characterise.LOADS)
+    assert (characterise.SLEWS[-1], characterise.LOADS[-1]) in pairs
+
+
+@pytest.mark.parametrize("value", [lambda slew, load: 1.5 + slew / 3 + 20 * load,
+                                   lambda slew, load: 1.5 + 20 * slew + load / 3])
+def test_separable_column_composes_every_point(value):
+    result = characterise.compose(simulated(value))
+    assert len(result["points"]) == len(characterise.SLEWS) * len(characterise.LOADS)
+    for row in result["points"]:
+        assert row["delay_fall"] == pytest.approx(value(row["slew"], row["load"]))
+
+
+@pytest.mark.parametrize("offset, passes", [(0.004, True), (-0.004, True), (0.0125, False), (-0.0125, False)])
+def test_far_corner_must_agree_with_the_composed_value(offset, passes):
+    value = lambda slew, load: 1.5 + slew / 3 + 20 * load
+    # the far corner composes to 1.5 + 0.64/3 + 0.4 = 2.113 ns, so 0.5 % is about 0.0106 ns
+    if passes:
+        characterise.compose(simulated(value, offset))
+    else:
+        with pytest.raises(CharacteriseError, match="delay_rise .* more than 0.5% apart"):
+            characterise.compose(simulated(value, offset))

@@ -42,12 +42,23 @@ Two commands do all the set-up on a fresh machine and run the work.
 | `make` | the main job: builds the venv and every view from source and runs `signoff run signoff/uprise.toml` whole |
 | `make check` | the tests: pytest, a rebuild of every view, the whole sign-off run, then prints `signoff/pending` |
 
-CI runs `bash .ci/run`, which checks the tools and calls `make check`. Other targets are
-`make mag`, `make schematics`, `make lef`, `make verilog`, `make views`, `make install-views`
-(copies build/views into views/ for a commit), `make extract`, `make trial` (drc and lvs of the
-trial cells, also run by `make check`) and `make junctions` (the entry edge and exit load of each
-final column and its per-slice rise and fall delays at both corners, one ngspice run per
-column, pin and corner).
+CI runs `bash .ci/run`, which checks the tools and calls `make check`. The other targets are
+listed below.
+
+| target | does |
+|---|---|
+| `make mag`, `make schematics`, `make lef` | layout, schematic SPICE and LEF of every cell |
+| `make extract` | `signoff extract`: the RC netlists that characterisation and the benches simulate |
+| `make liberty` | Liberty at tt_025C_1v80 and ss_100C_1v60 for every cell, one ngspice session per cell and corner |
+| `make verilog` | Verilog with `specify` delays taken from the committed Liberty |
+| `make views`, `make install-views` | all of the above, and a copy of build/views into views/ for a commit |
+| `make datasheet` | doc/datasheet.rst from the committed Liberty |
+| `make trial` | drc and lvs of the trial cells, also run by `make check` |
+| `make junctions` | entry edge, exit load and per-slice delays of each final column at both corners |
+| `make irsim` | the kit's IRSIM seed resistances beside ngspice VDD/Idsat |
+
+The Liberty, its characterisation and the datasheet are described in `doc/liberty.rst` and
+`doc/datasheet.rst`, and the IRSIM table in `doc/irsim.rst`.
 
 ## Tools
 
