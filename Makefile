@@ -64,7 +64,7 @@ extract: mag schematics
 # Datasheet from the committed Liberty; RUN names the command and commit that made it
 datasheet: venv
 	$(PY) -m uprise.datasheet --lib views/lib --out doc/datasheet.rst \
-	    --run "$${RUN:-make liberty at commit $$(git rev-parse --short HEAD)}"
+	    --run "$${RUN:-\`\`make liberty\`\` at commit $$(git rev-parse --short HEAD)}"
 
 # The kit's IRSIM seed resistances beside ngspice VDD/Idsat
 irsim: venv

@@ -56,9 +56,9 @@ file is from the corner.
 3 Results
 =========
 
-The figures below come from ``.venv/bin/python -m uprise.irsim --out build/irsim`` at commit
-0fa0c9d, with the uncommitted irsim files on top of it. The IRSIM columns are the kit's static
-resistances and the ngspice columns are VDD/Idsat, all in ohm. P/N is R_p over R_n.
+The figures below come from ``make irsim`` (``python -m uprise.irsim --out build/irsim``) at commit
+c18b301. The IRSIM columns are the kit's static resistances and the ngspice columns are VDD/Idsat,
+all in ohm. P/N is R_p over R_n.
 
 =============  =====  ======================  =======  =======  =====  =======  =======  =====
 corner         role   IRSIM file              IRSIM    IRSIM    IRSIM  ngspice  ngspice  ngspice

@@ -1,6 +1,6 @@
-=========================
+==========================
 Uprise Liberty and Verilog
-=========================
+==========================
 
 1 Characterisation
 ==================
@@ -10,11 +10,15 @@ Every library cell is characterised at tt_025C_1v80 and ss_100C_1v60 by ``uprise
 models at the corner's process and temperature. Each cell and corner is one ngspice session with
 one thread, in its own folder under ``build/characterise``, and a pool of ``nproc`` workers takes
 the sessions. A session first finds the leakage at two operating points (A low, A high) and then
-runs one transient per grid point, so the models are loaded once per session. The Liberty goes to
-``views/lib/uprise__CORNER.lib``, one library per corner.
+runs two transients per grid point, so the models are loaded once per session. The Liberty goes
+to ``views/lib/uprise__CORNER.lib``, one library per corner.
 
-A is driven by a straight ramp, up and then down half a period later, and X carries a capacitor
-as its load. The thresholds and the grid of every table are given below.
+Each edge starts from the rest state before it: A is held at one rail, the operating point is
+found, and A is driven to the other rail by a straight ramp. X carries a capacitor as its load.
+Rest states matter in the stacked cells, because the middle node of an off stack drifts after an
+edge. A uprise_dly4_stk_1 at ss_100C_1v60 (0.16 ns, 0.0025 pF) fell in 699.2 ps after 2.3 ns with
+A high, 706.0 ps after 20 ns and 716.6 ps from rest, and signoff's arcs check, which also starts
+from rest, found 716.9 ps. The thresholds and the grid of every table are given below.
 
 ==================  =====================================================================
 item                value
@@ -41,10 +45,10 @@ cell_rise, fall      delay of X's rising and falling edge
 rise, fall           transition of X's rising and falling edge
 transition
 A capacitance        charge that A's source gives over the rising edge and takes back over the
-                     falling edge, over VDD, at 0.04 ns and 0.0025 pF; the two must agree within 2 %
+                     falling edge, over VDD, at 0.04 ns and 0.0025 pF, which must agree within 2 %
 leakage              VDD times the current from VPWR with A low and with A high, and their mean as
                      the cell's figure
-rise_power,          energy that VPWR gives over the edge's half period, less the leakage over it,
+rise_power,          energy that VPWR gives over the edge's transient, less the leakage over it,
 fall_power           and on the rising edge less the load's C V^2, which VPWR also gives
 ===================  ==============================================================================
 
@@ -65,9 +69,9 @@ is composed as v(s, 0.0025) + v(0.04, C) - v(0.04, 0.0025). The far corner is co
 must agree with its simulation within 0.5 % for delays and transitions and 2 % for energies, or
 the run fails.
 
-The half period of a column's pulse is the input ramp, 1.15 times the delay that its cells add up
-to at that point (eight slices at the reference point, the entry buffer at the input edge and the
-exit buffer at the load) and 0.5 ns. The columns run with a 10 ps step, and the cells with 1 ps.
+Each edge's transient of a column lasts for the input ramp, 1.15 times the delay that its cells
+add up to at that point (eight slices at the reference point, the entry buffer at the input edge
+and the exit buffer at the load) and 0.5 ns. The columns run with a 10 ps step, and the cells with 1 ps.
 On a column of std_1 at tt the 10 ps step moved the delay by 5.6 ps of 1500 ps and the transition
 by 0.5 ps of 46 ps against a 2 ps step.
 
@@ -83,4 +87,22 @@ the rails only.
 5 Sign-off
 ==========
 
-RUN_RESULTS
+The Liberty passes signoff's liberty check (OpenSTA and Yosys read it, its pins, areas and
+senses agree with the other views, every specify delay lies in its tables) and its arcs check,
+which simulates the same netlists again at one grid point of every table, at the sharpest bend,
+and for pin capacitance, leakage and energy. The largest differences that ``signoff run
+signoff/uprise.toml --only liberty,arcs`` found on the Liberty of commit COMMIT are given below.
+
+===================  =================================================================
+figure               largest difference against signoff's own simulation
+===================  =================================================================
+delay                0.32 %, 5 ps (uprise_col8_std_1, fall, tt, at the 10 ps step)
+transition           1.42 %, 0.6 ps (uprise_col8_stk_1, fall, tt, at the 10 ps step)
+A capacitance        0.59 %
+energy, rise + fall  0.99 %
+leakage              equal at gmin = 1e-15 S, in every leakage item
+===================  =================================================================
+
+In a clean-clone CI run on 8 cores at commit COMMIT, ``make liberty`` took about 290 s of wall
+time and 17 min of processor time, most of it in the columns (std 50 s, cap 110 s and stk 160 to
+230 s per corner), and the arcs check took 70 to 80 s.

@@ -32,7 +32,7 @@ def test_worked_output_by_hand():
 
 @pytest.mark.parametrize("name, match", [("garbled.out", "cannot read ngspice line"),
                                          ("failed_measure.out", "a measure failed"),
-                                         ("missing_point.out", "point 1 is missing")])
+                                         ("missing_point.out", "no fall of grid point 1")])
 def test_garbled_or_short_output_fails(name, match):
     with pytest.raises(CharacteriseError, match=match):
         read(name)
@@ -116,9 +116,10 @@ def test_column_estimate_takes_the_input_edge_at_entry_and_the_load_at_exit():
 def test_deck_sets_every_grid_point():
     text = characterise.deck(CASES / "worked.out", "uprise_dly4_std_1", "ss_100C_1v60",
                              characterise.grid("cell"), 1)
-    assert text.count("\ntran 1p ") == len(characterise.SLEWS) * len(characterise.LOADS)
+    assert text.count("\ntran 1p ") == 2 * len(characterise.SLEWS) * len(characterise.LOADS)
+    assert text.count("alter @va[pulse] = [ 1.6 0 5.000000e-11 ") == len(characterise.SLEWS) * len(characterise.LOADS)
     assert "alter cload = 0.02p" in text and "vvpwr vpwr 0 1.6" in text
-    assert "\nunlet delay_rise" in text
+    assert "\necho fall 23 $&delay_fall $&slew_fall $&charge_fall $&input_fall\n" in text
 
 
 # ============================================================================

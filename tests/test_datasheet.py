@@ -18,7 +18,7 @@ def test_every_cell_has_a_table_read_at_the_reference_point(library):
     assert "tpLH               ps    65.0          130.0" in text
     assert "A capacitance      fF    2.550         2.550" in text
     assert "leakage  nW    2e-06         2e-06" in text
-    assert "make liberty at commit nokit00" in text
+    assert "make liberty at commit nokit00" in " ".join(text.split())
 
 
 def test_missing_corner_and_missing_cell_fail(library):

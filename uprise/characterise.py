@@ -49,7 +49,7 @@ AGREE = {"time": 0.005, "energy": 0.02}
 
 
 def window(kind, slew, estimate=None):
-    """Half period of the input pulse, ns: the ramp, the cell's delay and its settling.
+    """Length of each edge's transient after START, ns: the ramp, the cell's delay and its settling.
 
     estimate is a column's delay in ns at this point, from its cells.
     """
@@ -65,13 +65,16 @@ def window(kind, slew, estimate=None):
 # Deck
 # ============================================================================
 
-NAMES = ("delay_rise", "delay_fall", "slew_rise", "slew_fall",
-         "charge_rise", "charge_fall", "input_rise", "input_fall")
+EDGE_NAMES = {edge: tuple(f"{name}_{edge}" for name in ("delay", "slew", "charge", "input"))
+              for edge in ("rise", "fall")}
 
 def deck(netlist, cell, corner, points, step, header=None):
-    """One session: two operating points for leakage, then one tran per grid point.
+    """One session: two operating points for leakage, then two trans per grid point.
 
-    points is a list of (slew ns, load pF, half period ns).
+    points is a list of (slew ns, load pF, window ns). Each edge starts
+    from the rest state before it, because the middle node of an off stack
+    drifts after an edge: a stk_1 slice at ss fell 7 ps slower after 20 ns
+    high than after 2 ns.
     """
     process, temp, vdd = spice.CORNERS[corner]
     half_vdd, low, high = vdd / 2, LOW * vdd, HIGH * vdd
@@ -82,7 +85,7 @@ def deck(netlist, cell, corner, points, step, header=None):
         "",
         f"vvpwr vpwr 0 {vdd:g}",
         "vvgnd vgnd 0 0",
-        f"va    a    0 dc 0 pulse({pulse(vdd, *points[0][::2])})",
+        f"va    a    0 pulse({edge(0, 0, 0.02)})",
         f"xdut  a vgnd vpwr x {cell}",
         f"cload x    0 {LOADS[0]}p",
         "",
@@ -91,40 +94,40 @@ def deck(netlist, cell, corner, points, step, header=None):
         "op",
         "let leakage_low = -i(vvpwr)",
         "print leakage_low",
-        f"alter va dc = {vdd:g}",
+        f"alter @va[pulse] = [ {edge(vdd, vdd, 0.02)} ]",
         "op",
         "let leakage_high = -i(vvpwr)",
         "print leakage_high",
-        "alter va dc = 0",
         f"option gmin={GMIN:g}",
     ]
-    for index, (slew, load, half) in enumerate(points):
-        rise_at, fall_at = START, START + half
-        stop = START + 2 * half
+    for index, (slew, load, length) in enumerate(points):
+        stop = f"{START + length:.4f}n"
         lines += [
             "",
-            f"alter @va[pulse] = [ {pulse(vdd, slew, half)} ]",
             f"alter cload = {load}p",
-            f"tran {step}p {stop:.4f}n",
+            f"alter @va[pulse] = [ {edge(0, vdd, slew)} ]",
+            f"tran {step}p {stop}",
             f"meas tran delay_rise trig v(a) val={half_vdd:g} rise=1 targ v(x) val={half_vdd:g} rise=1",
-            f"meas tran delay_fall trig v(a) val={half_vdd:g} fall=1 targ v(x) val={half_vdd:g} fall=1",
             f"meas tran slew_rise trig v(x) val={low:g} rise=1 targ v(x) val={high:g} rise=1",
+            f"meas tran charge_rise integ i(vvpwr) from={START:.4f}n to={stop}",
+            f"meas tran input_rise integ i(va) from={START:.4f}n to={stop}",
+            f"echo rise {index} " + " ".join(f"$&{name}" for name in EDGE_NAMES["rise"]),
+            f"alter @va[pulse] = [ {edge(vdd, 0, slew)} ]",
+            f"tran {step}p {stop}",
+            f"meas tran delay_fall trig v(a) val={half_vdd:g} fall=1 targ v(x) val={half_vdd:g} fall=1",
             f"meas tran slew_fall trig v(x) val={high:g} fall=1 targ v(x) val={low:g} fall=1",
-            f"meas tran charge_rise integ i(vvpwr) from={rise_at:.4f}n to={fall_at:.4f}n",
-            f"meas tran charge_fall integ i(vvpwr) from={fall_at:.4f}n to={stop:.4f}n",
-            f"meas tran input_rise integ i(va) from={rise_at:.4f}n to={fall_at:.4f}n",
-            f"meas tran input_fall integ i(va) from={fall_at:.4f}n to={stop:.4f}n",
-            f"echo point {index} " + " ".join(f"$&{name}" for name in NAMES),
-            "unlet " + " ".join(NAMES),
+            f"meas tran charge_fall integ i(vvpwr) from={START:.4f}n to={stop}",
+            f"meas tran input_fall integ i(va) from={START:.4f}n to={stop}",
+            f"echo fall {index} " + " ".join(f"$&{name}" for name in EDGE_NAMES["fall"]),
         ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def pulse(vdd, slew, half):
-    """A straight ramp up at START and down half a period later, as ngspice pulse values."""
+def edge(start, end, slew):
+    """ngspice pulse values of one straight ramp at START from start to end volts, held after it."""
     ramp = slew * RAMP * 1e-9
-    return f"0 {vdd:g} {START * 1e-9:.6e} {ramp:.6e} {ramp:.6e} {half * 1e-9 - ramp:.6e} {2 * half * 1e-9:.6e}"
+    return f"{start:g} {end:g} {START * 1e-9:.6e} {ramp:.6e} {ramp:.6e} 1 2"
 
 
 # ============================================================================
@@ -132,33 +135,38 @@ def pulse(vdd, slew, half):
 # ============================================================================
 
 def read(text, count):
-    """The two leakages, then one line per grid point holding its eight values.
+    """The two leakages, then a line per grid point and edge holding that edge's four values.
 
-    A failed measure leaves its value out of the point's line, because every
-    value is unset after its line is printed.
+    Every tran starts a new plot of ngspice, so a measure that failed leaves
+    its value out of the line instead of repeating an earlier one.
     """
     values = {}
     for name in ("leakage_low", "leakage_high"):
         values[name] = single(text, name)
 
     found = {}
-    for line in re.findall(r"^point .*$", text, re.M):
+    for line in re.findall(r"^(?:rise|fall) .*$", text, re.M):
         fields = line.split()
+        edge = fields[0]
         try:
             index = int(fields[1])
             numbers = [spice.number(field) for field in fields[2:]]
         except (ValueError, IndexError):
             raise CharacteriseError(f"cannot read ngspice line {line!r}") from None
-        if len(numbers) != len(NAMES):
-            raise CharacteriseError(f"grid point {index} has {len(numbers)} values, not {len(NAMES)}: "
-                                    "a measure failed")
-        if index in found:
-            raise CharacteriseError(f"ngspice printed grid point {index} twice")
-        found[index] = dict(zip(NAMES, numbers))
-    missing = [index for index in range(count) if index not in found]
-    if missing or len(found) != count:
-        raise CharacteriseError(f"ngspice printed {len(found)} grid points, not {count}"
-                                + (f"; point {missing[0]} is missing" if missing else ""))
+        names = EDGE_NAMES[edge]
+        if len(numbers) != len(names):
+            raise CharacteriseError(f"grid point {index} has {len(numbers)} values of its {edge}, not "
+                                    f"{len(names)}: a measure failed")
+        point = found.setdefault(index, {})
+        if names[0] in point:
+            raise CharacteriseError(f"ngspice printed the {edge} of grid point {index} twice")
+        point.update(zip(names, numbers))
+    for index in range(count):
+        for edge, names in EDGE_NAMES.items():
+            if names[0] not in found.get(index, {}):
+                raise CharacteriseError(f"ngspice printed no {edge} of grid point {index}")
+    if len(found) != count:
+        raise CharacteriseError(f"ngspice printed {len(found)} grid points, not {count}")
     values["points"] = [found[index] for index in range(count)]
     return values
 
@@ -190,7 +198,7 @@ def figures(values, points, vdd):
             raise CharacteriseError(f"VPWR takes {current:g} A back with A {state}, which is not a leakage")
 
     result = {"leakage_nw": {state: current * vdd * 1e9 for state, current in leakage.items()}, "points": []}
-    for (slew, load, half), point in zip(points, values["points"]):
+    for (slew, load, length), point in zip(points, values["points"]):
         row = {"slew": slew, "load": load}
         for edge in ("rise", "fall"):
             delay, transition = point[f"delay_{edge}"], point[f"slew_{edge}"]
@@ -201,7 +209,7 @@ def figures(values, points, vdd):
             row[f"transition_{edge}"] = transition * 1e9
 
         # A high over the rising window, low over the falling one
-        seconds = half * 1e-9
+        seconds = length * 1e-9
         supplied_rise = -point["charge_rise"] * vdd - leakage["high"] * vdd * seconds
         supplied_fall = -point["charge_fall"] * vdd - leakage["low"] * vdd * seconds
         row["energy_rise"] = (supplied_rise - load * 1e-12 * vdd ** 2) * 1e12

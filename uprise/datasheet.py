@@ -2,6 +2,7 @@
 # datasheet.py : writes doc/datasheet.rst from the committed Liberty
 # ----------------------------------------------------------------------------
 import argparse
+import textwrap
 from pathlib import Path
 
 from uprise import liberty, spice, topologies
@@ -70,12 +71,14 @@ def write(libraries, run):
     title = "Uprise datasheet"
     lines = [HEADER, "", "=" * len(title), title, "=" * len(title), "",
              "1 Conditions", "============", "",
-             f"Every figure below is read from the committed Liberty of the library, which {run} wrote at "
-             f"{' and '.join(corners)}. Delays and transitions are given at an input transition of "
-             f"{REFERENCE[0] * 1e3:.0f} ps (20 to 80 %) and a load of {REFERENCE[1] * 1e3:.1f} fF, about one "
-             "slice's own output edge and one slice's A. Delays are taken at 50 % of VDD. The energy of an "
-             "edge is what VPWR supplies over it at the same point, less leakage and, on the rising edge, "
-             "less the load's C V^2. Leakage is the mean over the states of A.", ""]
+             textwrap.fill(
+                 f"Every figure below is read from the committed Liberty of the library, which {run} wrote "
+                 f"at {' and '.join(corners)}. Delays and transitions are given at an input transition of "
+                 f"{REFERENCE[0] * 1e3:.0f} ps (20 to 80 %) and a load of {REFERENCE[1] * 1e3:.1f} fF, about "
+                 "one slice's own output edge and one slice's A. Delays are taken at 50 % of VDD. The energy "
+                 "of an edge is what VPWR supplies over it at the same point, less leakage and, on the rising "
+                 "edge, less the load's C V^2. Leakage is the mean over the states of A. The method is given "
+                 "in the Liberty chapter.", width=100), ""]
     for number, (name, kind) in enumerate(cells(), 2):
         found = []
         for corner in corners:
@@ -84,7 +87,8 @@ def write(libraries, run):
             found.append(figures(libraries[corner]["cells"][name]))
         rows = [[label, unit] + [values[k][2] for values in found] for k, (label, unit, _) in enumerate(found[0])]
         heading = f"{number} {name}"
-        lines += [heading, "=" * len(heading), "", FUNCTIONS[kind] + " Its figures are given below.", ""]
+        lines += [heading, "=" * len(heading), "",
+                  textwrap.fill(FUNCTIONS[kind] + " Its figures are given below.", width=100), ""]
         lines += table(rows, corners) + [""]
     return "\n".join(lines)
 
