@@ -91,7 +91,7 @@ The Liberty passes signoff's liberty check (OpenSTA and Yosys read it, its pins,
 senses agree with the other views, every specify delay lies in its tables) and its arcs check,
 which simulates the same netlists again at one grid point of every table, at the sharpest bend,
 and for pin capacitance, leakage and energy. The largest differences that ``signoff run
-signoff/uprise.toml --only liberty,arcs`` found on the Liberty of commit COMMIT are given below.
+signoff/uprise.toml --only liberty,arcs`` found on the Liberty of commit 0f0939f are given below.
 
 ===================  =================================================================
 figure               largest difference against signoff's own simulation
@@ -103,6 +103,6 @@ energy, rise + fall  0.99 %
 leakage              equal at gmin = 1e-15 S, in every leakage item
 ===================  =================================================================
 
-In a clean-clone CI run on 8 cores at commit COMMIT, ``make liberty`` took about 290 s of wall
+In a clean-clone CI run on 8 cores at commit 0f0939f, ``make liberty`` took about 290 s of wall
 time and 17 min of processor time, most of it in the columns (std 50 s, cap 110 s and stk 160 to
 230 s per corner), and the arcs check took 70 to 80 s.
