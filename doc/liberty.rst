@@ -103,6 +103,6 @@ energy, rise + fall  0.99 %
 leakage              equal at gmin = 1e-15 S, in every leakage item
 ===================  =================================================================
 
-In a clean-clone CI run on 8 cores at commit 0f0939f, ``make liberty`` took about 290 s of wall
-time and 17 min of processor time, most of it in the columns (std 50 s, cap 110 s and stk 160 to
-230 s per corner), and the arcs check took 70 to 80 s.
+In a clean-clone CI run on 8 cores at commit bf9b1f4 (``bash .ci/run``), the liberty step took
+296 s of wall time, most of it in the columns (std 50 s, cap 110 s and stk 160 to 230 s per corner
+in the runs of this chapter), and the arcs check took 88 s of the 141 s of the whole signoff run.
