@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG  := signoff/uprise.toml
 CELLS    = $(shell $(PY) -c "from uprise.layout.__main__ import names; print(' '.join(names()))")
 
-.PHONY: all venv mag schematics lef verilog liberty views install-views extract trial datasheet irsim junctions signoff check test pending clean
+.PHONY: all venv mag schematics lef verilog liberty views install-views extract trial datasheet slices irsim junctions signoff check test pending clean
 
 all: views signoff
 
@@ -65,6 +65,14 @@ extract: mag schematics
 datasheet: venv
 	$(PY) -m uprise.datasheet --lib views/lib --out doc/datasheet.rst \
 	    --run "$${RUN:-\`\`make liberty\`\` at commit $$(git rev-parse --short HEAD)}"
+
+# Own check of the narrowed pull-up fault: every slice of the std_1 column under
+# 5 % at tt. It runs in a copy that may hold no venv, and needs none.
+slices:
+	python3 -m uprise.layout --out build/mag
+	signoff extract $(CONFIG) uprise_col8_std_1
+	python3 -m uprise.bench std_1 --netlist build/extracted/uprise_col8_std_1.spice \
+	    --corner tt_025C_1v80 --vdd 1.8 --out build/slices --check-slices
 
 # The kit's IRSIM seed resistances beside ngspice VDD/Idsat
 irsim: venv

@@ -34,16 +34,18 @@ The first review's findings are given in the table below.
      - serious
      - Kit cells never appear in ``signoff/uprise.toml``. They will live in
        ``signoff/kitref.toml``, run only by ``signoff sim``.
-     - The whole ``signoff run`` in CI, whose configuration lists no kit cell. The test that the
-       bench refuses a C-only netlist comes with the study benches (fourth issue).
+     - The whole ``signoff run`` in CI, whose configuration lists no kit cell, and
+       ``test_netlist_without_a_resistor_is_refused`` in ``tests/test_bench.py``. The kit chains
+       run from ``signoff/kitref.toml`` by ``make kitref``.
    * - R2
      - At ss_100C_1v60 a chain of dlymetal6s6s_1 eats a 4 ns clock's low phase, and one failed
        measure in a shared session voids every topology's figures.
      - serious
      - T = 10 ns at both corners, one session per column per corner, one bench per topology,
        and a lost pulse is the figure lost_at with a failing row.
-     - The rows ``*_lost_at`` at both corners, written now. The lost-pulse test case and the ss
-       kit runs come with the study benches (fourth issue).
+     - The rows ``*_lost_at`` of std_1, stk_1 and cap_1 at both corners in every ``signoff run``,
+       ``test_lost_pulse_is_a_figure`` in ``tests/test_bench.py`` and the ss runs of every kit
+       chain in ``make kitref`` (kit reference chapter).
    * - R3
      - A lone slice with p diffusion 0.135 um from a y edge fails diff/tap.8, and a poly contact
        at half its spacing sits 0.22 um from the next slice's p diffusion.
@@ -76,7 +78,9 @@ The first review's findings are given in the table below.
      - minor
      - duty_change = 100 x pulse_change / T, both in ps, and the identity
        pulse_change = -8 x rise_minus_fall is held by the rows ``*_identity_error``.
-     - The rows are written. The unit test with a worked case comes with the study benches.
+     - ``test_worked_column_by_hand`` in ``tests/test_bench.py`` (a 10 ps pulse change over 10 ns
+       reads -0.1 points), and the rows ``*_identity_error`` of std_1, stk_1 and cap_1 in every
+       ``signoff run``.
    * - R8
      - The kit chains need clkbuf_1, which came after the study. The kit has no drive-2 dlygate
        or dlymetal cells. The narrowed pull-up patch stops applying once buffers join the column.
@@ -107,7 +111,8 @@ The second review's cases are given in the table below, with what was done for e
      - Each topology's bench also runs the column with a sky130_fd_sc_hd__inv_1 input and 1 fF on
        every tap, and the row ``*_imbalance_loaded`` holds it to 5 % at tt. The std slice is
        sized stage by stage (P/N 2.6), which keeps both runs balanced.
-     - The rows ``*_imbalance_loaded``, written now and pending until the study benches exist.
+     - The rows ``*_imbalance_loaded`` of std_1, stk_1 and cap_1 at tt in every ``signoff run``
+       (1.03 %, 1.55 % and 0.77 % in ``signoff run --only spec`` before commit of the benches).
    * - S2
      - delay_per_um2 has no balance term, and every slice has the frame's area, so the ranking
        neither rewards balance nor shows the area that stacks or caps need.

@@ -57,6 +57,42 @@ def probe(name, ports, text):
     return f"v(xdut.{name.lower()})"
 
 
+def measures(probes, vdd, prefix="", stop=STOP):
+    """Crossings, swing and edges of every tap, and the second readings of slice 4."""
+    half = vdd / 2
+    lines = []
+    # Every tap is read at the crossing of A's third edge, counted from time 0, so
+    # a column slower than half a period still pairs its edges. The simulation
+    # runs a fourth period to let that edge reach X. Crossings are printed
+    # relative to START, because ngspice gives an absolute time only six digits
+    # and would round a 20 ns crossing to 0.1 ps.
+    low, high = LOW * vdd, HIGH * vdd
+    for index, node in enumerate(probes):
+        lines += [
+            f".meas tran {prefix}rise{index}   trig at={START:g} targ {node} val={half:g} rise={PERIODS}",
+            f".meas tran {prefix}fall{index}   trig at={START:g} targ {node} val={half:g} fall={PERIODS}",
+            f".meas tran {prefix}peak{index}   max {node} from={START:g} to={stop:g}",
+            f".meas tran {prefix}trough{index} min {node} from={START:g} to={stop:g}",
+            f".meas tran {prefix}up{index}     trig {node} val={low:g} rise={PERIODS} "
+            f"targ {node} val={high:g} rise={PERIODS}",
+            f".meas tran {prefix}down{index}   trig {node} val={high:g} fall={PERIODS} "
+            f"targ {node} val={low:g} fall={PERIODS}",
+        ]
+
+    # second reading of one slice, by ngspice's own trigger and target
+    before, after = probes[CHECKED - 1], probes[CHECKED]
+    for edge, sense in (("tplh", "rise"), ("tphl", "fall")):
+        lines.append(f".meas tran {prefix}check_{edge} trig {before} val={half:g} {sense}={PERIODS} "
+                     f"targ {after} val={half:g} {sense}={PERIODS}")
+
+    # second reading of one tap's edges, from its own 20 and 80 % crossings
+    for level, value in (("low", low), ("high", high)):
+        for sense in ("rise", "fall"):
+            lines.append(f".meas tran {prefix}{level}_{sense} trig at={START:g} targ {before} val={value:g} "
+                         f"{sense}={PERIODS}")
+    return lines
+
+
 def deck(netlist, cell, ends, vdd, header=None):
     text = netlist.read_text()
     ports = subckt_ports(text, cell)
@@ -78,35 +114,7 @@ def deck(netlist, cell, ends, vdd, header=None):
         f".tran {STEP:g} {STOP:g} 0 {STEP:g}",
     ]
 
-    # Every tap is read at the crossing of A's third edge, counted from time 0, so
-    # a column slower than half a period still pairs its edges. The simulation
-    # runs a fourth period to let that edge reach X. Crossings are printed
-    # relative to START, because ngspice gives an absolute time only six digits
-    # and would round a 20 ns crossing to 0.1 ps.
-    low, high = LOW * vdd, HIGH * vdd
-    for index, node in enumerate(probes):
-        lines += [
-            f".meas tran rise{index}   trig at={START:g} targ {node} val={half:g} rise={PERIODS}",
-            f".meas tran fall{index}   trig at={START:g} targ {node} val={half:g} fall={PERIODS}",
-            f".meas tran peak{index}   max {node} from={START:g} to={STOP:g}",
-            f".meas tran trough{index} min {node} from={START:g} to={STOP:g}",
-            f".meas tran up{index}     trig {node} val={low:g} rise={PERIODS} "
-            f"targ {node} val={high:g} rise={PERIODS}",
-            f".meas tran down{index}   trig {node} val={high:g} fall={PERIODS} "
-            f"targ {node} val={low:g} fall={PERIODS}",
-        ]
-
-    # second reading of one slice, by ngspice's own trigger and target
-    before, after = probes[CHECKED - 1], probes[CHECKED]
-    for edge, sense in (("tplh", "rise"), ("tphl", "fall")):
-        lines.append(f".meas tran check_{edge} trig {before} val={half:g} {sense}={PERIODS} "
-                     f"targ {after} val={half:g} {sense}={PERIODS}")
-
-    # second reading of one tap's edges, from its own 20 and 80 % crossings
-    for level, value in (("low", low), ("high", high)):
-        for sense in ("rise", "fall"):
-            lines.append(f".meas tran {level}_{sense} trig at={START:g} targ {before} val={value:g} "
-                         f"{sense}={PERIODS}")
+    lines += measures(probes, vdd)
     return "\n".join(lines + [".end", ""])
 
 
@@ -118,17 +126,17 @@ def read_measurements(text):
     return spice.read_measurements(text, EdgeError)
 
 
-def taps(values, names):
+def taps(values, names, prefix=""):
     """A crossing may be missing where the pulse is lost, a peak or trough never."""
     result = []
     for index, name in enumerate(names):
         tap = {"name": name}
         for key in ("peak", "trough"):
-            if f"{key}{index}" not in values:
-                raise EdgeError(f"ngspice printed no {key}{index} (tap {name})")
-            tap[key] = values[f"{key}{index}"]
+            if f"{prefix}{key}{index}" not in values:
+                raise EdgeError(f"ngspice printed no {prefix}{key}{index} (tap {name})")
+            tap[key] = values[f"{prefix}{key}{index}"]
         for key in ("rise", "fall", "up", "down"):
-            tap[key] = values.get(f"{key}{index}")
+            tap[key] = values.get(f"{prefix}{key}{index}")
         result.append(tap)
     return result
 
@@ -208,11 +216,11 @@ def transitions(column):
     return result
 
 
-def second_reading(values, result):
+def second_reading(values, result, prefix=""):
     """The slice's delays from tap differences must equal ngspice's own trigger-target delays."""
     worst = 0.0
     for edge in ("tplh", "tphl"):
-        name = f"check_{edge}"
+        name = f"{prefix}check_{edge}"
         if name not in values:
             raise EdgeError(f"ngspice printed no {name}")
         row = result["slices"][CHECKED - 1]
@@ -224,6 +232,7 @@ def second_reading(values, result):
 
     row = result["slices"][CHECKED - 1]
     for edge, first, second in (("input_up", "low_rise", "high_rise"), ("input_down", "high_fall", "low_fall")):
+        first, second = prefix + first, prefix + second
         for name in (first, second):
             if name not in values:
                 raise EdgeError(f"ngspice printed no {name}")

@@ -255,3 +255,16 @@ def lookup(table_read, slew, load):
     except ValueError:
         raise LibertyError(f"{slew} ns, {load} pF is not a grid point of the table") from None
     return table_read["values"][i][j]
+
+
+def interpolate(table_read, slew, load):
+    """Bilinear within the grid; a point outside it is refused."""
+    slews, loads, values = table_read["index_1"], table_read["index_2"], table_read["values"]
+    if not (slews[0] <= slew <= slews[-1] and loads[0] <= load <= loads[-1]):
+        raise LibertyError(f"{slew} ns, {load} pF lies outside the table's grid")
+    i = max(k for k in range(len(slews) - 1) if slews[k] <= slew) if slew < slews[-1] else len(slews) - 2
+    j = max(k for k in range(len(loads) - 1) if loads[k] <= load) if load < loads[-1] else len(loads) - 2
+    u = (slew - slews[i]) / (slews[i + 1] - slews[i])
+    v = (load - loads[j]) / (loads[j + 1] - loads[j])
+    return ((1 - u) * (1 - v) * values[i][j] + u * (1 - v) * values[i + 1][j]
+            + (1 - u) * v * values[i][j + 1] + u * v * values[i + 1][j + 1])

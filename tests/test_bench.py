@@ -1,0 +1,184 @@
+# ----------------------------------------------------------------------------
+# test_bench.py : study bench netlists, figures and second readings
+# ----------------------------------------------------------------------------
+from pathlib import Path
+
+import pytest
+
+from uprise import bench, edges, topologies
+from uprise.bench import BenchError
+from uprise.edges import EdgeError
+
+CASES = Path(__file__).parent / "cases" / "bench"
+VDD = 1.8
+
+
+def values(tplh, tphl, peaks=None, copies=("u", "l"), edges_ps=(40.0, 36.0)):
+    """ngspice's measures of the bench for per-slice delays in ps, A rising at 50 ps and falling at 5050 ps."""
+    rise, fall = [50.0], [5050.0]
+    for up, down in zip(tplh, tphl):
+        rise.append(rise[-1] + up)
+        fall.append(fall[-1] + down)
+    peaks = peaks or [VDD] * len(rise)
+    result = {"charge": -5e-13, "leakage": 1e-9}
+    for copy in copies:
+        # ngspice's own reading of slice 4 and of the edges of its input tap
+        result.update({f"{copy}_check_tplh": tplh[3] * 1e-12 if len(tplh) > 3 else 0.0,
+                       f"{copy}_check_tphl": tphl[3] * 1e-12 if len(tphl) > 3 else 0.0,
+                       f"{copy}_low_rise": 0.0, f"{copy}_high_rise": edges_ps[0] * 1e-12,
+                       f"{copy}_high_fall": 0.0, f"{copy}_low_fall": edges_ps[1] * 1e-12})
+    for copy in copies:
+        for index, (up, down, peak) in enumerate(zip(rise, fall, peaks)):
+            result[f"{copy}_peak{index}"] = peak
+            result[f"{copy}_trough{index}"] = 0.0
+            if peak > VDD / 2:
+                result.update({f"{copy}_rise{index}": up * 1e-12, f"{copy}_fall{index}": down * 1e-12,
+                               f"{copy}_up{index}": edges_ps[0] * 1e-12, f"{copy}_down{index}": edges_ps[1] * 1e-12})
+    return result
+
+
+def figures(found):
+    return bench.figures(found, VDD, 26.588, 5.52 * 3.40, 80.0)
+
+
+# ============================================================================
+# Netlists
+# ============================================================================
+
+def test_netlist_without_a_resistor_is_refused():
+    bench.require_resistors((CASES / "column.spice").read_text())
+    with pytest.raises(BenchError, match="no resistor"):
+        bench.require_resistors((CASES / "c_only.spice").read_text())
+
+
+def test_taps_become_ports_after_the_column_ports():
+    text = bench.with_taps((CASES / "column.spice").read_text(), "uprise_col8_std_1", "dut")
+    assert text.startswith(".subckt dut A VGND VPWR X t0 t1 t2 t3 t4 t5 t6 t7 t8\n")
+    assert text.rstrip().endswith(".ends dut")
+    assert "Rw9 t8 X 10" in text
+
+
+@pytest.mark.parametrize("name, cell, match", [("no_t4.spice", "uprise_col8_std_1", "no net t4"),
+                                               ("column.spice", "uprise_col8_nokit_1", "no .subckt")])
+def test_column_without_its_taps_or_subckt_is_refused(name, cell, match):
+    with pytest.raises(BenchError, match=match):
+        bench.with_taps((CASES / name).read_text(), cell, "dut")
+
+
+def test_kit_chain_puts_eight_cells_between_two_buffers():
+    text = bench.kit_chain((CASES / "kit.spice").read_text(), "sky130_fd_sc_hd__dlygate4sd1_1",
+                           "uprise_clkbuf_1", "dut")
+    lines = text.splitlines()
+    assert lines[1] == "xbuf1 A VGND VPWR t0 uprise_clkbuf_1"
+    assert lines[2] == "xcell1 t0 VGND VGND VPWR VPWR t1 sky130_fd_sc_hd__dlygate4sd1_1"
+    assert lines[9] == "xcell8 t7 VGND VGND VPWR VPWR t8 sky130_fd_sc_hd__dlygate4sd1_1"
+    assert lines[10] == "xbuf2 t8 VGND VPWR X uprise_clkbuf_1"
+    with pytest.raises(BenchError, match="no .subckt sky130_fd_sc_hd__nokit_1"):
+        bench.kit_chain((CASES / "kit.spice").read_text(), "sky130_fd_sc_hd__nokit_1", "uprise_clkbuf_1", "dut")
+
+
+# ============================================================================
+# Figures
+# ============================================================================
+
+def test_worked_column_by_hand():
+    # slice 4 rises 10 ps late; every other slice takes 160 ps both ways
+    tplh = [160.0] * 8
+    tplh[3] = 170.0
+    result = figures(values(tplh, [160.0] * 8))
+    assert result["tplh"] == pytest.approx(161.25)
+    assert result["rise_minus_fall"] == pytest.approx(1.25)
+    assert result["pulse_change"] == pytest.approx(-10.0)
+    assert result["duty_change"] == pytest.approx(-0.1)
+    assert result["identity_error"] == pytest.approx(0.0, abs=1e-9)
+    assert result["imbalance"] == pytest.approx(10 / 165 * 100)
+    assert result["worst_slice"] == 4
+    assert result["balanced"] == 0
+    assert result["balance_area"] == pytest.approx(10 / 165 * 100 * 5.52 * 3.40)
+    assert result["delay_per_um2"] == pytest.approx((161.25 + 160) / 2 / 26.588)
+    # 0.5 pC from 1.8 V less 1 nA over 10 ns, less 80 fJ of buffers, over eight slices
+    assert result["energy"] == pytest.approx((0.5e-12 * 1.8 - 1e-9 * 1.8 * 10e-9) * 1e15 / 8 - 10.0)
+    assert result["slice4_tplh"] == pytest.approx(170.0)
+
+
+@pytest.mark.parametrize("late, balanced", [(8.20, 1), (8.21, 0)])
+def test_balance_just_under_and_over_five_percent(late, balanced):
+    # |diff| / mean reaches 5 % at 8.2051 ps on a 160 ps slice
+    tplh = [160.0] * 8
+    tplh[5] = 160.0 + late
+    result = figures(values(tplh, [160.0] * 8))
+    assert result["balanced"] == balanced
+    assert bench.slices_over(result) == ([] if balanced else [6])
+
+
+@pytest.mark.parametrize("second, sixth, over", [(170.0, 161.0, [2]), (161.0, 170.0, [6])])
+def test_slices_over_the_limit_in_both_orders(second, sixth, over):
+    tplh = [160.0] * 8
+    tplh[1], tplh[5] = second, sixth
+    result = figures(values(tplh, [160.0] * 8))
+    assert bench.slices_over(result) == over
+    assert result["worst_slice"] == over[0]
+
+
+def test_tap_loaded_copy_is_read_where_it_ran():
+    found = values([160.0] * 8, [160.0] * 8, copies=("u",))
+    assert "imbalance_loaded" not in figures(found)
+    assert figures(values([160.0] * 8, [160.0] * 8))["imbalance_loaded"] == pytest.approx(0.0)
+
+
+def test_lost_pulse_is_a_figure():
+    peaks = [VDD] * 5 + [0.5] * 4
+    result = figures(values([160.0] * 8, [150.0] * 8, peaks))
+    assert result["lost_at"] == 5
+    assert "tplh" not in result and "energy" not in result
+    assert [name for name in result if name.endswith("_tplh")] == [f"slice{k}_tplh" for k in range(1, 5)]
+
+
+def test_missing_measures_and_slice_count_fail():
+    found = values([160.0] * 8, [160.0] * 8)
+    del found["charge"]
+    with pytest.raises(BenchError, match="no charge"):
+        figures(found)
+    found = values([160.0] * 7, [160.0] * 7)
+    with pytest.raises(EdgeError, match="no u_peak8"):
+        figures(found)
+
+
+# ============================================================================
+# Areas and second readings
+# ============================================================================
+
+def test_own_width_is_the_first_site_multiple_of_the_chain():
+    assert [bench.own_width(topologies.get(name)) for name in ("std_1", "stk_1", "cap_1")] == [5.52, 6.9, 7.36]
+
+
+@pytest.mark.parametrize("name, match", [("narrow.lef", "not the 7.82"), ("nosize.lef", "no SIZE"),
+                                         ("absent.lef", "no LEF")])
+def test_lef_area_is_the_frame(name, match):
+    assert bench.lef_area(CASES / "frame.lef") == pytest.approx(7.82 * 3.40)
+    with pytest.raises(BenchError, match=match):
+        bench.lef_area(CASES / name)
+
+
+def test_second_readings_against_the_liberty(library):
+    # every table value is 0.016: 16 ps of delay, 16 fJ of energy
+    tt = library("tt_025C_1v80", lambda slew, load: 0.016)
+    tt["vdd"] = VDD
+    found = values([160.0] * 8, [160.0] * 8)
+    result = figures(found)
+    bare = edges.figures(edges.taps(found, bench.TAPS, "u_"), VDD)
+    checks = bench.slice_check(result, bare, tt, "uprise_dly4_std_1", VDD)
+    assert checks["delay_liberty_ratio"] == pytest.approx(160.0 / 16.0)
+    table_energy = 2 * 16.0 + 0.00255 * VDD ** 2 * 1e3
+    assert checks["energy_liberty_ratio"] == pytest.approx(result["energy"] / table_energy)
+    # two buffers' rise and fall energy, and the C V^2 of a slice's A and of the 5 fF on X
+    assert bench.buffer_energy(tt) == pytest.approx(4 * 16.0 + (0.00255 + 0.005) * VDD ** 2 * 1e3)
+
+
+def test_unknown_topology_and_missing_netlist_fail(tmp_path):
+    with pytest.raises(BenchError, match="no topology 'nokit_1'"):
+        bench.measure("nokit_1", CASES / "column.spice", VDD, "tt_025C_1v80", tmp_path)
+    with pytest.raises(BenchError, match="no netlist"):
+        bench.measure("std_1", CASES / "absent.spice", VDD, "tt_025C_1v80", tmp_path)
+    with pytest.raises(BenchError, match="no resistor"):
+        bench.measure("std_1", CASES / "c_only.spice", VDD, "tt_025C_1v80", tmp_path)

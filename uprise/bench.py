@@ -1,0 +1,354 @@
+# ----------------------------------------------------------------------------
+# bench.py : study bench of a column at one corner
+# ----------------------------------------------------------------------------
+import argparse
+import json
+import os
+import re
+from pathlib import Path
+
+from uprise import edges, frame, liberty, spice, topologies
+from uprise.layout import chain, column
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ============================================================================
+# Bench
+# ============================================================================
+
+PERIOD   = edges.PERIOD
+START    = edges.START
+STEP     = 5e-12
+STOP     = START + 1.5 * PERIOD     # the third fall of A reaches X of the slowest column by then
+LOADED   = ("tt_025C_1v80",)      # the tap-loaded copy runs where its row is judged
+LIMIT    = 5.0          # % imbalance, the specification's balance limit
+TAP_LOAD = 1e-15        # beside the input of a sky130_fd_sc_hd__inv_1 on t1 to t7
+INVERTER = "sky130_fd_sc_hd__inv_1"
+TAPS     = [f"t{k}" for k in range(column.SLICES + 1)]
+KIT_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+def require_resistors(text):
+    """The study compares RC extractions only, so a netlist without a resistor is refused."""
+    if not re.search(r"^\s*R\S*\s", text, re.M | re.I):
+        raise BenchError("the netlist holds no resistor, so it is not an RC extraction")
+
+
+def with_taps(text, cell, name):
+    """The column's subckt again as name, with t0 to t8 brought out as ports after A VGND VPWR X."""
+    joined = re.sub(r"\n\+", " ", text)
+    match = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", joined, re.M | re.I)
+    if not match:
+        raise BenchError(f"the netlist holds no .subckt {cell}")
+    ports = match.group(1).split()
+    if [port.upper() for port in ports] != ["A", "VGND", "VPWR", "X"]:
+        raise BenchError(f"{cell} has ports {' '.join(ports)}, not A VGND VPWR X")
+    body = joined[match.end():]
+    end = re.search(rf"^\.ends\b.*$", body, re.M | re.I)
+    if not end:
+        raise BenchError(f".subckt {cell} is not closed")
+    body = body[:end.start()]
+    for tap in TAPS:
+        if not re.search(rf"(?<![\w.]){tap}(?![\w])", body):
+            raise BenchError(f"{cell} has no net {tap}")
+    return f".subckt {name} A VGND VPWR X {' '.join(TAPS)}{body}.ends {name}\n"
+
+
+KIT_PREFIX = "sky130_fd_sc_hd__"
+BUFFER_NETLIST = "build/extracted/{cell}.spice"     # the clock buffer's RC netlist, from make extract
+KIT_LEF = "sky130A/libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
+KIT_PORTS = {"A": "{a}", "X": "{x}", "VGND": "VGND", "VNB": "VGND", "VPB": "VPWR", "VPWR": "VPWR"}
+
+
+def kit_chain(text, kit_cell, buffer, name):
+    """Entry buffer, eight kit cells and exit buffer as one subckt with its taps as ports."""
+    ports = {}
+    for cell in (kit_cell, buffer):
+        found = spice.subckt_ports(text, cell, BenchError)
+        ports[cell] = [port.upper() for port in found]
+    if sorted(ports[kit_cell]) != sorted(KIT_PORTS):
+        raise BenchError(f"{kit_cell} has ports {' '.join(ports[kit_cell])}, not {' '.join(sorted(KIT_PORTS))}")
+    if ports[buffer] != ["A", "VGND", "VPWR", "X"]:
+        raise BenchError(f"{buffer} has ports {' '.join(ports[buffer])}, not A VGND VPWR X")
+    nets = ["A"] + TAPS + ["X"]
+    lines = [f".subckt {name} A VGND VPWR X {' '.join(TAPS)}", f"xbuf1 A VGND VPWR t0 {buffer}"]
+    for k in range(column.SLICES):
+        wired = [KIT_PORTS[port].format(a=nets[k + 1], x=nets[k + 2]) for port in ports[kit_cell]]
+        lines.append(f"xcell{k + 1} {' '.join(wired)} {kit_cell}")
+    lines += [f"xbuf2 t8 VGND VPWR X {buffer}", f".ends {name}", ""]
+    return "\n".join(lines)
+
+
+def kit_file(relative, what):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise BenchError(f"PDK_ROOT is not set, so the kit's {what} cannot be read")
+    path = Path(root) / relative
+    if not path.is_file():
+        raise BenchError(f"no kit {what} at {path}")
+    return path
+
+
+def kit_area(cell):
+    """SIZE of a kit cell in the kit's LEF, um2."""
+    match = re.search(rf"^MACRO {re.escape(cell)}\s*$.*?^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;",
+                      kit_file(KIT_LEF, "LEF").read_text(), re.M | re.S)
+    if not match:
+        raise BenchError(f"the kit's LEF gives no SIZE for {cell}")
+    return float(match.group(1)) * float(match.group(2))
+
+
+def inverter():
+    """The kit's inv_1 subckt, read from its SPICE library."""
+    path = kit_file(KIT_SPICE, "SPICE library")
+    match = re.search(rf"^\.subckt\s+{INVERTER}\b.*?^\.ends\b", path.read_text(), re.M | re.S | re.I)
+    if not match:
+        raise BenchError(f"{path} holds no {INVERTER}")
+    return match.group(0) + "\n"
+
+
+def deck(dut, vdd, header=None, copies=("u", "l")):
+    """Copies of the column on one clock: bare taps (u) and taps each loaded by an inv_1 input and 1 fF (l)."""
+    ramp, high = edges.RAMP, PERIOD / 2 - edges.RAMP
+    lines = [
+        "* study bench, bare and tap-loaded columns",
+        *spice.model_lines(BenchError, header),
+        dut,
+        inverter(),
+        f"vvpwr_u vpwr_u 0 {vdd:g}",
+        f"vvpwr_l vpwr_l 0 {vdd:g}",
+        f"vvpwr_i vpwr_i 0 {vdd:g}",
+        "vvgnd   vgnd   0 0",
+        f"vclk    a      0 pulse(0 {vdd:g} 0 {ramp:g} {ramp:g} {high:g} {PERIOD:g})",
+    ]
+    for copy in copies:
+        taps = " ".join(f"{copy}_{tap}" for tap in TAPS)
+        lines += [f"x{copy} a vgnd vpwr_{copy} {copy}_x {taps} dut", f"cload_{copy} {copy}_x 0 {edges.LOAD:g}"]
+    for tap in TAPS[1:-1] if "l" in copies else ():
+        lines += [f"xinv_{tap} l_{tap} vgnd vgnd vpwr_i vpwr_i inv_{tap} {INVERTER}", f"ctap_{tap} l_{tap} 0 {TAP_LOAD:g}"]
+    lines += ["", f".tran {STEP:g} {STOP:g} 0 {STEP:g}"]
+    for copy in copies:
+        probes = ["v(a)"] + [f"v({copy}_{tap})" for tap in TAPS] + [f"v({copy}_x)"]
+        lines += edges.measures(probes[1:-1], vdd, prefix=f"{copy}_", stop=STOP)
+    lines += [
+        "* supply charge over the third period, and the leakage at time 0 with A low",
+        f".meas tran charge integ i(vvpwr_u) from={START:g} to={START + PERIOD:g}",
+        ".meas tran leakage find i(vvpwr_u) at=0",
+        ".end", "",
+    ]
+    return "\n".join(lines)
+
+
+# ============================================================================
+# Figures
+# ============================================================================
+
+def own_width(topology):
+    """First multiple of a site that holds the cell's chain."""
+    need = chain.need(topology)
+    sites = -(-round(need * 1000) // round(frame.SITE * 1000))
+    return round(sites * frame.SITE, 3)
+
+
+def figures(values, vdd, area, own_area, energy_ends):
+    """The study's figures of one corner, from both copies of the column.
+
+    energy_ends is what the two buffers and X's load take per period, in fJ.
+    """
+    names = TAPS
+    bare = edges.figures(edges.taps(values, names, "u_"), vdd)
+    loaded = edges.figures(edges.taps(values, names, "l_"), vdd) if "l_peak0" in values else None
+    result = {"lost_at": bare["lost_at"]}
+    per_slice = {}
+    for row in bare["slices"]:
+        per_slice[f"slice{row['slice']}_tplh"] = row["tplh"]
+        per_slice[f"slice{row['slice']}_tphl"] = row["tphl"]
+    if bare["lost_at"]:
+        return {**result, **per_slice}
+
+    edges.second_reading(values, bare, "u_")
+    mean = (bare["tplh"] + bare["tphl"]) / 2
+    result.update({
+        "tplh": bare["tplh"],
+        "tphl": bare["tphl"],
+        "rise_minus_fall": bare["rise_minus_fall"],
+        "pulse_change": bare["pulse_change"],
+        "duty_change": 100 * bare["pulse_change"] / (PERIOD * 1e12),
+        "identity_error": bare["identity_error"],
+        "imbalance": bare["imbalance"],
+        "worst_slice": bare["worst_slice"],
+        "balanced": int(bare["imbalance"] < LIMIT),
+        "balance_area": bare["imbalance"] * own_area,
+        "delay_per_um2": mean / area,
+    })
+    if loaded is not None and not loaded["lost_at"]:
+        result["imbalance_loaded"] = loaded["imbalance"]
+
+    for name in ("charge", "leakage"):
+        if name not in values:
+            raise BenchError(f"ngspice printed no {name}")
+    supplied = -values["charge"] * vdd - values["leakage"] * vdd * PERIOD
+    result["energy"] = (supplied * 1e15 - energy_ends) / column.SLICES
+    return {**result, **per_slice}
+
+
+# ============================================================================
+# Second readings
+# ============================================================================
+
+def buffer_energy(library):
+    """The entry and exit buffers per period from their Liberty, fJ, with the loads that they charge.
+
+    The entry buffer is read at the nearest grid points to the bench's 60 ps
+    input edge and to a slice's A, and the exit buffer at a slice's output edge
+    and the bench's load on X. Each charges its load once per period.
+    """
+    buffer = topologies.get(topologies.COLUMN_BUFFER).cell
+    tables = library["cells"][buffer]["pins"]["X"]["tables"]
+    slice_a = library["cells"][buffer]["pins"]["A"]["capacitance"]
+    vdd = library["vdd"]
+    total = 0.0
+    for slew, load in ((0.08, 0.0025), (0.04, 0.005)):
+        internal = liberty.lookup(tables["rise_power"], slew, load) + liberty.lookup(tables["fall_power"], slew, load)
+        total += internal * 1e3
+    return total + (slice_a + edges.LOAD * 1e12) * vdd ** 2 * 1e3
+
+
+def slice_check(result, bare, library, slice_cell, vdd):
+    """Inner slices against the slice's own Liberty at their input edge and a slice's A as load.
+
+    The energy is compared with the Liberty's rise and fall energy plus the
+    C V^2 of the next slice's A, which a slice charges once per period.
+    """
+    cell = library["cells"][slice_cell]
+    tables = cell["pins"]["X"]["tables"]
+    load = cell["pins"]["A"]["capacitance"]
+    inner = bare["slices"][1:-1]
+    edge = sum((row["input_up"] + row["input_down"]) / 2 for row in inner) / len(inner) * 1e-3
+    delay = sum((row["tplh"] + row["tphl"]) / 2 for row in inner) / len(inner)
+    table_delay = (liberty.interpolate(tables["cell_rise"], edge, load)
+                   + liberty.interpolate(tables["cell_fall"], edge, load)) / 2 * 1e3
+    table_energy = (liberty.interpolate(tables["rise_power"], edge, load)
+                    + liberty.interpolate(tables["fall_power"], edge, load)) * 1e3 + load * vdd ** 2 * 1e3
+    return {"delay_liberty_ratio": delay / table_delay, "energy_liberty_ratio": result["energy"] / table_energy}
+
+
+def lef_area(path):
+    """SIZE of a LEF macro, which must be the frame."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no LEF at {path}")
+    match = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", path.read_text(), re.M)
+    if not match:
+        raise BenchError(f"{path} gives no SIZE")
+    width, height = float(match.group(1)), float(match.group(2))
+    if abs(width - frame.WIDTH) > 1e-6 or abs(height - frame.HEIGHT) > 1e-6:
+        raise BenchError(f"{path} gives {width} x {height} um, not the {frame.WIDTH} x {frame.HEIGHT} um frame")
+    return width * height
+
+
+# ============================================================================
+# Run
+# ============================================================================
+
+def topology_of(name):
+    try:
+        topology = topologies.get(name)
+    except topologies.TopologyError as error:
+        raise BenchError(str(error)) from None
+    if topology.kind != "slice":
+        raise BenchError(f"{name} is not a delay slice")
+    return topology
+
+
+def measure(name, netlist, vdd, corner, out, header=None, lib=None):
+    """A topology's final column, or a chain of eight kit cells between two clock buffers."""
+    kit = name.startswith(KIT_PREFIX)
+    topology = None if kit else topology_of(name)
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise BenchError(f"no netlist at {netlist}")
+    text = netlist.read_text()
+    require_resistors(text)
+    if kit:
+        buffer = topologies.get(topologies.COLUMN_BUFFER).cell
+        if not re.search(rf"^\.subckt\s+{buffer}\b", text, re.M | re.I):
+            extracted = Path(BUFFER_NETLIST.format(cell=buffer))
+            if not extracted.is_file():
+                raise BenchError(f"no {buffer} in the netlist and none at {extracted}; run make extract")
+            text += "\n" + extracted.read_text()
+            require_resistors(extracted.read_text())
+        dut = text + "\n" + kit_chain(text, name, buffer, "dut")
+    else:
+        dut = with_taps(text, topology.column, "dut")
+    if lib is None or not Path(lib).is_file():
+        raise BenchError(f"no Liberty at {lib}")
+    library = liberty.read(Path(lib).read_text())
+    library["vdd"] = vdd
+    copies = ("u", "l") if corner in LOADED else ("u",)
+    values = spice.read_measurements(spice.run(out, deck(dut, vdd, header, copies), BenchError), BenchError)
+    if kit:
+        area = own_area = kit_area(name)
+    else:
+        area = lef_area(Path("views/lef") / f"{topology.cell}.lef")
+        own_area = own_width(topology) * frame.HEIGHT
+    try:
+        result = figures(values, vdd, area, own_area, buffer_energy(library))
+        if not kit and not result["lost_at"]:
+            bare = edges.figures(edges.taps(values, TAPS, "u_"), vdd)
+            result.update(slice_check(result, bare, library, topology.cell, vdd))
+        return result
+    except edges.EdgeError as error:
+        raise BenchError(str(error)) from None
+
+
+def slices_over(result, limit=LIMIT):
+    """Slices whose own |tplh - tphl| over their mean delay reaches the limit, in %."""
+    over = []
+    for k in range(1, column.SLICES + 1):
+        tplh, tphl = result[f"slice{k}_tplh"], result[f"slice{k}_tphl"]
+        if abs(tplh - tphl) / ((tplh + tphl) / 2) * 100 >= limit:
+            over.append(k)
+    return over
+
+
+def main(argv=None):
+    environment = os.environ
+    parser = argparse.ArgumentParser(prog="python -m uprise.bench")
+    parser.add_argument("topology", help="a slice of the table, such as std_1, or a kit cell by full name")
+    parser.add_argument("--netlist", default=environment.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--header", default=environment.get("SIGNOFF_HEADER"))
+    parser.add_argument("--vdd", type=float, default=environment.get("SIGNOFF_VDD"))
+    parser.add_argument("--corner", default=environment.get("SIGNOFF_CORNER"))
+    parser.add_argument("--out", default=environment.get("SIGNOFF_DIR"))
+    parser.add_argument("--check-slices", action="store_true",
+                        help=f"exit 1 and name the slices that reach {LIMIT:g} % imbalance")
+    args = parser.parse_args(argv)
+    for name in ("netlist", "vdd", "corner", "out"):
+        if getattr(args, name) is None:
+            parser.error(f"--{name} is needed where signoff does not set it")
+    if args.corner not in spice.CORNERS:
+        parser.error(f"unknown corner {args.corner}; the corners are {', '.join(spice.CORNERS)}")
+
+    lib = Path("views/lib") / f"uprise__{args.corner}.lib"
+    try:
+        result = measure(args.topology, args.netlist, float(args.vdd), args.corner, args.out, args.header, lib)
+    except (BenchError, liberty.LibertyError) as error:
+        raise SystemExit(f"bench: {error}") from None
+    Path(args.out, "bench.json").write_text(json.dumps(edges.rounded(result), indent=2) + "\n")
+    for name, value in result.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    if args.check_slices:
+        if result["lost_at"]:
+            raise SystemExit(f"bench: the pulse is lost at tap {result['lost_at']}, so no slice can be judged")
+        over = slices_over(result)
+        if over:
+            raise SystemExit(f"slices at or over {LIMIT:g} %: {' '.join(str(k) for k in over)}")
+        print(f"every slice under {LIMIT:g} %")
+
+
+if __name__ == "__main__":
+    main()
