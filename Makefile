@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG  := signoff/uprise.toml
 CELLS    = $(shell $(PY) -c "from uprise.layout.__main__ import names; print(' '.join(names()))")
 
-.PHONY: all venv mag schematics lef verilog liberty views install-views extract trial datasheet slices irsim junctions signoff check test pending clean
+.PHONY: all venv mag schematics lef verilog liberty views install-views extract trial datasheet slices kitref irsim junctions signoff check test pending clean
 
 all: views signoff
 
@@ -73,6 +73,10 @@ slices:
 	signoff extract $(CONFIG) uprise_col8_std_1
 	python3 -m uprise.bench std_1 --netlist build/extracted/uprise_col8_std_1.spice \
 	    --corner tt_025C_1v80 --vdd 1.8 --out build/slices --check-slices
+
+# The kit's hd delay cells, eight to a chain between two clkbuf_1, at both corners
+kitref: extract
+	$(PY) -m uprise.kitref
 
 # The kit's IRSIM seed resistances beside ngspice VDD/Idsat
 irsim: venv

@@ -56,9 +56,13 @@ listed below.
 | `make trial` | drc and lvs of the trial cells, also run by `make check` |
 | `make junctions` | entry edge, exit load and per-slice delays of each final column at both corners |
 | `make irsim` | the kit's IRSIM seed resistances beside ngspice VDD/Idsat |
+| `make kitref` | the kit's 14 hd delay cells, eight to a chain between two clkbuf_1, on the study bench at both corners (`signoff sim signoff/kitref.toml`) |
+| `make slices` | the own check of the narrowed pull-up fault: every slice of the std_1 column under 5 % at tt |
 
 The Liberty, its characterisation and the datasheet are described in `doc/liberty.rst` and
-`doc/datasheet.rst`, and the IRSIM table in `doc/irsim.rst`.
+`doc/datasheet.rst`, the IRSIM table in `doc/irsim.rst`, the study bench and its figures for
+std_1, stk_1 and cap_1 in `doc/bench.rst`, and the kit's delay cells on the same bench in
+`doc/kitref.rst`. The study benches run in every `signoff run`, one [[bench]] per topology.
 
 ## Tools
 
