@@ -112,7 +112,7 @@ The second review's cases are given in the table below, with what was done for e
        every tap, and the row ``*_imbalance_loaded`` holds it to 5 % at tt. The std slice is
        sized stage by stage (P/N 2.6), which keeps both runs balanced.
      - The rows ``*_imbalance_loaded`` of std_1, stk_1 and cap_1 at tt in every ``signoff run``
-       (1.03 %, 1.55 % and 0.77 % in ``signoff run --only spec`` before commit of the benches).
+       (1.03 %, 1.55 % and 0.77 % in the CI run at commit fc0f45d, study bench chapter).
    * - S2
      - delay_per_um2 has no balance term, and every slice has the frame's area, so the ranking
        neither rewards balance nor shows the area that stacks or caps need.
