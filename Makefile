@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG  := signoff/uprise.toml
 CELLS    = $(shell $(PY) -c "from uprise.layout.__main__ import names; print(' '.join(names()))")
 
-.PHONY: all venv mag schematics lef verilog liberty views install-views extract trial datasheet slices kitref irsim junctions signoff check test pending clean
+.PHONY: all venv mag schematics lef verilog liberty views install-views extract trial datasheet slices kitref irsim junctions study signoff check test pending clean
 
 all: views signoff
 
@@ -23,6 +23,10 @@ $(VENV)/.done: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --upgrade pip
 	$(VENV)/bin/pip install --quiet -e '.[test]'
+	touch $@
+
+$(VENV)/.study: $(VENV)/.done
+	$(VENV)/bin/pip install --quiet -e '.[study]'
 	touch $@
 
 # ============================================================================
@@ -93,6 +97,23 @@ trial: venv
 	set -o pipefail; signoff run signoff/trial.toml --only drc,lvs 2>&1 | tee build/trial/signoff.txt
 	@grep -q -E '^SIGNOFF PARTIAL' build/trial/signoff.txt && ! grep -q -E '^FAIL' build/trial/signoff.txt \
 	    || { echo "the trial cells did not pass drc and lvs"; exit 1; }
+
+# ============================================================================
+# Study
+# ============================================================================
+
+# The main job: the kit's chains, the study benches of every topology and the
+# report with its plots. RUN_ID names the commit, and says so when the tree
+# holds changes that are not committed.
+RUN_ID = $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- || echo ' with uncommitted changes')
+
+study: views kitref $(VENV)/.study
+	mkdir -p build
+	set -o pipefail; signoff run $(CONFIG) --only spec 2>&1 | tee build/study.txt
+	$(PY) -m uprise.report --plots \
+	    --run "\`\`signoff run signoff/uprise.toml --only spec\`\` at commit $(RUN_ID)" \
+	    --kit-run "\`\`make kitref\`\` at commit $(RUN_ID)"
+	@echo "the report is doc/study.rst, with doc/study_imbalance.svg and doc/study_delay_area.svg"
 
 # ============================================================================
 # Sign-off and tests

@@ -120,7 +120,9 @@ The second review's cases are given in the table below, with what was done for e
      - The ranking puts balanced topologies first, ordered by balance_area (imbalance x own area,
        own area from the own width of the frame chapter), and the rest after them. delay_per_um2
        stays on the frame area, which is what a column occupies and what the kit is compared on.
-     - The stretch rows ``*_balance_area``. The report that ranks comes with the study.
+     - The stretch rows ``*_balance_area`` and the ranking table of ``doc/study.rst``, written
+       by ``make study``. ``test_balanced_rank_first_by_balance_area`` in
+       ``tests/test_report.py``.
    * - S3
      - Strip columns of the stacked chain need room for gate ends and contacts between them, so
        the stacked slice would not fit a width of 5.52 um.
@@ -164,13 +166,16 @@ in the table below.
        slice at 3.5 % (87.6), so a topology that fails heads the table.
      - serious
      - Balanced topologies rank first, by balance_area, then the rest.
-     - The ranking rule of S2. The report comes with the study.
+     - ``test_balanced_rank_first_by_balance_area``, which ranks this very case in both input
+       orders, and the ranking of ``doc/study.rst``.
    * - F3
      - delay_per_um2 on the own area flatters a slice by up to 1.89 times against the kit, which
        is compared on LEF area.
      - minor
      - delay_per_um2 uses the frame (LEF) area, and the own area is printed beside it.
-     - The stretch rows ``*_delay_per_um2``.
+     - The stretch rows ``*_delay_per_um2``, whose LEF area the bench checks against the frame,
+       and the figure tables of ``doc/study.rst``, which give ps/um2 on the frame and on the own
+       area side by side.
    * - F4
      - With S4, one topology that can never meet 5 % blocks every release, so the goal of three
        balanced topologies never decides a release.

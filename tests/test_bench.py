@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from uprise import bench, edges, topologies
+from uprise import bench, edges, spice, topologies
 from uprise.bench import BenchError
 from uprise.edges import EdgeError
 
@@ -182,3 +182,21 @@ def test_unknown_topology_and_missing_netlist_fail(tmp_path):
         bench.measure("std_1", CASES / "absent.spice", VDD, "tt_025C_1v80", tmp_path)
     with pytest.raises(BenchError, match="no resistor"):
         bench.measure("std_1", CASES / "c_only.spice", VDD, "tt_025C_1v80", tmp_path)
+
+
+# ============================================================================
+# A pulse too short to pass
+# ============================================================================
+
+def test_column_driven_with_a_pulse_too_short_to_pass_reports_where_it_is_lost(tmp_path):
+    """The committed schematic of the std_1 column, A high for 45 ps between 20 ps ramps.
+
+    The entry buffer still passes the pulse to t0 (1.65 V), and slice 1 swallows it.
+    """
+    schematic = (Path(__file__).parent.parent / "views/spice/uprise_col8_std_1.spice").read_text()
+    dut = schematic + "\n" + bench.with_taps(schematic, "uprise_col8_std_1", "dut")
+    text = bench.deck(dut, VDD, copies=("u",), high=45e-12, ramp=20e-12)
+    found = spice.read_measurements(spice.run(tmp_path, text, BenchError), BenchError)
+    result = figures(found)
+    assert result["lost_at"] == 1
+    assert "tplh" not in result and "imbalance" not in result

@@ -110,9 +110,11 @@ def inverter():
     return match.group(0) + "\n"
 
 
-def deck(dut, vdd, header=None, copies=("u", "l")):
-    """Copies of the column on one clock: bare taps (u) and taps each loaded by an inv_1 input and 1 fF (l)."""
-    ramp, high = edges.RAMP, PERIOD / 2 - edges.RAMP
+def deck(dut, vdd, header=None, copies=("u", "l"), high=PERIOD / 2 - edges.RAMP, ramp=edges.RAMP):
+    """Copies of the column on one clock: bare taps (u) and taps each loaded by an inv_1 input and 1 fF (l).
+
+    high is the time that A stays high between its ramps, 4.9 ns for the 50 % clock.
+    """
     lines = [
         "* study bench, bare and tap-loaded columns",
         *spice.model_lines(BenchError, header),

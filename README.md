@@ -39,8 +39,15 @@ Two commands do all the set-up on a fresh machine and run the work.
 
 | command | does |
 |---|---|
-| `make` | the main job: builds the venv and every view from source and runs `signoff run signoff/uprise.toml` whole |
+| `make study` | the main job: builds the venv and every view, runs the kit's chains (`make kitref`) and the study benches (`signoff run signoff/uprise.toml --only spec`), then writes the report `doc/study.rst` with its plots `doc/study_imbalance.svg` and `doc/study_delay_area.svg` |
 | `make check` | the tests: pytest, a rebuild of every view, the whole sign-off run, then prints `signoff/pending` |
+
+`make study` prints the sign-off run's table of figures and ends by naming the report. The report
+ranks the topologies (balanced ones first, by imbalance times own area), lists those that miss
+5 %, names each topology's worst corner and slice, and sets each one beside the nearest kit delay
+cell by mean delay. It fails with a message on any missing or garbled figure, a missing corner or
+a kit run that did not happen. The plots need matplotlib, which `make study` installs into the
+venv as the `study` extra.
 
 CI runs `bash .ci/run`, which checks the tools and calls `make check`. The other targets are
 listed below.
