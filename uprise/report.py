@@ -227,8 +227,9 @@ def write(entries, kit, run, kit_run):
         f"from {kit_run}. A slice balances when its imbalance is under {LIMIT:g} % at tt_025C_1v80.")
 
     lines += section(1, "Ranking")
-    lines += paragraph("The topologies are ranked below, balanced ones first, each group by balance "
-                       "area (imbalance times own area), least first.")
+    lines += paragraph(f"The topologies are ranked below from {run}, balanced ones first, each group "
+                       "by balance area (imbalance times own area), least first. The nearest kit cell "
+                       f"comes from {kit_run}.")
     rows = []
     for rank, entry in enumerate(ranking(entries), 1):
         rows.append([rank, entry["name"], "yes" if entry["balanced"] else "no", f"{entry['imbalance']:.3f}",
@@ -241,18 +242,18 @@ def write(entries, kit, run, kit_run):
     missed = [entry for entry in entries
               if not entry["balanced"] or entry["imbalance_loaded"] >= LIMIT or entry["failed"]]
     if missed:
-        lines += paragraph("The topologies below miss the 5 % limit unloaded or tap-loaded, or fail "
-                           "another row of the run.")
+        lines += paragraph(f"The topologies below miss the 5 % limit unloaded or tap-loaded, or fail "
+                           f"another row, in {run}.")
         lines += table(["topology", "imbalance %", "loaded %", "failed rows"],
                        [[entry["name"], f"{entry['imbalance']:.3f}", f"{entry['imbalance_loaded']:.3f}",
                          " ".join(entry["failed"]) or "-"] for entry in missed])
     else:
         lines += paragraph(f"Every built topology meets the {LIMIT:g} % limit at tt_025C_1v80, unloaded "
-                           "and with an inv_1 input and 1 fF on every tap.")
+                           f"and with an inv_1 input and 1 fF on every tap, and passes every row, in {run}.")
 
     lines += section(3, "Worst corner")
-    lines += paragraph("The worst slice of each topology over both corners is given below, as the "
-                       "picker names it.")
+    lines += paragraph(f"The worst slice of each topology over both corners is given below, as the "
+                       f"picker names it from {run}.")
     lines += table(["topology", "worst %", "corner", "slice"],
                    [[entry["name"], f"{entry['worst'][0]:.3f}", entry["worst"][1], entry["worst"][2]]
                     for entry in entries])
@@ -260,10 +261,10 @@ def write(entries, kit, run, kit_run):
     number_ = 4
     for corner in spice.CORNERS:
         lines += section(number_, f"Figures at {corner}")
-        lines += paragraph(f"Each topology is given below beside its nearest kit cell at {corner}. Delay "
-                           "per um2 is the mean slice delay over the frame area (LEF), and the own column "
-                           "divides it by the own area (own width times 3.40 um). The kit's own area is "
-                           "its LEF area.")
+        lines += paragraph(f"Each topology is given below beside its nearest kit cell at {corner}, from "
+                           f"{run} and {kit_run}. Delay per um2 is the mean slice delay over the frame "
+                           "area (LEF), and the own column divides it by the own area (own width times "
+                           "3.40 um). The kit's own area is its LEF area.")
         rows = []
         for entry in entries:
             fig = entry["corners"][corner]
