@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from uprise import bench, edges, spice, topologies
+from uprise import bench, spice, topologies
 from uprise.bench import BenchError
 from uprise.edges import EdgeError
 
@@ -164,13 +164,11 @@ def test_second_readings_against_the_liberty(library):
     # every table value is 0.016: 16 ps of delay, 16 fJ of energy
     tt = library("tt_025C_1v80", lambda slew, load: 0.016)
     tt["vdd"] = VDD
-    found = values([160.0] * 8, [160.0] * 8)
-    result = figures(found)
-    bare = edges.figures(edges.taps(found, bench.TAPS, "u_"), VDD)
-    checks = bench.slice_check(result, bare, tt, "uprise_dly4_std_1", VDD)
-    assert checks["delay_liberty_ratio"] == pytest.approx(160.0 / 16.0)
+    result = bench.figures(values([160.0] * 8, [160.0] * 8), VDD, 26.588, 5.52 * 3.40, 80.0,
+                           (tt, "uprise_dly4_std_1"))
+    assert result["delay_liberty_ratio"] == pytest.approx(160.0 / 16.0)
     table_energy = 2 * 16.0 + 0.00255 * VDD ** 2 * 1e3
-    assert checks["energy_liberty_ratio"] == pytest.approx(result["energy"] / table_energy)
+    assert result["energy_liberty_ratio"] == pytest.approx(result["energy"] / table_energy)
     # two buffers' rise and fall energy, and the C V^2 of a slice's A and of the 5 fF on X
     assert bench.buffer_energy(tt) == pytest.approx(4 * 16.0 + (0.00255 + 0.005) * VDD ** 2 * 1e3)
 

@@ -155,10 +155,12 @@ def own_width(topology):
     return round(sites * frame.SITE, 3)
 
 
-def figures(values, vdd, area, own_area, energy_ends):
+def figures(values, vdd, area, own_area, energy_ends, reference=None):
     """The study's figures of one corner, from both copies of the column.
 
     energy_ends is what the two buffers and X's load take per period, in fJ.
+    reference, a read Liberty and the slice's cell name, adds the second
+    readings of delay and energy against that slice's own tables.
     """
     names = TAPS
     bare = edges.figures(edges.taps(values, names, "u_"), vdd)
@@ -194,6 +196,8 @@ def figures(values, vdd, area, own_area, energy_ends):
             raise BenchError(f"ngspice printed no {name}")
     supplied = -values["charge"] * vdd - values["leakage"] * vdd * PERIOD
     result["energy"] = (supplied * 1e15 - energy_ends) / column.SLICES
+    if reference is not None:
+        result.update(slice_check(result, bare, *reference, vdd))
     return {**result, **per_slice}
 
 
@@ -298,11 +302,8 @@ def measure(name, netlist, vdd, corner, out, header=None, lib=None):
         area = lef_area(Path("views/lef") / f"{topology.cell}.lef")
         own_area = own_width(topology) * frame.HEIGHT
     try:
-        result = figures(values, vdd, area, own_area, buffer_energy(library))
-        if not kit and not result["lost_at"]:
-            bare = edges.figures(edges.taps(values, TAPS, "u_"), vdd)
-            result.update(slice_check(result, bare, library, topology.cell, vdd))
-        return result
+        return figures(values, vdd, area, own_area, buffer_energy(library),
+                       None if kit else (library, topology.cell))
     except edges.EdgeError as error:
         raise BenchError(str(error)) from None
 
@@ -341,8 +342,7 @@ def main(argv=None):
     except (BenchError, liberty.LibertyError) as error:
         raise SystemExit(f"bench: {error}") from None
     Path(args.out, "bench.json").write_text(json.dumps(edges.rounded(result), indent=2) + "\n")
-    for name, value in result.items():
-        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+    spice.print_figures(result)
     if args.check_slices:
         if result["lost_at"]:
             raise SystemExit(f"bench: the pulse is lost at tap {result['lost_at']}, so no slice can be judged")

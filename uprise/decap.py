@@ -2,9 +2,7 @@
 # decap.py : decap and leakage bench of the end cap
 # ----------------------------------------------------------------------------
 import argparse
-import math
 import os
-import re
 from pathlib import Path
 
 from uprise import spice, topologies
@@ -74,20 +72,7 @@ def deck(netlist, cell, vdd, header=None):
 
 
 def read(text):
-    """The two printed values, each exactly once and as a number."""
-    values = {}
-    for name in ("leakage", "capacitance"):
-        lines = re.findall(rf"^{name}\s*=\s*(.*)$", text, re.M)
-        if len(lines) != 1:
-            raise DecapError(f"ngspice printed {name} {len(lines)} times, not once")
-        try:
-            value = float(lines[0].strip())
-        except ValueError:
-            raise DecapError(f"cannot read {name} = {lines[0].strip()!r}") from None
-        if not math.isfinite(value):
-            raise DecapError(f"{name} is {value}")
-        values[name] = value
-    return values
+    return spice.printed(text, ("leakage", "capacitance"), DecapError)
 
 
 def figures(values, vdd, hand):
@@ -138,8 +123,7 @@ def main(argv=None):
         result = measure(args.netlist, args.cell, float(args.vdd), args.out, args.header)
     except DecapError as error:
         raise SystemExit(f"decap: {error}") from None
-    for name, value in result.items():
-        print(f"{name} = {value:.4g}")
+    spice.print_figures(result)
 
 
 if __name__ == "__main__":

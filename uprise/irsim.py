@@ -186,17 +186,7 @@ def deck(corner):
 
 
 def read_output(text):
-    """Every printed value exactly once and as a number."""
-    values = {}
-    for name in PRINTED:
-        lines = re.findall(rf"^{name}\s*=\s*(.*)$", text, re.M)
-        if len(lines) != 1:
-            raise IrsimError(f"ngspice printed {name} {len(lines)} times, not once")
-        try:
-            values[name] = spice.number(lines[0].strip())
-        except ValueError:
-            raise IrsimError(f"cannot read {name} = {lines[0].strip()!r}") from None
-    return values
+    return spice.printed(text, PRINTED, IrsimError)
 
 
 def agree(device, operating, sweep):

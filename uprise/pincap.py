@@ -159,8 +159,7 @@ def main(argv=None):
         result = measure(args.netlist, args.cell, args.out, args.vdd or 1.8, args.header)
     except PinError as error:
         raise SystemExit(f"pincap: {error}") from None
-    for name, value in result.items():
-        print(f"{name} = {value:.4g}")
+    spice.print_figures(result)
 
 
 if __name__ == "__main__":

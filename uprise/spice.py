@@ -107,3 +107,23 @@ def read_measurements(text, error):
             raise error(f"cannot read ngspice output line {index + 1}: {lines[index]!r}") from None
         values[match.group(1).lower()] = value
     return values
+
+
+def printed(text, names, error, where="the session"):
+    """Values that a control block printed as name = number, each exactly once."""
+    values = {}
+    for name in names:
+        lines = re.findall(rf"^{name}\s*=\s*(.*)$", text, re.M)
+        if len(lines) != 1:
+            raise error(f"ngspice printed {name} {len(lines)} times in {where}, not once")
+        try:
+            values[name] = number(lines[0].strip())
+        except ValueError:
+            raise error(f"cannot read {name} = {lines[0].strip()!r} in {where}") from None
+    return values
+
+
+def print_figures(result):
+    """Figures as name = value, the form that signoff reads from a bench."""
+    for name, value in result.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
