@@ -75,20 +75,20 @@ datasheet: venv
 slices:
 	python3 -m uprise.layout --out build/mag
 	signoff extract $(CONFIG) uprise_col8_std_1
-	python3 -m uprise.bench std_1 --netlist build/extracted/uprise_col8_std_1.spice \
+	python3 -m uprise.study.bench std_1 --netlist build/extracted/uprise_col8_std_1.spice \
 	    --corner tt_025C_1v80 --vdd 1.8 --out build/slices --check-slices
 
 # The kit's hd delay cells, eight to a chain between two clkbuf_1, at both corners
 kitref: extract
-	$(PY) -m uprise.kitref
+	$(PY) -m uprise.study.kitref
 
 # The kit's IRSIM seed resistances beside ngspice VDD/Idsat
 irsim: venv
-	$(PY) -m uprise.irsim --out build/irsim
+	$(PY) -m uprise.study.irsim --out build/irsim
 
 # Entry edges, exit loads and per-slice edges of the final columns at both corners
 junctions: extract
-	$(PY) -m uprise.junctions --extracted build/extracted --out build/junctions
+	$(PY) -m uprise.study.junctions --extracted build/extracted --out build/junctions
 
 # The widest cells of the plan, drawn in the frame before they join the library
 trial: venv
@@ -110,7 +110,7 @@ RUN_ID = $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- || echo ' wit
 study: views kitref $(VENV)/.study
 	mkdir -p build
 	set -o pipefail; signoff run $(CONFIG) --only spec 2>&1 | tee build/study.txt
-	$(PY) -m uprise.report --plots \
+	$(PY) -m uprise.study.report --plots \
 	    --run "\`\`signoff run signoff/uprise.toml --only spec\`\` at commit $(RUN_ID)" \
 	    --kit-run "\`\`make kitref\`\` at commit $(RUN_ID)"
 	@echo "the report is doc/study.rst, with doc/study_imbalance.svg and doc/study_delay_area.svg"

@@ -6,7 +6,7 @@ Uprise study bench
 =======
 
 Each topology of the library has one signoff [[bench]] of its own, named after it (std_1, stk_1
-and cap_1), which runs ``python3 -m uprise.bench TOPOLOGY`` once per corner on the RC netlist of
+and cap_1), which runs ``python3 -m uprise.study.bench TOPOLOGY`` once per corner on the RC netlist of
 the topology's final column that signoff supplies as ``$SIGNOFF_NETLIST``. A failure in one
 column therefore voids no other column's figures. The bench refuses a netlist that holds no
 resistor, because the columns and the kit references are compared as RC extractions only (review

@@ -157,7 +157,7 @@ A. Both are given in the table below from ``make junctions`` at commit dc9f5ed. 
 is the 20 to 80 % transition at t0 over the mean at t1 to t7. The exit load is the A pin
 capacitance of uprise_clkbuf_1 over that of the slice, each measured by the charge that A's
 source gives over a 100 ps edge on the cell's own extracted netlist and checked against the gate
-area and the extracted wiring on A (``uprise/pincap.py``). The last two columns show the same
+area and the extracted wiring on A (``uprise/study/pincap.py``). The last two columns show the same
 load as the column sees it, the transition at t8 over the mean at t1 to t7.
 
 =================  ============  =========  =========  ======  ======  =========  =========
@@ -213,7 +213,7 @@ rail, and the strips' contacts reach the straps as a slice's sources do. In x, t
 with five contact columns fill 0.68 to 7.09 um, the span of a chain.
 
 Because it has no logic, the end cap has its own signoff bench, ``endcap``
-(``uprise/decap.py``), which stands in for the logic check. It holds VPWR at VDD with 1 V of AC
+(``uprise/study/decap.py``), which stands in for the logic check. It holds VPWR at VDD with 1 V of AC
 on it and reads the capacitance at 1 MHz and the DC supply current, on the netlist that
 ``signoff extract`` writes. The hand figure is the gate area times epsilon_ox / toxe of the
 kit's models (4.148 nm for nfet_01v8 and 4.23 nm for pfet_01v8), which gives 65.96 fF. The rows

@@ -8,7 +8,7 @@ IRSIM seed resistances
 The kit's IRSIM table, "Configuration file for sky130 (0.13um process), IRSIM parameters", gives
 a static resistance for sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8 at W = 1.0 um and
 L = 0.15 um. Its figures at tt, -40 C and 1.80 V (nfet 3422.1 ohm, pfet 6634.8 ohm) are the
-seed of the first sizing pass. ``uprise/irsim.py`` reads them from the kit and measures the same
+seed of the first sizing pass. ``uprise/study/irsim.py`` reads them from the kit and measures the same
 two devices in ngspice beside them, as VDD/Idsat at V_GS = V_DS = VDD, with magnitudes for the
 pfet.
 

@@ -6,7 +6,7 @@ Kit delay cells on the study bench
 ===========
 
 The 14 delay cells of the kit's sky130_fd_sc_hd library are measured on the study bench of the
-Uprise columns (``uprise/bench.py``), so that each slice can be set beside the nearest kit cell.
+Uprise columns (``uprise/study/bench.py``), so that each slice can be set beside the nearest kit cell.
 Each kit cell is placed eight times in a chain between two uprise_clkbuf_1 clock buffers, which
 takes the place of a column. The entry buffer drives t0, the cells join t0 to t8, and the exit
 buffer drives X. The cells are listed in the next table. The dlygate and dlymetal cells have no
@@ -38,7 +38,7 @@ and cap high). The file is never run whole, because the study rows of the limits
 that it does not hold. The kit cells must never be listed in ``signoff/uprise.toml``, where they
 would become library cells.
 
-``python -m uprise.kitref`` runs ``signoff sim signoff/kitref.toml BENCH --corner CORNER`` for
+``python -m uprise.study.kitref`` runs ``signoff sim signoff/kitref.toml BENCH --corner CORNER`` for
 every bench at both corners, at most ``nproc`` at once (``--workers`` lowers that). Each run has
 its own folder under ``build/kitref/runs``, because signoff sim empties its folder before a run and
 both corners of a bench would otherwise share one. The bench's printed figures are kept in

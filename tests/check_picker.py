@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from uprise.report import worst  # noqa: E402
+from uprise.study.report import worst  # noqa: E402
 
 TT, SS = "tt_025C_1v80", "ss_100C_1v60"
 

@@ -5,9 +5,10 @@ from pathlib import Path
 
 import pytest
 
-from uprise import bench, spice, topologies
-from uprise.bench import BenchError
-from uprise.edges import EdgeError
+from uprise import spice, topologies
+from uprise.study import bench
+from uprise.study.bench import BenchError
+from uprise.study.edges import EdgeError
 
 CASES = Path(__file__).parent / "cases" / "bench"
 VDD = 1.8

@@ -5,8 +5,9 @@ from pathlib import Path
 
 import pytest
 
-from uprise import decap, topologies
-from uprise.decap import DecapError
+from uprise import topologies
+from uprise.study import decap
+from uprise.study.decap import DecapError
 
 CASES = Path(__file__).parent / "cases" / "decap"
 

@@ -5,8 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from uprise import edges
-from uprise.edges import EdgeError
+from uprise.study import edges
+from uprise.study.edges import EdgeError
 
 CASES = Path(__file__).parent / "cases" / "edges"
 NAMES = edges.tap_names(["A", "X"])

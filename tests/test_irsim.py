@@ -5,8 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from uprise import irsim
-from uprise.irsim import IrsimError
+from uprise.study import irsim
+from uprise.study.irsim import IrsimError
 
 CASES = Path(__file__).parent / "cases" / "irsim"
 

@@ -3,8 +3,9 @@
 # ----------------------------------------------------------------------------
 import pytest
 
-from uprise import junctions, topologies
-from uprise.junctions import JunctionError
+from uprise import topologies
+from uprise.study import junctions
+from uprise.study.junctions import JunctionError
 
 CORNER = "tt_025C_1v80"
 

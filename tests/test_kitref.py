@@ -6,8 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from uprise import kitref
-from uprise.kitref import KitrefError
+from uprise.study import kitref
+from uprise.study.kitref import KitrefError
 
 CASES = Path(__file__).parent / "cases" / "kitref"
 ROOT = Path(__file__).parents[1]
@@ -135,7 +135,7 @@ def test_configuration_holds_every_cell_and_both_corners():
 @pytest.mark.parametrize("old, new, match", [
     ('name    = "clkdlybuf4s50_2"', 'name    = "nokit"', "no bench clkdlybuf4s50_2"),
     ('cell    = "sky130_fd_sc_hd__dlygate4sd2_1"', 'cell    = "sky130_fd_sc_hd__nokit"', "bench dlygate4sd2_1 .* must run"),
-    ("uprise.bench sky130_fd_sc_hd__dlymetal6s4s_1", "uprise.bench sky130_fd_sc_hd__nokit", "bench dlymetal6s4s_1 .* must run"),
+    ("uprise.study.bench sky130_fd_sc_hd__dlymetal6s4s_1", "uprise.study.bench sky130_fd_sc_hd__nokit", "bench dlymetal6s4s_1 .* must run"),
     ('include = "signoff/uprise.limits.toml"', "", f"no corner {TT}"),
 ])
 def test_configuration_without_a_bench_or_corner_fails(tmp_path, old, new, match):

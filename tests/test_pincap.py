@@ -5,8 +5,9 @@ from pathlib import Path
 
 import pytest
 
-from uprise import pincap, topologies
-from uprise.pincap import PinError
+from uprise import topologies
+from uprise.study import pincap
+from uprise.study.pincap import PinError
 
 CASES = Path(__file__).parent / "cases" / "pincap"
 

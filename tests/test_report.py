@@ -6,8 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from uprise import report
-from uprise.report import ReportError
+from uprise.study import report
+from uprise.study.report import ReportError
 
 CASES = Path(__file__).parent / "cases" / "report"
 TT, SS = "tt_025C_1v80", "ss_100C_1v60"

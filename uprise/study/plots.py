@@ -9,7 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from uprise import frame, spice  # noqa: E402
-from uprise.report import number, short  # noqa: E402
+from uprise.study.readings import number, short  # noqa: E402
 
 # Fonts stay text and the date is left out, so a redrawn plot compares equal.
 matplotlib.rcParams["svg.fonttype"] = "none"

@@ -264,7 +264,7 @@ def run(folder, out):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m uprise.irsim")
+    parser = argparse.ArgumentParser(prog="python -m uprise.study.irsim")
     parser.add_argument("--irsim", help="folder of the kit's IRSIM files, by default under $PDK_ROOT")
     parser.add_argument("--out", default="build/irsim")
     args = parser.parse_args(argv)

@@ -106,7 +106,7 @@ def measure(netlist, cell, vdd, out, header=None):
 
 def main(argv=None):
     environment = os.environ
-    parser = argparse.ArgumentParser(prog="python -m uprise.decap")
+    parser = argparse.ArgumentParser(prog="python -m uprise.study.decap")
     parser.add_argument("--netlist", default=environment.get("SIGNOFF_NETLIST"))
     parser.add_argument("--header", default=environment.get("SIGNOFF_HEADER"))
     parser.add_argument("--vdd", type=float, default=environment.get("SIGNOFF_VDD"))

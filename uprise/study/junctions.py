@@ -7,7 +7,8 @@ import os
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from uprise import edges, pincap, spice, topologies
+from uprise import spice, topologies
+from uprise.study import edges, pincap
 
 CORNERS = spice.CORNERS
 ENDS = ("t0", "t8")
@@ -97,7 +98,7 @@ def report(rows):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m uprise.junctions")
+    parser = argparse.ArgumentParser(prog="python -m uprise.study.junctions")
     parser.add_argument("--extracted", default="build/extracted")
     parser.add_argument("--out", default="build/junctions")
     parser.add_argument("--corners", default=",".join(CORNERS))

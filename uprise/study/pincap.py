@@ -5,7 +5,8 @@ import argparse
 import re
 from pathlib import Path
 
-from uprise import decap, spice, topologies
+from uprise import spice, topologies
+from uprise.study import decap
 
 
 class PinError(RuntimeError):
@@ -145,7 +146,7 @@ def measure(netlist, cell, out, vdd=1.8, header=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m uprise.pincap")
+    parser = argparse.ArgumentParser(prog="python -m uprise.study.pincap")
     parser.add_argument("netlist")
     parser.add_argument("--cell", required=True)
     parser.add_argument("--out", required=True)

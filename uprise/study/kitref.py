@@ -10,7 +10,8 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from uprise import edges, spice
+from uprise import spice
+from uprise.study import edges
 
 
 class KitrefError(RuntimeError):
@@ -32,7 +33,7 @@ CELLS   = ("dlygate4sd1_1", "dlygate4sd2_1", "dlygate4sd3_1",
 
 
 def command(bench):
-    return f"python3 -m uprise.bench {PREFIX}{bench}"
+    return f"python3 -m uprise.study.bench {PREFIX}{bench}"
 
 
 def read_toml(path):
@@ -203,7 +204,7 @@ def report(rows):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m uprise.kitref")
+    parser = argparse.ArgumentParser(prog="python -m uprise.study.kitref")
     parser.add_argument("--config", default=CONFIG)
     parser.add_argument("--out", default="build/kitref")
     parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))

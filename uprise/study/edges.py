@@ -303,7 +303,7 @@ def parse_ends(text):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m uprise.edges")
+    parser = argparse.ArgumentParser(prog="python -m uprise.study.edges")
     parser.add_argument("netlist")
     parser.add_argument("--cell", required=True)
     parser.add_argument("--ends", type=parse_ends, default=["A", "X"])

@@ -7,7 +7,8 @@ import os
 import re
 from pathlib import Path
 
-from uprise import edges, frame, liberty, spice, topologies
+from uprise import frame, liberty, spice, topologies
+from uprise.study import edges
 from uprise.layout import chain, column
 
 
@@ -320,7 +321,7 @@ def slices_over(result, limit=LIMIT):
 
 def main(argv=None):
     environment = os.environ
-    parser = argparse.ArgumentParser(prog="python -m uprise.bench")
+    parser = argparse.ArgumentParser(prog="python -m uprise.study.bench")
     parser.add_argument("topology", help="a slice of the table, such as std_1, or a kit cell by full name")
     parser.add_argument("--netlist", default=environment.get("SIGNOFF_NETLIST"))
     parser.add_argument("--header", default=environment.get("SIGNOFF_HEADER"))
