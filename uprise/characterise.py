@@ -332,17 +332,18 @@ def run_all(extracted, out, corners, workers):
     cells = [t for t in library if t.kind in ("slice", "buffer")]
     ends = [t for t in library if t.kind == "endcap"]
     results = {}
+    progress = spice.Progress("characterise", len(corners) * (len(cells) + len(ends) + len(topologies.slices(library))))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         jobs = {}
         for corner in corners:
             for topology in cells:
                 jobs[(topology.cell, corner)] = pool.submit(
-                    characterise, extracted / f"{topology.cell}.spice", topology.cell, corner,
-                    out / corner / topology.cell)
+                    progress.timed, characterise, topology.cell, corner,
+                    extracted / f"{topology.cell}.spice", topology.cell, corner, out / corner / topology.cell)
             for topology in ends:
                 jobs[(topology.cell, corner)] = pool.submit(
-                    endcap_leakage, extracted / f"{topology.cell}.spice", topology.cell, corner,
-                    out / corner / topology.cell)
+                    progress.timed, endcap_leakage, topology.cell, corner,
+                    extracted / f"{topology.cell}.spice", topology.cell, corner, out / corner / topology.cell)
         collect(jobs, results)
 
         jobs = {}
@@ -351,7 +352,8 @@ def run_all(extracted, out, corners, workers):
             for topology in topologies.slices(library):
                 estimate = column_estimate(results[(topology.cell, corner)], results[(buffer, corner)])
                 jobs[(topology.column, corner)] = pool.submit(
-                    characterise, extracted / f"{topology.column}.spice", topology.column, corner,
+                    progress.timed, characterise, topology.column, corner,
+                    extracted / f"{topology.column}.spice", topology.column, corner,
                     out / corner / topology.column, "column", estimate)
         collect(jobs, results)
     return results

@@ -5,6 +5,8 @@ import math
 import os
 import re
 import subprocess
+import threading
+import time
 from pathlib import Path
 
 # The sky130 models want HSPICE compatibility. One thread keeps parallel runs
@@ -127,3 +129,28 @@ def print_figures(result):
     """Figures as name = value, the form that signoff reads from a bench."""
     for name, value in result.items():
         print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}")
+
+
+# ============================================================================
+# Progress
+# ============================================================================
+
+class Progress:
+    """One line as each run of a pool ends: done of total, name, corner and seconds."""
+
+    def __init__(self, tool, total):
+        self.tool, self.total, self.done = tool, total, 0
+        self.lock = threading.Lock()
+
+    def timed(self, function, name, corner, *args, **kwargs):
+        start = time.monotonic()
+        outcome = "failed, "
+        try:
+            result = function(*args, **kwargs)
+            outcome = ""
+            return result
+        finally:
+            with self.lock:
+                self.done += 1
+                print(f"{self.tool}: {self.done} of {self.total} done, {outcome}{name} at {corner}, "
+                      f"{time.monotonic() - start:.0f} s", flush=True)

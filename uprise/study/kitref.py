@@ -168,8 +168,10 @@ def run(config, out, workers):
     out.mkdir(parents=True, exist_ok=True)
 
     pairs = [(bench, corner) for bench in CELLS for corner in CORNERS]
+    progress = spice.Progress("kitref", len(pairs))
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = [pool.submit(simulate, config, bench, corner, out) for bench, corner in pairs]
+        futures = [pool.submit(progress.timed, simulate, bench, corner, config, bench, corner, out)
+                   for bench, corner in pairs]
         try:
             rows = [future.result() for future in futures]
         except KitrefError:
