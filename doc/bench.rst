@@ -61,6 +61,11 @@ it, and the bench still exits cleanly, so its rows fail as figures and nothing c
 finding R2). The own widths are 5.52 um (std_1), 6.90 um (stk_1) and 7.36 um (cap_1), from the
 frame chapter's budget.
 
+A topology whose worst slice reaches 5 % at tt_025C_1v80 fails its binding imbalance row, is
+named in the report's miss list and stands in ``signoff/pending`` with its figure. After three
+recorded attempts to balance it, its pending row records out_of_reach with those attempts as
+the reason. The row stays on the list, so a release is still blocked (change C4).
+
 3 Second readings
 =================
 

@@ -1,0 +1,10 @@
+VERSION 5.7 ;
+MACRO uprise_dly4_std_1
+  CLASS BLOCK ;
+  PIN A
+    PORT
+      LAYER met2 ;
+        RECT 0.685 0.000 0.965 1.240 ;
+    END
+  END A
+END uprise_dly4_std_1
