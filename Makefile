@@ -113,7 +113,7 @@ study: views kitref $(VENV)/.study
 	$(PY) -m uprise.study.report --plots \
 	    --run "\`\`signoff run signoff/uprise.toml --only spec\`\` at commit $(RUN_ID)" \
 	    --kit-run "\`\`make kitref\`\` at commit $(RUN_ID)"
-	@echo "the report is doc/study.rst, with doc/study_imbalance.svg and doc/study_delay_area.svg"
+	@echo "the report is doc/study.rst, with doc/study_balance_density.svg, doc/study_imbalance.svg and doc/study_delay_area.svg"
 
 # ============================================================================
 # Sign-off and tests

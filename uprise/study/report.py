@@ -214,10 +214,12 @@ def write(entries, kit, run, kit_run):
         number_ += 1
 
     lines += section(number_, "Plots")
-    lines += paragraph("The imbalance of every slice along each column, at both corners, and the mean "
-                       "delay against area of every topology and kit cell at tt_025C_1v80 are drawn by "
-                       "``uprise/study/plots.py`` from the same runs.")
-    lines += [".. image:: study_imbalance.svg", "", ".. image:: study_delay_area.svg", ""]
+    lines += paragraph("The worst-slice imbalance against delay per um2 of the frame area of every "
+                       "topology and kit cell at both corners, the imbalance of every slice along each "
+                       "column at both corners, and the mean delay against area of every topology and "
+                       "kit cell at tt_025C_1v80 are drawn by ``uprise/study/plots.py`` from the same runs.")
+    lines += [".. image:: study_balance_density.svg", "", ".. image:: study_imbalance.svg", "",
+              ".. image:: study_delay_area.svg", ""]
     return "\n".join(lines)
 
 
@@ -241,7 +243,11 @@ def main(argv=None):
     print(f"wrote {args.out}")
     if args.plots:
         from uprise.study import plots
-        for path in plots.draw(entries, kit, Path(args.out).parent):
+        try:
+            paths = plots.draw(entries, kit, Path(args.out).parent)
+        except ReportError as error:
+            raise SystemExit(f"report: {error}") from None
+        for path in paths:
             print(f"wrote {path}")
 
 

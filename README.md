@@ -39,7 +39,7 @@ Two commands do all the set-up on a fresh machine and run the work.
 
 | command | does |
 |---|---|
-| `make study` | the main job: builds the venv and every view, runs the kit's chains (`make kitref`) and the study benches (`signoff run signoff/uprise.toml --only spec`), then writes the report `doc/study.rst` with its plots `doc/study_imbalance.svg` and `doc/study_delay_area.svg` |
+| `make study` | the main job: builds the venv and every view, runs the kit's chains (`make kitref`) and the study benches (`signoff run signoff/uprise.toml --only spec`), then writes the report `doc/study.rst` with its plots `doc/study_balance_density.svg`, `doc/study_imbalance.svg` and `doc/study_delay_area.svg` |
 | `make check` | the tests: pytest, a rebuild of every view, the whole sign-off run, then prints `signoff/pending` |
 
 `make study` prints the sign-off run's table of figures and ends by naming the report. The report
