@@ -183,6 +183,20 @@ def test_unknown_topology_and_missing_netlist_fail(tmp_path):
         bench.measure("std_1", CASES / "c_only.spice", VDD, "tt_025C_1v80", tmp_path)
 
 
+@pytest.mark.parametrize("stop", [bench.STOP, 40e-9])
+def test_run_lasts_to_its_stop(stop):
+    text = bench.deck(".subckt dut A VGND VPWR X\n.ends dut\n", VDD, copies=("u",), stop=stop)
+    assert f".tran {bench.STEP:g} {stop:g} 0 {bench.STEP:g}" in text
+    assert f"from={bench.START:g} to={stop:g}" in text
+
+
+def test_stop_before_the_benches_own_fails(tmp_path, capsys):
+    with pytest.raises(SystemExit):
+        bench.main(["std_1", "--netlist", "n.spice", "--vdd", "1.8", "--corner", "tt_025C_1v80",
+                    "--out", str(tmp_path), "--stop", "30e-9"])
+    assert "--stop must be at least" in capsys.readouterr().err
+
+
 # ============================================================================
 # A pulse too short to pass
 # ============================================================================

@@ -111,7 +111,7 @@ def inverter():
     return match.group(0) + "\n"
 
 
-def deck(dut, vdd, header=None, copies=("u", "l"), high=PERIOD / 2 - edges.RAMP, ramp=edges.RAMP):
+def deck(dut, vdd, header=None, copies=("u", "l"), high=PERIOD / 2 - edges.RAMP, ramp=edges.RAMP, stop=STOP):
     """Copies of the column on one clock: bare taps (u) and taps each loaded by an inv_1 input and 1 fF (l).
 
     high is the time that A stays high between its ramps, 4.9 ns for the 50 % clock.
@@ -132,10 +132,10 @@ def deck(dut, vdd, header=None, copies=("u", "l"), high=PERIOD / 2 - edges.RAMP,
         lines += [f"x{copy} a vgnd vpwr_{copy} {copy}_x {taps} dut", f"cload_{copy} {copy}_x 0 {edges.LOAD:g}"]
     for tap in TAPS[1:-1] if "l" in copies else ():
         lines += [f"xinv_{tap} l_{tap} vgnd vgnd vpwr_i vpwr_i inv_{tap} {INVERTER}", f"ctap_{tap} l_{tap} 0 {TAP_LOAD:g}"]
-    lines += ["", f".tran {STEP:g} {STOP:g} 0 {STEP:g}"]
+    lines += ["", f".tran {STEP:g} {stop:g} 0 {STEP:g}"]
     for copy in copies:
         probes = ["v(a)"] + [f"v({copy}_{tap})" for tap in TAPS] + [f"v({copy}_x)"]
-        lines += edges.measures(probes[1:-1], vdd, prefix=f"{copy}_", stop=STOP)
+        lines += edges.measures(probes[1:-1], vdd, prefix=f"{copy}_", stop=stop)
     lines += [
         "* supply charge over the third period, and the leakage at time 0 with A low",
         f".meas tran charge integ i(vvpwr_u) from={START:g} to={START + PERIOD:g}",
@@ -271,7 +271,7 @@ def topology_of(name):
     return topology
 
 
-def measure(name, netlist, vdd, corner, out, header=None, lib=None):
+def measure(name, netlist, vdd, corner, out, header=None, lib=None, stop=STOP):
     """A topology's final column, or a chain of eight kit cells between two clock buffers."""
     kit = name.startswith(KIT_PREFIX)
     topology = None if kit else topology_of(name)
@@ -296,7 +296,7 @@ def measure(name, netlist, vdd, corner, out, header=None, lib=None):
     library = liberty.read(Path(lib).read_text())
     library["vdd"] = vdd
     copies = ("u", "l") if corner in LOADED else ("u",)
-    values = spice.read_measurements(spice.run(out, deck(dut, vdd, header, copies), BenchError), BenchError)
+    values = spice.read_measurements(spice.run(out, deck(dut, vdd, header, copies, stop=stop), BenchError), BenchError)
     if kit:
         area = own_area = kit_area(name)
     else:
@@ -328,18 +328,23 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, default=environment.get("SIGNOFF_VDD"))
     parser.add_argument("--corner", default=environment.get("SIGNOFF_CORNER"))
     parser.add_argument("--out", default=environment.get("SIGNOFF_DIR"))
+    parser.add_argument("--stop", type=float, default=STOP,
+                        help="end of the simulation, s, for a chain slower than any column")
     parser.add_argument("--check-slices", action="store_true",
                         help=f"exit 1 and name the slices that reach {LIMIT:g} % imbalance")
     args = parser.parse_args(argv)
     for name in ("netlist", "vdd", "corner", "out"):
         if getattr(args, name) is None:
             parser.error(f"--{name} is needed where signoff does not set it")
+    if args.stop < STOP:
+        parser.error(f"--stop must be at least the bench's own {STOP:g} s")
     if args.corner not in spice.CORNERS:
         parser.error(f"unknown corner {args.corner}; the corners are {', '.join(spice.CORNERS)}")
 
     lib = Path("views/lib") / f"uprise__{args.corner}.lib"
     try:
-        result = measure(args.topology, args.netlist, float(args.vdd), args.corner, args.out, args.header, lib)
+        result = measure(args.topology, args.netlist, float(args.vdd), args.corner, args.out, args.header, lib,
+                         args.stop)
     except (BenchError, liberty.LibertyError) as error:
         raise SystemExit(f"bench: {error}") from None
     Path(args.out, "bench.json").write_text(json.dumps(edges.rounded(result), indent=2) + "\n")
