@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG  := signoff/uprise.toml
 CELLS    = $(shell $(PY) -c "from uprise.layout.__main__ import names; print(' '.join(names()))")
 
-.PHONY: all venv mag schematics lef verilog liberty views install-views extract trial datasheet slices kitref irsim junctions study signoff check test pending clean
+.PHONY: all venv mag schematics lef verilog liberty views install-views extract trial datasheet slices models kitref irsim junctions study signoff check test pending clean
 
 all: views signoff
 
@@ -78,6 +78,11 @@ slices:
 	python3 -m uprise.study.bench std_1 --netlist build/extracted/uprise_col8_std_1.spice \
 	    --corner tt_025C_1v80 --vdd 1.8 --out build/slices --check-slices
 
+# Every device size of the library and the kit cells at both corners, with
+# ngspice's model check on, which the study's own runs and signoff turn off
+models: venv
+	$(PY) -m uprise.models
+
 # The kit's hd delay cells, eight to a chain between two clkbuf_1, at both corners
 kitref: extract
 	$(PY) -m uprise.study.kitref
@@ -138,6 +143,7 @@ check:
 	@$(call timed,views,$(MAKE) --no-print-directory mag schematics lef verilog)
 	@$(call timed,liberty,$(MAKE) --no-print-directory liberty)
 	@$(call timed,trial,$(MAKE) --no-print-directory trial)
+	@$(call timed,models,$(MAKE) --no-print-directory models)
 	@mkdir -p build
 	@$(call timed,signoff,set -o pipefail; signoff run $(CONFIG) 2>&1 | tee build/signoff.txt)
 	@tail -n 1 build/signoff.txt | grep -q -E '^SIGNOFF (PASS|OPEN)' || { echo "sign-off did not end in PASS or OPEN"; exit 1; }

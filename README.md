@@ -63,6 +63,7 @@ listed below.
 | `make trial` | drc and lvs of the trial cells, also run by `make check` |
 | `make junctions` | entry edge, exit load and per-slice delays of each final column at both corners |
 | `make irsim` | the kit's IRSIM seed resistances beside ngspice VDD/Idsat |
+| `make models` | ngspice's model check of every device size of the library and the study's kit cells at both corners, also run by `make check` |
 | `make kitref` | the kit's 14 hd delay cells, eight to a chain between two clkbuf_1, on the study bench at both corners (`signoff sim signoff/kitref.toml`) |
 | `make slices` | the own check of the narrowed pull-up fault: every slice of the std_1 column under 5 % at tt |
 
