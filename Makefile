@@ -83,8 +83,10 @@ slices:
 models: venv
 	$(PY) -m uprise.models
 
-# The kit's hd delay cells, eight to a chain between two clkbuf_1, at both corners
-kitref: extract
+# The kit's hd delay cells, eight to a chain between two clkbuf_1, at both
+# corners. A row with a fatal model bin is marked not valid and read again on
+# the binned models.
+kitref: extract models
 	$(PY) -m uprise.study.kitref
 
 # The kit's IRSIM seed resistances beside ngspice VDD/Idsat

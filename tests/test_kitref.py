@@ -1,7 +1,9 @@
 # ----------------------------------------------------------------------------
 # test_kitref.py : the kit's delay cells on the study bench
 # ----------------------------------------------------------------------------
+import json
 import shutil
+import sys
 from pathlib import Path
 
 import pytest
@@ -10,20 +12,60 @@ from uprise.study import kitref
 from uprise.study.kitref import KitrefError
 
 CASES = Path(__file__).parent / "cases" / "kitref"
+FIXTURES = Path(__file__).parent / "fixtures" / "kitref"
 ROOT = Path(__file__).parents[1]
 TT, SS = kitref.CORNERS
+BAD_CELL = "sky130_fd_sc_hd__dlygate4sd3_1"
 
 # Stands in for signoff sim: the bench's output is the case file named by
-# $CASE, and a bench named in $FAIL fails as signoff reports it.
-FAKE_SIGNOFF = """#!/bin/sh
+# $CASE, and a bench named in $FAIL fails as signoff reports it. The header
+# is the one that signoff wrote for the corner.
+FAKE_SIGNOFF = f"""#!/bin/sh
 if [ "$3" = "$FAIL" ]; then
     echo "$3 $5: the command of bench $3 exited with 1: bench: no netlist"
     exit 1
 fi
 mkdir -p "$7/spec/$3/$5"
 cp "$CASE" "$7/spec/$3/$5/command.log"
+cp "{FIXTURES}/header.$5.spice" "$7/spec/$3/$5/header.spice"
+echo "* cells of bench $3" > "$7/spec/$3/$5/cells.spice"
 echo "$3 $5: figures"
 """
+
+# Stands in for the study bench on the binned models: it keeps its arguments
+# and prints $BINNED, or fails with status $BENCH_STATUS.
+FAKE_BENCH = f"""#!{sys.executable}
+import os, sys
+with open(os.environ["CALLS"], "a") as calls:
+    calls.write(" ".join(sys.argv[1:]) + "\\n")
+status = int(os.environ.get("BENCH_STATUS", "0"))
+if status:
+    sys.exit("bench: ngspice printed no down8, yet tap t8 crosses VDD/2")
+print(open(os.environ["BINNED"]).read(), end="")
+"""
+
+
+def model_report(fatal=(), leave_out=None, undecided=False):
+    """A report of make models: one size in every kit cell, and a fatal bin in the (cell, corner) pairs named."""
+    cells = {kitref.PREFIX + bench: ["X0"] for bench in kitref.CELLS if bench != leave_out}
+    corners = {}
+    for corner in kitref.CORNERS:
+        devices = [{"model": "sky130_fd_pr__nfet_01v8", "w": 0.42, "l": 0.15, "nf": 1, "cells": cells,
+                    "status": None if undecided else "pass", "fatal": [], "warnings": []}]
+        for cell, where in fatal:
+            if where == corner:
+                devices.append({"model": "sky130_fd_pr__pfet_01v8_hvt", "w": 0.42, "l": 0.5, "nf": 1,
+                                "cells": {cell: ["X1", "X6"]}, "status": "fatal", "warnings": [],
+                                "fatal": ["Dsub = -0.0586198 is negative", "Pclm = -0.145303 is not positive"]})
+        corners[corner] = {"sessions": 1, "devices": devices}
+    return {"generator": "python -m uprise.models", "corners": corners}
+
+
+def write_models(root, report):
+    path = root / kitref.MODELS
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(report))
+    return path
 
 
 def read_case(name, bench="dlygate4sd1_1", corner=TT):
@@ -61,8 +103,21 @@ def project(tmp_path, monkeypatch):
     buffer = tmp_path / kitref.BUFFER
     buffer.parent.mkdir(parents=True)
     buffer.write_text("* uprise_clkbuf_1\n")
+    write_models(tmp_path, model_report())
     monkeypatch.chdir(tmp_path)
     return tmp_path
+
+
+@pytest.fixture
+def fake_bench(tmp_path, monkeypatch):
+    script = tmp_path / "bench"
+    script.write_text(FAKE_BENCH)
+    script.chmod(0o755)
+    monkeypatch.setattr(kitref, "BENCH", (str(script),))
+    monkeypatch.setenv("CALLS", str(tmp_path / "calls.txt"))
+    monkeypatch.setenv("BINNED", str(CASES / "binned.txt"))
+    monkeypatch.setenv("BENCH_STATUS", "0")
+    return tmp_path / "calls.txt"
 
 
 # ============================================================================
@@ -196,3 +251,92 @@ def test_missing_signoff_fails(project, monkeypatch):
     monkeypatch.setenv("PATH", str(project / "nothing"))
     with pytest.raises(KitrefError, match="signoff is not on PATH"):
         kitref.run(kitref.CONFIG, "build/kitref", 1)
+
+
+# ============================================================================
+# Model check and binned reading
+# ============================================================================
+
+def test_row_with_a_fatal_bin_is_not_valid_and_read_on_binned_models(project, fake_signoff, fake_bench):
+    write_models(project, model_report([(BAD_CELL, SS)]))
+    rows = kitref.run(kitref.CONFIG, "build/kitref", 2)
+    found = {(row["bench"], row["corner"]): row for row in rows}
+
+    bad = found[("dlygate4sd3_1", SS)]
+    assert bad["valid"] is False
+    assert bad["invalid_reason"].startswith("the ss_100C_1v60 bin of sky130_fd_pr__pfet_01v8_hvt at W 0.42 um, "
+                                            "L 0.5 um (Dsub = -0.0586198 is negative, Pclm")
+    assert bad["invalid_reason"].endswith("which the bench's runs turn off with ng_nomodcheck")
+    for corner in kitref.CORNERS:
+        assert found[("dlygate4sd3_1", corner)]["binned"]["tplh"] == pytest.approx(1140)
+    assert found[("dlygate4sd3_1", TT)]["valid"] is True
+    assert "invalid_reason" not in found[("dlygate4sd3_1", TT)]
+    others = [row for key, row in found.items() if key[0] != "dlygate4sd3_1"]
+    assert all(row["valid"] and "binned" not in row for row in others)
+    assert rows[-1] is bad
+
+    calls = fake_bench.read_text().splitlines()
+    assert len(calls) == 2
+    assert all("--stop 4e-08" in call and BAD_CELL in call for call in calls)
+    header = (project / "build/kitref/binned/dlygate4sd3_1.ss_100C_1v60/header.spice").read_text()
+    assert "ngspice/corners/ss.spice" in header and "r+c/res_high__cap_high__lin.spice" in header
+    assert ".temp 100" in header and ".param vdd=1.6" in header and "combined" not in header
+
+
+def test_failed_binned_run_stops_the_table(project, fake_signoff, fake_bench, monkeypatch):
+    write_models(project, model_report([(BAD_CELL, SS)]))
+    monkeypatch.setenv("BENCH_STATUS", "1")
+    with pytest.raises(KitrefError, match="binned run of dlygate4sd3_1 at .* failed with status 1: bench: ngspice"):
+        kitref.run(kitref.CONFIG, "build/kitref", 2)
+
+
+@pytest.mark.parametrize("report, match", [
+    (None, "no model check report .* run make models first"),
+    ("{not json", "cannot read"),
+    (model_report(leave_out="clkdlybuf4s50_2"), "does not judge sky130_fd_sc_hd__clkdlybuf4s50_2 at tt_025C_1v80"),
+    (model_report(undecided=True), "leaves sky130_fd_pr__nfet_01v8 undecided"),
+    ({"corners": {TT: {"devices": []}}}, "cannot read"),
+])
+def test_missing_or_incomplete_model_report_fails_before_any_run(project, fake_signoff, report, match):
+    path = project / kitref.MODELS
+    if report is None:
+        path.unlink()
+    else:
+        path.write_text(report if isinstance(report, str) else json.dumps(report))
+    with pytest.raises(KitrefError, match=match):
+        kitref.run(kitref.CONFIG, "build/kitref", 2)
+    assert not (project / "build/kitref").exists()
+
+
+@pytest.mark.parametrize("corner, process, rescap", [(TT, "tt", "res_typical__cap_typical"),
+                                                     (SS, "ss", "res_high__cap_high")])
+def test_binned_header_takes_signoffs_res_cap_and_conditions(corner, process, rescap):
+    text, vdd = kitref.binned_header(FIXTURES / f"header.{corner}.spice", corner)
+    includes = [line for line in text.splitlines() if line.startswith(".include")]
+    assert [Path(line.split('"')[1]).relative_to(Path(line.split('"')[1]).parents[1]).as_posix()
+            for line in includes] == [f"corners/{process}.spice", f"r+c/{rescap}.spice",
+                                      f"r+c/{rescap}__lin.spice", f"{process}/specialized_cells.spice"]
+    assert vdd == kitref.spice.CORNERS[corner][2]
+
+
+@pytest.mark.parametrize("line, match", [(".temp 100", "sets no temp"), (".param vdd=1.6", "sets no vdd"),
+                                         ("res_high__cap_high.spice", "names no rescap file")])
+def test_signoff_header_without_its_conditions_fails(tmp_path, line, match):
+    text = (FIXTURES / f"header.{SS}.spice").read_text()
+    path = tmp_path / "header.spice"
+    path.write_text("\n".join(row for row in text.splitlines() if not row.endswith(line)) + "\n")
+    with pytest.raises(KitrefError, match=match):
+        kitref.binned_header(path, SS)
+    with pytest.raises(KitrefError, match="no signoff header"):
+        kitref.binned_header(tmp_path / "absent.spice", SS)
+
+
+def test_row_that_is_not_valid_prints_no_figure():
+    row = kitref.mark([read_case("worked.txt", "dlygate4sd3_1", SS)],
+                      {(BAD_CELL, SS): model_report([(BAD_CELL, SS)])["corners"][SS]["devices"][1:]})[0]
+    row["binned"] = read_case("binned.txt", "dlygate4sd3_1", SS)["figures"]
+    lines = kitref.report([row]).splitlines()
+    assert lines[1].split() == [BAD_CELL, SS, "not", "valid"]
+    assert lines[2].split()[:4] == ["binned", "models", SS, "1140.0"]
+    assert lines[3].startswith(f"not valid: {BAD_CELL} at {SS}: the ss_100C_1v60 bin of")
+    assert "210.0" not in "\n".join(lines)

@@ -88,7 +88,8 @@ def test_values_read_or_refused():
 
 
 def test_kit_run_that_did_not_happen_fails(tmp_path):
-    row = {"cell": "sky130_fd_sc_hd__nokit_1", "corner": TT, "lost_at": 0, "mean_delay": 200.0, "figures": {}}
+    row = {"cell": "sky130_fd_sc_hd__nokit_1", "corner": TT, "lost_at": 0, "mean_delay": 200.0, "figures": {},
+           "valid": True}
     path = tmp_path / "kitref.json"
     path.write_text(json.dumps([row]))
     with pytest.raises(ReportError, match="kit run of sky130_fd_sc_hd__nokit_1 at ss_100C_1v60 did not happen"):
@@ -120,3 +121,80 @@ def test_report_without_its_spec_check_fails(tmp_path):
         report.read_report(tmp_path)
     with pytest.raises(ReportError, match="no sign-off report"):
         report.read_report(tmp_path / "absent")
+
+
+# ============================================================================
+# Kit rows that are not valid
+# ============================================================================
+
+REASON = "the ss_100C_1v60 bin of sky130_fd_pr__pfet_01v8_hvt at W 0.42 um, L 0.5 um fails the model check"
+FIGURES = {"tplh": 600.0, "tphl": 620.0, "rise_minus_fall": -20.0, "duty_change": 1.5, "delay_per_um2": 60.0,
+           "energy": 61.0}
+BINNED = {**FIGURES, "lost_at": 0, "tplh": 1140.0, "tphl": 1220.0}
+
+
+def kit_row(cell, corner, mean, valid=True, **more):
+    row = {"cell": cell, "corner": corner, "lost_at": 0, "mean_delay": mean, "figures": FIGURES, "valid": valid}
+    if not valid:
+        row.update(invalid_reason=REASON, binned=BINNED)
+    return {**row, **more}
+
+
+@pytest.mark.parametrize("valid_first", [True, False])
+def test_nearest_never_picks_a_row_that_is_not_valid(valid_first):
+    # the row that is not valid is the closer one, in either order of names
+    near, far = (190.0, 240.0)
+    kit = {}
+    for cell, mean, valid in (("a", far if valid_first else near, valid_first),
+                              ("b", near if valid_first else far, not valid_first)):
+        for corner in (TT, SS):
+            kit[(cell, corner)] = kit_row(cell, corner, mean, valid)
+    assert report.nearest(kit, 200.0) == ("a" if valid_first else "b")
+
+
+def test_nearest_without_a_valid_row_fails():
+    kit = {("a", corner): kit_row("a", corner, 200.0, False) for corner in (TT, SS)}
+    with pytest.raises(ReportError, match="no valid kit cell"):
+        report.nearest(kit, 200.0)
+
+
+def test_row_that_is_not_valid_is_printed_as_such_beside_its_binned_reading():
+    cell = "sky130_fd_sc_hd__dlygate4sd3_1"
+    rows, notes = report.kit_rows(cell, kit_row(cell, SS, 610.0, False), SS)
+    assert rows == [["dlygate4sd3_1", "not valid", "-", "-", "-", "-", "-", "-"],
+                    ["dlygate4sd3_1 binned", "1140.0", "1220.0", "-20.00", "1.500", "60.00", "60.00", "61.0"]]
+    assert notes == [f"The row of dlygate4sd3_1 at {SS} is not valid, because {REASON}. The row dlygate4sd3_1 "
+                     "binned below it is the same chain on the kit's binned models."]
+    rows, notes = report.kit_rows(cell, kit_row(cell, TT, 610.0, binned=BINNED), TT)
+    assert [row[:2] for row in rows] == [["dlygate4sd3_1", "600.0"], ["dlygate4sd3_1 binned", "1140.0"]]
+    assert notes == []
+
+
+@pytest.mark.parametrize("change, match", [
+    ({"valid": None}, "does not say whether it is valid"),
+    ({"invalid_reason": ""}, "not valid and gives no reason"),
+    ({"binned": None}, "binned reading of .* is None"),
+    ({"binned": {**BINNED, "tphl": "12O0"}}, "binned tphl of .* is '12O0'"),
+])
+def test_kit_row_without_its_validity_reason_or_binned_reading_fails(tmp_path, change, match):
+    rows = [kit_row("sky130_fd_sc_hd__dlygate4sd3_1", TT, 610.0),
+            {**kit_row("sky130_fd_sc_hd__dlygate4sd3_1", SS, 600.0, False), **change}]
+    path = tmp_path / "kitref.json"
+    path.write_text(json.dumps(rows))
+    with pytest.raises(ReportError, match=match):
+        report.read_kitref(path)
+    del rows[1]["binned"]
+    rows[1].update(valid=False, invalid_reason=REASON)
+    path.write_text(json.dumps(rows))
+    with pytest.raises(ReportError, match="not valid and has no binned reading"):
+        report.read_kitref(path)
+
+
+def test_kit_rows_with_validity_read_back(tmp_path):
+    rows = [kit_row("sky130_fd_sc_hd__dlygate4sd3_1", TT, 610.0, binned=BINNED),
+            kit_row("sky130_fd_sc_hd__dlygate4sd3_1", SS, 600.0, False)]
+    path = tmp_path / "kitref.json"
+    path.write_text(json.dumps(rows))
+    found = report.read_kitref(path)
+    assert found[("sky130_fd_sc_hd__dlygate4sd3_1", SS)]["invalid_reason"] == REASON
+    assert found[("sky130_fd_sc_hd__dlygate4sd3_1", TT)]["binned"]["tplh"] == 1140.0

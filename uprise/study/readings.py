@@ -57,12 +57,32 @@ def read_bench(folder, name, corner):
     return {key: number(value, f"{name} {key} at {corner}") for key, value in found.items()}
 
 
+def check_binned(values, where):
+    if not isinstance(values, dict):
+        raise ReportError(f"the binned reading of {where} is {values!r}, not a table of figures")
+    if not values.get("lost_at"):
+        for key in ("tplh", "tphl"):
+            number(values.get(key), f"binned {key} of {where}")
+
+
 def read_kitref(path):
+    """Rows by (cell, corner). A row that is not valid must give its reason and its binned reading."""
     rows = load_json(path, "no kit reference figures at {path}; run make kitref first")
     found = {}
     for row in rows:
         if not isinstance(row, dict) or "cell" not in row or "corner" not in row:
             raise ReportError(f"{path} holds a row without its cell and corner: {row!r}")
+        where = f"{row['cell']} at {row['corner']}"
+        if not isinstance(row.get("valid"), bool):
+            raise ReportError(f"the kit row of {where} does not say whether it is valid; run make kitref again")
+        if not row["valid"]:
+            reason = row.get("invalid_reason")
+            if not isinstance(reason, str) or not reason.strip():
+                raise ReportError(f"the kit row of {where} is not valid and gives no reason")
+            if "binned" not in row:
+                raise ReportError(f"the kit row of {where} is not valid and has no binned reading")
+        if "binned" in row:
+            check_binned(row["binned"], where)
         found[(row["cell"], row["corner"])] = row
     for cell in {row["cell"] for row in rows}:
         for corner in spice.CORNERS:

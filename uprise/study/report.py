@@ -70,18 +70,48 @@ def topology_figures(values, name, corner):
 
 
 def nearest(kit, mean):
-    """The kit cell whose tt mean delay is closest; a tie keeps the first by name."""
+    """The kit cell whose tt mean delay is closest; a tie keeps the first by name.
+
+    A row that is not valid, or that lost its pulse, has no delay to compare.
+    """
     best = None
     for cell in sorted({cell for cell, _ in kit}):
         row = kit[(cell, "tt_025C_1v80")]
-        if row.get("lost_at"):
+        if row.get("lost_at") or not row.get("valid", True):
             continue
         distance = abs(number(row.get("mean_delay"), f"{cell} mean delay") - mean)
         if best is None or distance < best[0]:
             best = (distance, cell)
     if best is None:
-        raise ReportError("no kit cell carried its pulse at tt_025C_1v80")
+        raise ReportError("no valid kit cell carried its pulse at tt_025C_1v80")
     return best[1]
+
+
+KIT_SHOWN = ("tplh", "tphl", "rise_minus_fall", "duty_change", "delay_per_um2", "energy")
+
+
+def kit_line(name, values, lost, where):
+    if lost:
+        return [name, f"lost at {int(lost)}", "-", "-", "-", "-", "-", "-"]
+    tplh, tphl, skew, duty, density, energy = (number(values.get(key), f"{where} {key}") for key in KIT_SHOWN)
+    return [name, f"{tplh:.1f}", f"{tphl:.1f}", f"{skew:.2f}", f"{duty:.3f}", f"{density:.2f}", f"{density:.2f}",
+            f"{energy:.1f}"]
+
+
+def kit_rows(cell, row, corner):
+    """Table rows of a kit cell at one corner, with its binned reading, and a note for a row that is not valid."""
+    name = short(cell)
+    notes = []
+    if row.get("valid", True):
+        rows = [kit_line(name, row.get("figures", {}), row.get("lost_at"), f"{cell} at {corner}")]
+    else:
+        rows = [[name, "not valid", "-", "-", "-", "-", "-", "-"]]
+        notes.append(f"The row of {name} at {corner} is not valid, because {row['invalid_reason']}. The row "
+                     f"{name} binned below it is the same chain on the kit's binned models.")
+    if "binned" in row:
+        binned = row["binned"]
+        rows.append(kit_line(f"{name} binned", binned, binned.get("lost_at"), f"{cell} binned at {corner}"))
+    return rows, notes
 
 
 def ranking(entries):
@@ -194,23 +224,19 @@ def write(entries, kit, run, kit_run):
                            f"{run} and {kit_run}. Delay per um2 is the mean slice delay over the frame "
                            "area (LEF), and the own column divides it by the own area (own width times "
                            "3.40 um). The kit's own area is its LEF area.")
-        rows = []
+        rows, notes = [], []
         for entry in entries:
             fig = entry["corners"][corner]
             rows.append([entry["name"], f"{fig['tplh']:.1f}", f"{fig['tphl']:.1f}", f"{fig['rise_minus_fall']:.2f}",
                          f"{fig['duty_change']:.3f}", f"{fig['delay_per_um2']:.2f}",
                          f"{fig['mean'] / entry['own_area']:.2f}", f"{fig['energy']:.1f}"])
-            row = kit[(entry["nearest"], corner)]
-            if row.get("lost_at"):
-                rows.append([short(entry["nearest"]), f"lost at {row['lost_at']}", "-", "-", "-", "-", "-", "-"])
-                continue
-            kit_figures = [number(row.get("figures", {}).get(key), f"{entry['nearest']} {key} at {corner}")
-                           for key in ("tplh", "tphl", "rise_minus_fall", "duty_change", "delay_per_um2", "energy")]
-            rows.append([short(entry["nearest"]), f"{kit_figures[0]:.1f}", f"{kit_figures[1]:.1f}", f"{kit_figures[2]:.2f}",
-                         f"{kit_figures[3]:.3f}", f"{kit_figures[4]:.2f}", f"{kit_figures[4]:.2f}",
-                         f"{kit_figures[5]:.1f}"])
+            shown, said = kit_rows(entry["nearest"], kit[(entry["nearest"], corner)], corner)
+            rows += shown
+            notes += [note for note in said if note not in notes]
         lines += table(["cell", "tplh ps", "tphl ps", "rise-fall ps", "duty pp", "ps/um2 frame", "ps/um2 own",
                         "energy fJ"], rows)
+        for note in notes:
+            lines += paragraph(note)
         number_ += 1
 
     lines += section(number_, "Plots")
