@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # test_bench.py : study bench netlists, figures and second readings
 # ----------------------------------------------------------------------------
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -10,6 +11,7 @@ from uprise.study import bench
 from uprise.study.bench import BenchError
 from uprise.study.edges import EdgeError
 
+ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases" / "bench"
 VDD = 1.8
 
@@ -172,6 +174,46 @@ def test_second_readings_against_the_liberty(library):
     assert result["energy_liberty_ratio"] == pytest.approx(result["energy"] / table_energy)
     # two buffers' rise and fall energy, and the C V^2 of a slice's A and of the 5 fF on X
     assert bench.buffer_energy(tt) == pytest.approx(4 * 16.0 + (0.00255 + 0.005) * VDD ** 2 * 1e3)
+
+
+def hand_rows():
+    rows = tomllib.loads((ROOT / "signoff/uprise.toml").read_text())["spec"]
+    return {row["figure"]: row for row in rows if row["figure"].endswith(".energy_hand_ratio")}
+
+
+def test_energy_against_the_hand_calculation():
+    found = values([160.0] * 8, [160.0] * 8)
+    parts = {"wiring": 10.0, "gate": 50.0, "overlap": 20.0, "junction": 20.0}
+    result = bench.figures(found, VDD, 26.588, 5.52 * 3.40, 80.0, hand=parts)
+    assert result["energy_hand"] == pytest.approx(100.0)
+    assert result["energy_hand_junction"] == pytest.approx(20.0)
+    assert result["energy_hand_ratio"] == pytest.approx(result["energy"] / 100.0)
+    with pytest.raises(BenchError, match="gives 0 fJ"):
+        bench.figures(found, VDD, 26.588, 5.52 * 3.40, 80.0, hand=dict.fromkeys(parts, 0.0))
+
+
+def test_hand_rows_bind_every_topology_at_both_corners():
+    rows = hand_rows()
+    assert sorted(rows) == [f"{name}.energy_hand_ratio" for name in ("cap_1", "std_1", "stk_1")]
+    for row in rows.values():
+        assert (row["min"], row["max"]) == (0.75, 1.25)
+        assert "corners" not in row and not row.get("stretch")
+
+
+@pytest.mark.parametrize("ratio, held", [(0.7501, True), (0.7499, False), (1.2499, True), (1.2501, False)])
+def test_hand_ratio_just_inside_and_just_past_the_band(ratio, held):
+    found = values([160.0] * 8, [160.0] * 8)
+    measured = figures(found)["energy"]
+    parts = {"wiring": measured / ratio, "gate": 0.0, "overlap": 0.0, "junction": 0.0}
+    result = bench.figures(found, VDD, 26.588, 5.52 * 3.40, 80.0, hand=parts)
+    assert result["energy_hand_ratio"] == pytest.approx(ratio)
+    for row in hand_rows().values():
+        assert (row["min"] <= result["energy_hand_ratio"] <= row["max"]) == held
+
+
+def test_column_without_its_slice_nodes_has_no_hand_figure():
+    with pytest.raises(BenchError, match="hand energy: .* has no net xx1_n1"):
+        bench.hand_parts((CASES / "column.spice").read_text(), topologies.get("std_1"), "tt_025C_1v80", VDD)
 
 
 def test_unknown_topology_and_missing_netlist_fail(tmp_path):

@@ -8,7 +8,7 @@ import re
 from pathlib import Path
 
 from uprise import frame, liberty, spice, topologies
-from uprise.study import edges
+from uprise.study import edges, energy
 from uprise.layout import chain, column
 
 
@@ -156,12 +156,13 @@ def own_width(topology):
     return round(sites * frame.SITE, 3)
 
 
-def figures(values, vdd, area, own_area, energy_ends, reference=None):
+def figures(values, vdd, area, own_area, energy_ends, reference=None, hand=None):
     """The study's figures of one corner, from both copies of the column.
 
     energy_ends is what the two buffers and X's load take per period, in fJ.
     reference, a read Liberty and the slice's cell name, adds the second
-    readings of delay and energy against that slice's own tables.
+    readings of delay and energy against that slice's own tables, and hand,
+    the parts of the hand calculation in fJ, adds the energy against it.
     """
     names = TAPS
     bare = edges.figures(edges.taps(values, names, "u_"), vdd)
@@ -199,6 +200,8 @@ def figures(values, vdd, area, own_area, energy_ends, reference=None):
     result["energy"] = (supplied * 1e15 - energy_ends) / column.SLICES
     if reference is not None:
         result.update(slice_check(result, bare, *reference, vdd))
+    if hand is not None:
+        result.update(hand_check(result, hand))
     return {**result, **per_slice}
 
 
@@ -241,6 +244,22 @@ def slice_check(result, bare, library, slice_cell, vdd):
     table_energy = (liberty.interpolate(tables["rise_power"], edge, load)
                     + liberty.interpolate(tables["fall_power"], edge, load)) * 1e3 + load * vdd ** 2 * 1e3
     return {"delay_liberty_ratio": delay / table_delay, "energy_liberty_ratio": result["energy"] / table_energy}
+
+
+def hand_check(result, parts):
+    """The energy against the hand calculation's C V^2 of the nodes that a slice charges."""
+    total = sum(parts.values())
+    if total <= 0:
+        raise BenchError(f"the hand calculation gives {total:g} fJ per slice")
+    shares = {f"energy_hand_{part}": value for part, value in parts.items()}
+    return {**shares, "energy_hand": total, "energy_hand_ratio": result["energy"] / total}
+
+
+def hand_parts(text, topology, corner, vdd):
+    try:
+        return energy.at_corner(text, topology, corner, vdd).parts
+    except energy.EnergyError as error:
+        raise BenchError(f"hand energy: {error}") from None
 
 
 def lef_area(path):
@@ -295,6 +314,7 @@ def measure(name, netlist, vdd, corner, out, header=None, lib=None):
         raise BenchError(f"no Liberty at {lib}")
     library = liberty.read(Path(lib).read_text())
     library["vdd"] = vdd
+    hand = None if kit else hand_parts(text, topology, corner, vdd)
     copies = ("u", "l") if corner in LOADED else ("u",)
     values = spice.read_measurements(spice.run(out, deck(dut, vdd, header, copies), BenchError), BenchError)
     if kit:
@@ -304,7 +324,7 @@ def measure(name, netlist, vdd, corner, out, header=None, lib=None):
         own_area = own_width(topology) * frame.HEIGHT
     try:
         return figures(values, vdd, area, own_area, buffer_energy(library),
-                       None if kit else (library, topology.cell))
+                       None if kit else (library, topology.cell), hand)
     except edges.EdgeError as error:
         raise BenchError(str(error)) from None
 
