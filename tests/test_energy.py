@@ -146,9 +146,17 @@ def test_missing_device_parameter_fails():
 
 def test_missing_model_parameter_fails(tmp_path):
     root = copied_kit(tmp_path)
-    edit(root / COMBINED / "continuous/models_fet.spice", "mjswgs = 1 pbswgs = 1.8\n+ tnom = 25 tcj = 0 ",
-         "pbswgs = 1.8\n+ tnom = 25 tcj = 0 ")
+    edit(root / COMBINED / "continuous/models_fet.spice", "mjswgs = 1 pbswgs = 1.8\n+ tempmod = 0 tnom = 25 tcj = 0 ",
+         "pbswgs = 1.8\n+ tempmod = 0 tnom = 25 tcj = 0 ")
     with pytest.raises(EnergyError, match="pshort_model.1 in continuous/models_fet.spice gives no mjswgs"):
+        energy.model(energy.kit("tt", root), "sky130_fd_pr__pfet_01v8", 0.15, 1.0)
+
+
+def test_other_temperature_model_fails(tmp_path):
+    root = copied_kit(tmp_path)
+    edit(root / COMBINED / "continuous/models_fet.spice", "tempmod = 0 tnom = 25 tcj = 0 ",
+         "tempmod = 2 tnom = 25 tcj = 0 ")
+    with pytest.raises(EnergyError, match="pshort_model.1 .* has tempmod 2"):
         energy.model(energy.kit("tt", root), "sky130_fd_pr__pfet_01v8", 0.15, 1.0)
 
 

@@ -36,7 +36,7 @@ RAILS     = ("VGND", "VPWR")
 GATE        = ("epsrox", "toxe", "dlc", "dwc", "xl", "xw")
 OVERLAP     = ("cgso", "cgdo", "cgbo", "cgsl", "cgdl", "cf")
 JUNCTION    = ("cjs", "mjs", "pbs", "cjsws", "mjsws", "pbsws", "cjswgs", "mjswgs", "pbswgs")
-TEMPERATURE = ("tnom", "tcj", "tcjsw", "tcjswg", "tpb", "tpbsw", "tpbswg")
+TEMPERATURE = ("tempmod", "tnom", "tcj", "tcjsw", "tcjswg", "tpb", "tpbsw", "tpbswg")
 BINNING     = ("lmin", "lmax", "wmin", "wmax", "permod")
 
 # BSIM4 takes each drain junction value from the source one when the card
@@ -227,6 +227,8 @@ def model(kit, device, length, width):
         if key not in pairs:
             raise EnergyError(f"{card} in {name} gives no {key}")
         values[key] = kit.parameters.evaluate(pairs[key])
+    if values["tempmod"] != 0:
+        raise EnergyError(f"{card} in {name} has tempmod {values['tempmod']:g}, and the junctions follow tempmod 0")
     for key, fallback in DRAIN.items():
         values[key] = kit.parameters.evaluate(pairs[key]) if key in pairs else values[fallback]
     values["dwj"] = kit.parameters.evaluate(pairs["dwj"]) if "dwj" in pairs else values["dwc"]
@@ -460,7 +462,8 @@ def at_corner(text, topology, corner, vdd=None, root=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m uprise.study.energy")
     parser.add_argument("topology", help="a slice of the table, such as std_1")
-    parser.add_argument("--netlist", help="the column's RC netlist; build/extracted/uprise_col8_TOPOLOGY.spice if not given")
+    parser.add_argument("--netlist",
+                        help="the column's RC netlist, build/extracted/uprise_col8_TOPOLOGY.spice if not given")
     parser.add_argument("--corner", default="tt_025C_1v80")
     args = parser.parse_args(argv)
 

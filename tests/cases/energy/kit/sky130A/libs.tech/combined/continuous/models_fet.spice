@@ -12,7 +12,7 @@ Msky130_fd_pr__nfet_01v8  d g s b nshort_model l = {l} w = {w} ad = {ad} as = {a
 + cjs = {sw_nsd_pw_cj} mjs = 0.5 pbs = 1.8
 + cjsws = {1E-10*sw_func_nsd_pw_cj} mjsws = 0 pbsws = 0.8
 + cjswgs = {2E-10*sw_func_nsd_pw_cj} mjswgs = 1 pbswgs = 1.8
-+ tnom = 25 tcj = 2E-3 tcjsw = 0 tcjswg = 0 tpb = 0 tpbsw = 0 tpbswg = 0
++ tempmod = 0 tnom = 25 tcj = 2E-3 tcjsw = 0 tcjswg = 0 tpb = 0 tpbsw = 0 tpbswg = 0
 
 .model nshort_model.2 nmos
 + level = 54 lmin = 1.5E-7 lmax = 1E-6 wmin = 1E-6
@@ -22,7 +22,7 @@ Msky130_fd_pr__nfet_01v8  d g s b nshort_model l = {l} w = {w} ad = {ad} as = {a
 + cjs = {sw_nsd_pw_cj} mjs = 0.5 pbs = 1.8
 + cjsws = {1E-10*sw_func_nsd_pw_cj} mjsws = 0 pbsws = 0.8
 + cjswgs = {2E-10*sw_func_nsd_pw_cj} mjswgs = 1 pbswgs = 1.8
-+ tnom = 25 tcj = 2E-3 tcjsw = 0 tcjswg = 0 tpb = 0 tpbsw = 0 tpbswg = 0
++ tempmod = 0 tnom = 25 tcj = 2E-3 tcjsw = 0 tcjswg = 0 tpb = 0 tpbsw = 0 tpbswg = 0
 .ends sky130_fd_pr__nfet_01v8
 
 .subckt  sky130_fd_pr__pfet_01v8  d g s b  mult=1
@@ -37,5 +37,5 @@ Msky130_fd_pr__pfet_01v8  d g s b pshort_model l = {l} w = {w} ad = {ad} as = {a
 + cjs = {sw_psd_nw_cj} mjs = 0.5 pbs = 1.8
 + cjsws = {1E-10*sw_func_psd_nw_cj} mjsws = 0 pbsws = 0.8
 + cjswgs = {2E-10*sw_func_psd_nw_cj} mjswgs = 1 pbswgs = 1.8
-+ tnom = 25 tcj = 0 tcjsw = 0 tcjswg = 0 tpb = 0 tpbsw = 0 tpbswg = 0
++ tempmod = 0 tnom = 25 tcj = 0 tcjsw = 0 tcjswg = 0 tpb = 0 tpbsw = 0 tpbswg = 0
 .ends sky130_fd_pr__pfet_01v8
