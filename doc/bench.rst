@@ -50,6 +50,9 @@ balance_area         imbalance times the slice's own area (own width x 3.40 um),
 energy               the column's VPWR energy over the third period, less its leakage, less
                      the two buffers' rise and fall energy and the C V^2 of the loads they drive
                      (slice 1's A and the 5 fF on X), over eight, fJ
+energy_hand          the hand calculation of the same energy (section 4), fJ, printed with
+                     its parts as energy_hand_wiring, _gate, _overlap and _junction
+energy_hand_ratio    energy over energy_hand
 balanced             1 if imbalance is under 5 %, else 0
 lost_at              first tap that no longer crosses VDD/2, 0 if none
 ===================  =========================================================================
@@ -82,15 +85,105 @@ edges                the edge of slice 4's input tap from its own 20 and 80 % cr
                      within 0.01 ps
 pulse change         the identity with rise_minus_fall (rows ``*_identity_error``)
 energy               within 5 % of the slice's Liberty rise and fall energy plus the C V^2 of
-                     a slice's A, at the same edge (rows ``*_energy_against_liberty``)
+                     a slice's A, at the same edge (rows ``*_energy_against_liberty``), and
+                     within 0.75 to 1.25 of the hand calculation of section 4, with each
+                     corner's models (rows ``*_energy_against_hand``)
 delay_per_um2        the slice's LEF SIZE must be the 7.82 by 3.40 um frame, or the run fails
 ===================  ==========================================================================
 
-The energy is checked against the characteriser's own simulation, a second simulation, and not
-against C V^2 of the extracted capacitors alone. The extracted capacitors hold the wiring and
-leave out the gate and junction capacitance, which lie inside the device models.
+The Liberty reading compares the bench with the characteriser's own simulation. The hand
+calculation compares it with the capacitance that the extraction and the kit's models give.
 
-4 Results
+4 Energy by hand calculation
+============================
+
+The hand calculation (``python3 -m uprise.study.energy TOPOLOGY``, the same code that the
+bench runs) takes every node that the eight slices charge once per period. These are the nodes
+n1 to n3 of each slice and the taps t1 to t8, so a tap holds the next slice's A and t8 the exit
+buffer's A. The capacitance of each node is summed from the parts below, and the sum over all
+nodes times VDD^2, over eight, is the energy per slice.
+
+=========  ========================================================================================
+part       taken as
+=========  ========================================================================================
+wiring     every capacitor of the column's RC netlist with an end on the node; a capacitor
+           between two such nodes counts on both, because the nodes switch one after the other
+gate       W L Cox of every gate on the node, with L less 2 dlc, W less 2 dwc and
+           Cox = epsrox epsilon_0 / toxe
+overlap    (cgso + cgsl + cf) W, (cgdo + cgdl + cf) W and cgbo L of every gate on the node,
+           and the drain overlap of every drain on it
+junction   AD cj + (PD - W) cjsw + W cjswg of every drain on the node (BSIM4 with permod 1),
+           each term at its charge over a reverse bias from 0 to VDD,
+           C0 pb ((1 + VDD/pb)^(1 - m) - 1) / ((1 - m) VDD), with C0 and pb moved from
+           tnom (30 C) to the corner's temperature by tcj and tpb
+=========  ========================================================================================
+
+AD, AS, PD and PS come from the device lines of the netlist that ``signoff extract`` writes, and a
+device line without them fails. Every model parameter is read from the .model card of the
+device's bin (lmin <= L < lmax, wmin <= W < wmax) in the kit's continuous/models_fet.spice, with
+the parameters of the process's .lib section of the combined sky130.lib.spice, which ngspice
+loads (continuous/parameters_fet_tt.spice or parameters_fet_ss.spice, and
+continuous/models_global.spice). Each corner is thus computed with its own parameters, temperature
+and VDD. The ss header that signoff writes takes the high resistor and capacitor parameters in
+place of the nominal ones of that section, and no card of the 01v8 nfet or pfet uses them.
+
+For std_1 at tt_025C_1v80, each inner node carries 0.65 to 0.67 fF of wiring, 1.84 fF of gate,
+0.55 fF of overlap and 0.73 fF of junction. A tap carries 1.59 fF of wiring, which holds X's
+route back to the I/O track and the next slice's A. Of the junction, 0.23 fF is the nfet drain
+and 0.50 fF the pfet drain, where their zero-bias values would give 0.31 and 0.68 fF. The parts
+per slice are given below. The hand figure comes from ``python3 -m uprise.study.energy std_1``
+on the netlists of ``make extract``, and the measured energy from ``signoff sim
+signoff/uprise.toml std_1``, both at commit 1fb2ab9.
+
+=========================  ========
+part                       fJ
+=========================  ========
+wiring                     11.55
+gate                       23.89
+overlap                    7.16
+junction                   9.47
+hand figure                52.07
+measured energy            55.32
+measured over hand figure  1.062
+=========================  ========
+
+The gate oxide (gate and overlap) is thus 31.05 fJ of the 52.07 fJ. The three topologies at both
+corners are given in the next table, from ``signoff sim signoff/uprise.toml TOPOLOGY`` at commit
+1fb2ab9, in fJ.
+
+========  ============  ========  ===========  ======
+topology  corner        measured  hand figure  ratio
+========  ============  ========  ===========  ======
+std_1     tt_025C_1v80  55.32     52.07        1.062
+std_1     ss_100C_1v60  44.56     41.98        1.062
+stk_1     tt_025C_1v80  94.54     90.97        1.039
+stk_1     ss_100C_1v60  75.28     72.67        1.036
+cap_1     tt_025C_1v80  80.57     83.64        0.963
+cap_1     ss_100C_1v60  64.21     66.80        0.961
+========  ============  ========  ===========  ======
+
+What remains between the two figures lies outside the calculation. The short-circuit charge that
+flows while both devices of a stage conduct during an edge raises the measured energy, and so
+does the charge through the overlaps when a stage's output moves before its input has settled.
+The models' gate charge over a full swing falls short of W L Cox and the overlaps, so the gate
+part stands above what the models charge. The A pin of uprise_dly4_std_1 measures 2.550 fF by
+charge (``python3 -m uprise.study.pincap`` on its netlist of ``make extract``, at commit
+2d92991), against 2.816 fF (0.60 fF wiring, 1.84 fF gate, 0.37 fF overlap) from the same hand
+calculation applied to net A in a one-off call at that commit. The gate and overlap parts of
+std_1 therefore stand about 0.27 fF per node, or 3.4 fJ per slice, above the models. On that
+reading the short-circuit charge and the overlapping edges take about 6.7 fJ, or 12 % of the
+measured energy. This is an inference from the pin measurement, and the short-circuit current
+was not simulated on its own.
+
+The review's trial found a cap unit at 1.88 fF from 0 to 0.9 V and 1.56 fF from 0.9 to 1.8 V
+(frame chapter, section 6), or 1.72 fF over the full swing, against 2.21 fF for its gate and
+overlaps here. The four units of a cap_1 slice thus stand about 6.4 fJ above the models, and
+the bench reads 4 % under the hand figure. The middle nodes of stk_1's stacks are not counted,
+because they hardly move. If they swung fully, they would add 16.4 fJ per slice at tt (the same
+one-off call on those nets). The bench also removes the two buffers with their Liberty energy at
+the grid points nearest the column's edges.
+
+5 Results
 =========
 
 The figures of the three topologies are given below, from the whole ``signoff run`` of a
@@ -121,7 +214,7 @@ the std and cap slices and about 0.5 to the stacked one. At ss_100C_1v60 every t
 negative rise minus fall of 0.6 to 0.9 % of its slice delay, as the frame chapter found. The kit's
 delay cells, measured by the same bench, are given in the kit reference chapter.
 
-5 Narrowed pull-up fault
+6 Narrowed pull-up fault
 ========================
 
 ``tests/faults/narrowed_pullup.patch`` places a copy of uprise_dly4_std_1 at slice 4 of
