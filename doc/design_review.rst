@@ -364,6 +364,71 @@ the table below, and every finding was taken into the cells before they were com
      - The frame chapter's cap unit section. The inner slices of the cap_1 column in
        ``make junctions``.
 
+1.7 Review of the first release
+------------------------------
+
+The first release was reviewed once as a whole. The reviewer read ``signoff/``, ``.ci/run`` and
+``signoff/pending``, ran CI on a clean clone pinned to two cores (22.5 min, six faults caught)
+and drew 14 random numeric mutants of the layout generator, of which one survived. Its findings
+are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - P1
+     - ``signoff/pending`` held ``plan:study:out_of_reach``, which states a rule and names no
+       item, so the list could never become empty although no topology misses.
+     - minor
+     - The row is removed. The out_of_reach rule is stated in the study bench chapter (section
+       2), where a missing topology's row is described.
+     - The pending list that every CI run prints.
+   * - P2
+     - signoff's runs and the project's own set ``ng_nomodcheck``, so a device size whose model
+       bin BSIM4 rejects is simulated anyway. The kit's combined ss bin of pfet_01v8_hvt at
+       W 0.42 um, L 0.5 um (the middle stages of dlygate4sd3_1) has a negative Dsub and Pclm,
+       and that chain read 603 ps at ss_100C_1v60 against 615 ps at tt_025C_1v80.
+     - serious
+     - ``make models`` simulates every device size of the committed schematics and of the
+       study's kit cells once per corner with the model check on, and fails on any fatal line.
+       The kit row stands in ``signoff/pending`` with a 'tool:' reason, is printed as not valid
+       beside a second reading on the binned models, and is never taken as the nearest kit cell.
+     - The models step of ``make check`` in every CI run, ``tests/test_models.py``,
+       ``tests/test_report.py`` (nearest kit cell with a row that is not valid, in both orders)
+       and the kit reference chapter (``make kitref`` at commit 5a7488f).
+   * - P3
+     - ``uprise/`` held 27 modules in one folder, and the report and its plots imported each
+       other.
+     - minor
+     - The measuring side moves into the package ``uprise/study/``, and the report's readers
+       into ``uprise/study/readings.py``, which the plots import in place of the report.
+     - ``test_no_import_circle_under_uprise`` in ``tests/test_imports.py``, which also counts
+       imports made inside functions.
+   * - P4
+     - A mutant of ``uprise/layout/pieces.py`` that moves A's label from y 0 to 0.14 um up to
+       0.14 to 1.0 um passed drc, lvs, lef and every test, although A's pin no longer meets the
+       bottom edge. The LEF cannot show it, because Magic writes the whole met2 net as the pin.
+     - serious
+     - ``uprise/pins.py`` reads the port labels of a .mag and the PIN rectangles of a LEF, and
+       A must meet the bottom edge and X the top edge across the whole I/O track.
+     - ``tests/test_pins.py`` on every slice, buffer and column, generated and committed. The
+       mutant fails four of its cases (std_1, stk_1, cap_1 and clkbuf_1).
+   * - P5
+     - The pending row of the energy figure gave a hand figure of 36 fJ against 55 fJ measured
+       for std_1, from wiring and gate oxide alone.
+     - minor
+     - ``uprise/study/energy.py`` adds the overlap capacitance and the junction capacitance of
+       every drain from its AD, AS, PD and PS, with the model's parameters as charge over the
+       swing. The hand figure of std_1 is 52.07 fJ against 55.32 fJ at tt_025C_1v80, and the
+       rest is mostly short-circuit charge during the edges. The pending row is closed.
+     - Rows ``*_energy_against_hand`` (0.75 to 1.25, both corners) in every ``signoff run``,
+       and ``tests/test_energy.py``.
+
 2 Changes to the plan
 =====================
 
