@@ -198,3 +198,16 @@ def test_kit_rows_with_validity_read_back(tmp_path):
     found = report.read_kitref(path)
     assert found[("sky130_fd_sc_hd__dlygate4sd3_1", SS)]["invalid_reason"] == REASON
     assert found[("sky130_fd_sc_hd__dlygate4sd3_1", TT)]["binned"]["tplh"] == 1140.0
+
+
+def test_report_lists_every_kit_row_that_is_not_valid():
+    cell = "sky130_fd_sc_hd__dlygate4sd3_1"
+    kit = {(cell, TT): kit_row(cell, TT, 610.0), (cell, SS): kit_row(cell, SS, 610.0, False)}
+    text = report.write([], kit, "the run", "the kit run")
+    section = text.split("Kit rows that are not valid")[1].split("Plots")[0]
+    assert "ss_100C_1v60  dlygate4sd3_1 binned" in section and "ss_100C_1v60  dlygate4sd3_1         not valid" in section
+    assert REASON in " ".join(section.split())
+    assert TT not in section
+    kit[(cell, SS)] = kit_row(cell, SS, 610.0)
+    text = report.write([], kit, "the run", "the kit run")
+    assert "Every kit row of the kit run passed ngspice's model check." in text

@@ -239,6 +239,25 @@ def write(entries, kit, run, kit_run):
             lines += paragraph(note)
         number_ += 1
 
+    lines += section(number_, "Kit rows that are not valid")
+    invalid = sorted((cell, corner) for (cell, corner), row in kit.items() if not row.get("valid", True))
+    if invalid:
+        lines += paragraph(f"The kit rows below fail ngspice's model check and are not valid, so no topology "
+                           f"is set beside them. Each is given beside its reading on the kit's binned models, "
+                           f"from {kit_run}.")
+        rows, notes = [], []
+        for cell, corner in invalid:
+            shown, said = kit_rows(cell, kit[(cell, corner)], corner)
+            rows += [[corner] + line for line in shown]
+            notes += said
+        lines += table(["corner", "cell", "tplh ps", "tphl ps", "rise-fall ps", "duty pp", "ps/um2 frame",
+                        "ps/um2 own", "energy fJ"], rows)
+        for note in notes:
+            lines += paragraph(note)
+    else:
+        lines += paragraph(f"Every kit row of {kit_run} passed ngspice's model check.")
+    number_ += 1
+
     lines += section(number_, "Plots")
     lines += paragraph("The worst-slice imbalance against delay per um2 of the frame area of every "
                        "topology and kit cell at both corners, the imbalance of every slice along each "
