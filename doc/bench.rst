@@ -94,8 +94,8 @@ delay_per_um2        the slice's LEF SIZE must be the 7.82 by 3.40 um frame, or 
 The Liberty reading compares the bench with the characteriser's own simulation. The hand
 calculation compares it with the capacitance that the extraction and the kit's models give.
 
-4 Energy by hand calculation
-============================
+4 Hand calculation of the energy
+===============================
 
 The hand calculation (``python3 -m uprise.study.energy TOPOLOGY``, the same code that the
 bench runs) takes every node that the eight slices charge once per period. These are the nodes

@@ -429,6 +429,119 @@ are given in the table below.
      - Rows ``*_energy_against_hand`` (0.75 to 1.25, both corners) in every ``signoff run``,
        and ``tests/test_energy.py``.
 
+1.8 Review of the trims
+-----------------------
+
+Change C9 (balance at every corner for std_1, stk_1 and cap_1, by drawn trims, P/N and a buffer
+per family) was reviewed before it was settled by one fresh reviewer who had no part in the trims.
+The reviewer got the plan, its review record, the change with its sweep data and the probe
+scripts of the sweeps, and made about 40 runs of its own on the extracted columns. Its findings are
+given in the table below, with what was done about each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - V1
+     - std_1 at the proposed point is 0.044 % at tt but 0.055 % at ss, over its 0.05 % target,
+       and no swept point met 0.05 % at both corners. The inner slices alone scatter by 0.033 %.
+     - serious
+     - The entry buffer's stage 2 pfet goes from 1.23 to 1.235 um, which brings slice 1 to the
+       inner slices at ss: 0.0506 % at tt and 0.044 % at ss, so the target is still missed by
+       0.0006 points at tt. One grid step either side gives 0.055 % (1.23 um) and 0.076 %
+       (1.24 um), and shorter buffer combs move the inner slices' scatter instead (frame chapter,
+       section 13). The miss stands in ``signoff/pending``.
+     - Row ``plan:design:balance_best`` of the pending list; the study report at both corners.
+   * - V2
+     - The extraction ties every device's body to the slice's one p tap and one n tap through
+       kilo-ohm well and substrate resistors. With the bodies tied straight to the rails std_1
+       moves by +0.18 ps at ss (to 0.101 %), cap_1 to 0.13 % and stk_1 by -0.47 ps at tt, so the
+       trimmed balance lies within the body model's own effect.
+     - serious
+     - None in this change. The targets are met on the netlist that signoff extracts and judges,
+       and the shift is stated beside them. An n-tap strip along the top of the well band fits
+       only pfets up to 1.23 um (diff/tap.3 and licon.5a), and the substrate side has no room
+       between the frame's bottom keep-out and the n strips, so a tap per island is left for a
+       later frame.
+     - The frame chapter, section 13, which gives both readings.
+   * - V3
+     - stk_1's entry knob is not smooth: one 5 nm step past 1.27 um puts slice 1 at -1.12 ps
+       (0.143 %) at ss, because the extracted resistance from the buffer's stage 2 drain to t0
+       drops from about 285 ohm to 231.9 ohm at 1.275 um only.
+     - serious
+     - The buffer comb, offered as the knob instead, cannot do the work: at 1.26 um, shortening
+       it from 0.62 to 0.30 um moved slice 1 by +0.14 ps at tt and -0.08 ps at ss, where -0.3
+       and -0.9 ps were needed, and 0.62 um is the longest finger. The buffer keeps 1.27 um,
+       whose lower neighbour (1.265 um) stays within 0.1 %, and the step to the cliff is stated.
+       Every buffer width was run one step either side.
+     - The frame chapter's sweep table, and row stk_1_imbalance in every ``signoff run``.
+   * - V4
+     - Two cells are added with no two-core CI time, and a buffer per family takes the plan to 25
+       cells, about 62 min at 2.5 min per cell.
+     - serious
+     - The two-core time of this change is measured on a clean clone and given in the
+       record of the change. Sharing buffers and the cost per cell are taken up with the
+       drive-2 cells, which add the most.
+     - The CI run of this change.
+   * - V5
+     - The ranking key (imbalance times own area) now turns on differences inside the
+       extraction's scatter: one grid step of either knob swaps first place.
+     - serious
+     - None in this change: the key is the plan's (C3), and a new key needs a review of its own.
+       The study report shows the tap-loaded figures at both corners beside the ranking, and
+       ``signoff/pending`` holds the row ``plan:study:ranking_resolution``.
+     - The pending list that CI prints.
+   * - V6
+     - On the signed difference cap_1's slice 1 is 0.36 ps (0.094 points) from the inner mean
+       at ss, and the one entry knob cannot bring it within 0.05 points at both corners.
+     - minor
+     - The column-end rule is read on the imbalance figures, as written, where cap_1 passes. A
+       second knob was tried: a wider stage 2 nfet moves slice 1 the same way at both corners,
+       and the signed rule would need it under 0.42 um.
+     - The frame chapter, section 13.
+   * - V7
+     - With the kit's mismatch on, one slice's rise minus fall spreads by about 8 ps RMS at tt
+       and 16 ps at ss, a hundred times the trimmed residue.
+     - minor
+     - The targets are systematic. Mismatch is the next release's (``plan:make:montecarlo``).
+     - ``signoff/pending``.
+   * - V8
+     - At ss the extracted wiring keeps its nominal R and C, and only the device models move.
+       Scaled to the kit's high wiring the worst slices reach 0.067 % (std_1), 0.079 % (stk_1) and
+       0.078 % (cap_1).
+     - minor
+     - Stated in the frame chapter. All three stay under 0.1 %.
+     - The frame chapter, section 13.
+   * - V9
+     - Figures of the change were off: a 5 nm step of finger length moves a four-finger comb by
+       about 5.2 aF (not 1 aF); node 3 couples 0.091 fF to X (not 0.06) and 0.054 fF to n1.
+     - minor
+     - Corrected in the frame chapter.
+     - The frame chapter, section 13.
+   * - V10
+     - Energy per slice rises by about 15 % (std_1), 9 % (stk_1) and 8 % (cap_1), and delay by
+       10 %, 6.6 % and 7.6 %, and only std_1's delay was given.
+     - minor
+     - Both are given per topology and corner, before and after.
+     - The frame chapter, section 13, and the study report.
+   * - V11
+     - The buffers' combs run right of their spine, under the buffer's own X track, where the
+       slices' combs were moved away from.
+     - minor
+     - None: a buffer's node 1 spine sits 0.85 um from the VGND rail's spacing, so a comb of
+       four fingers fits only on the right. The entry knob takes up the difference.
+     - Rows ``*_imbalance`` at both corners, through slice 1.
+   * - V12
+     - The narrowed pull-up fault still planted a 1.09/0.725 um slice without a comb.
+     - minor
+     - Remade from the new row: std_1's slice 4 with its comb and stage 2 at 0.815 um.
+     - The faults narrowed_pullup_spec and narrowed_pullup_slices in every ``signoff run``.
+
 2 Changes to the plan
 =====================
 
@@ -446,4 +559,10 @@ C6  gates in y and strips in x, one island per stage, W = 7.82 um, x_io = 0.825 
 C7  clkbuf_1 of two std_1 stages with one cap unit between them, an end cap of taps and decap
     with the I/O track passed through and no dummy poly, a cap unit of one 0.15 um gate, and
     the twelve-position final column; stk_1's slices 1 and 8 are reported apart
+C8  balance at every corner: a linear trim and P/N chosen together from both corners, the tap-
+    loaded bench at ss as a reported figure, and an own check of every model bin
+C9  the trim is a met1 comb on one inner node against fingers hung from the VPWR strap; each
+    slice family has a buffer that copies its stage 1 and its node-3 load, with the stage 2 pfet
+    as the entry knob (uprise_clkbuf_1 for std_1 and the kit chains, uprise_clkbuf_stk_1 and
+    uprise_clkbuf_cap_1)
 ==  ===========================================================================================

@@ -24,6 +24,8 @@ def values(tplh, tphl, peaks=None, copies=("u", "l"), edges_ps=(40.0, 36.0)):
         fall.append(fall[-1] + down)
     peaks = peaks or [VDD] * len(rise)
     result = {"charge": -5e-13, "leakage": 1e-9}
+    if "l" in copies:
+        result.update({"load_up": 3.4e-15 * VDD, "load_down": -3.4e-15 * VDD})
     for copy in copies:
         # ngspice's own reading of slice 4 and of the edges of its input tap
         result.update({f"{copy}_check_tplh": tplh[3] * 1e-12 if len(tplh) > 3 else 0.0,
@@ -173,7 +175,7 @@ def test_second_readings_against_the_liberty(library):
     table_energy = 2 * 16.0 + 0.00255 * VDD ** 2 * 1e3
     assert result["energy_liberty_ratio"] == pytest.approx(result["energy"] / table_energy)
     # two buffers' rise and fall energy, and the C V^2 of a slice's A and of the 5 fF on X
-    assert bench.buffer_energy(tt) == pytest.approx(4 * 16.0 + (0.00255 + 0.005) * VDD ** 2 * 1e3)
+    assert bench.buffer_energy(tt, "uprise_clkbuf_1") == pytest.approx(4 * 16.0 + (0.00255 + 0.005) * VDD ** 2 * 1e3)
 
 
 def hand_rows():
@@ -246,12 +248,67 @@ def test_stop_before_the_benches_own_fails(tmp_path, capsys):
 def test_column_driven_with_a_pulse_too_short_to_pass_reports_where_it_is_lost(tmp_path):
     """The committed schematic of the std_1 column, A high for 45 ps between 20 ps ramps.
 
-    The entry buffer still passes the pulse to t0 (1.65 V), and slice 1 swallows it.
+    The entry buffer passes the pulse to t0 (1.87 V) and slice 1 to t1 (1.60 V),
+    and slice 2 swallows it.
     """
     schematic = (Path(__file__).parent.parent / "views/spice/uprise_col8_std_1.spice").read_text()
     dut = schematic + "\n" + bench.with_taps(schematic, "uprise_col8_std_1", "dut")
     text = bench.deck(dut, VDD, copies=("u",), high=45e-12, ramp=20e-12)
     found = spice.read_measurements(spice.run(tmp_path, text, BenchError), BenchError)
     result = figures(found)
-    assert result["lost_at"] == 1
+    assert result["lost_at"] == 2
+    assert [name for name in result if name.endswith("_tplh")] == ["slice1_tplh"]
     assert "tplh" not in result and "imbalance" not in result
+
+
+# ============================================================================
+# Tap load
+# ============================================================================
+
+def test_tap_charge_just_inside_the_agreement_is_read():
+    found = values([160.0] * 8, [160.0] * 8)
+    found["load_down"] = -3.4e-15 * 0.991 * VDD
+    assert figures(found)["tap_load"] == pytest.approx(3.4)
+
+
+def test_tap_load_and_imbalance_per_ff():
+    # the loaded copy's slice 2 falls 6.6 ps late against a bare copy in balance
+    found = values([160.0] * 8, [160.0] * 8)
+    late = values([160.0] * 8, [160.0, 166.6] + [160.0] * 6)
+    found.update({key: value for key, value in late.items() if key.startswith("l_")})
+    result = figures(found)
+    assert result["tap_load"] == pytest.approx(3.4)
+    assert result["imbalance_loaded"] == pytest.approx(6.6 / 163.3 * 100)
+    assert result["imbalance_per_ff"] == pytest.approx(6.6 / 163.3 * 100 / 3.4)
+
+
+@pytest.mark.parametrize("change, match", [({"load_up": None}, "printed no load_up"),
+                                           ({"load_down": 1e-15}, "gave back"),
+                                           ({"load_up": -1e-15}, "gave back"),
+                                           ({"load_down": -3.4e-15 * 0.989 * VDD}, "gave back")])
+def test_missing_backward_or_unequal_tap_charge_fails(change, match):
+    found = values([160.0] * 8, [160.0] * 8)
+    for key, value in change.items():
+        if value is None:
+            del found[key]
+        else:
+            found[key] = value
+    with pytest.raises(BenchError, match=match):
+        figures(found)
+
+
+def test_kit_inverter_pin_capacitance_from_its_liberty():
+    assert bench.kit_pin_capacitance("tt_025C_1v80") == pytest.approx(2.302)
+    assert bench.kit_pin_capacitance("ss_100C_1v60") == pytest.approx(2.24)
+    with pytest.raises(BenchError, match="holds no sky130_fd_sc_hd__nokit_1"):
+        bench.kit_pin_capacitance("tt_025C_1v80", cell="sky130_fd_sc_hd__nokit_1")
+    with pytest.raises(BenchError, match="no kit Liberty of nokit"):
+        bench.kit_pin_capacitance("nokit")
+
+
+def test_metered_tap_carries_its_load_in_the_deck():
+    text = bench.deck("* dut", VDD, header="header.spice", copies=("u", "l"))
+    assert "vload_t4 l_t4 load_t4 0" in text
+    assert "xinv_t4 load_t4 vgnd vgnd vpwr_i vpwr_i inv_t4 sky130_fd_sc_hd__inv_1" in text
+    assert ".meas tran load_up integ i(vload_t4) from=2e-08 to=2.5e-08" in text
+    assert "load_up" not in bench.deck("* dut", VDD, header="header.spice", copies=("u",))

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # test_frame.py : frame constants, keep-outs and the chain generator
 # ----------------------------------------------------------------------------
+import dataclasses
 import math
 
 import pytest
@@ -8,7 +9,7 @@ import pytest
 from uprise import frame, topologies
 from uprise.layout import chain, column, endcap, pieces
 from uprise.magic import LayoutError, MagCell
-from uprise.topologies import Stage, Topology
+from uprise.topologies import Stage, Topology, Trim
 
 W, H = frame.WIDTH, frame.HEIGHT
 CHAINS = sorted(name for name, row in topologies.TABLE.items() if row.kind != "endcap")
@@ -155,17 +156,83 @@ def ports_of(cell):
     return {label.text: label.port for label in cell.labels if label.port}
 
 
-def test_clock_buffer_is_two_std_stages_with_one_cap_unit_between():
-    buffer = topologies.get("clkbuf_1")
+@pytest.mark.parametrize("name", ["std_1", "stk_1", "cap_1"])
+def test_column_buffer_copies_the_slice_input_and_the_load_of_node_3(name):
+    slice_ = topologies.get(name)
+    buffer = topologies.column_buffer(slice_)
+    first, third, last = slice_.stages[0], slice_.stages[2], slice_.stages[3]
+    entry, exit_ = buffer.stages
+    assert (entry.wn, entry.wp, entry.l, entry.stack) == (first.wn, first.wp, first.l, first.stack)
+    assert entry.caps == third.caps
+    assert [(trim.fingers > 0) for trim in buffer.trims if trim.node == 1] == \
+        [True] * len([trim for trim in slice_.trims if trim.node == 3])
+    assert (exit_.wn, exit_.l, exit_.stack) == (last.wn, last.l, last.stack)
+    assert abs(exit_.wp - last.wp) <= 0.02
     cell = chain.generate(buffer)
-    assert cell.name == "uprise_clkbuf_1"
     assert ports_of(cell) == {"A": 1, "VGND": 2, "VPWR": 3, "X": 4}
-    std = topologies.get("std_1").stages[0]
-    assert [(stage.wn, stage.wp, stage.l) for stage in buffer.stages] == [(std.wn, std.wp, std.l)] * 2
-    first, second = chain.islands(buffer)
-    assert second.items == [("S", 0.17), ("G", 0.15)] + first.items
     assert len(cell.shapes("polycont")) == 2
-    assert chain.need(buffer) == pytest.approx(3.70)
+
+
+# ============================================================================
+# Trim combs
+# ============================================================================
+
+def comb_fingers(cell):
+    """Node fingers rising from the bar and VPWR fingers hung from the strap, as met1 boxes."""
+    boxes = [box for box in cell.shapes("metal1") if round(box[2] - box[0], 4) == frame.TRIM_WIDTH]
+    hung = [box for box in boxes if box[1] == frame.TRIM_LOW and box[3] == frame.STRAP_VPWR[0]]
+    rising = [box for box in boxes if box[1] == frame.TRIM_BAR[0]]
+    return rising, hung
+
+
+def test_std_comb_has_its_fingers_under_the_x_jog():
+    topology = topologies.get("std_1")
+    trim = topology.trims[0]
+    rising, hung = comb_fingers(chain.generate(topology))
+    assert (len(rising), len(hung)) == (trim.fingers + 1, trim.fingers)
+    assert {box[3] for box in rising} == {round(frame.TRIM_LOW + trim.length, 4)}
+    assert max(box[3] for box in rising) <= frame.Y_X_JOG[0]
+    gaps = sorted(box[0] for box in rising + hung)
+    assert all(round(b - a, 4) == frame.TRIM_PITCH for a, b in zip(gaps, gaps[1:]))
+
+
+def test_longest_finger_stops_at_the_x_jog_and_the_bar_clears_the_pads():
+    assert frame.TRIM_LOW + frame.TRIM_LENGTH[1] == pytest.approx(frame.Y_X_JOG[0])
+    pad_top = frame.Y_GATE + 0.13
+    assert frame.TRIM_BAR[0] - pad_top >= 0.14 - 1e-9
+    assert frame.TRIM_LOW - frame.TRIM_BAR[1] >= 0.14 - 1e-9
+
+
+def test_comb_taps_its_node_on_the_link():
+    topology = topologies.get("std_1")
+    islands = chain.islands(topology)
+    comb = chain.combs(topology, islands)[0]
+    mcons = [box for box in chain.generate(topology).shapes("viali")
+             if round((box[1] + box[3]) / 2, 4) == frame.Y_GATE and comb.spine[0] < box[0] < comb.spine[1]]
+    assert len(mcons) == 1
+    assert islands[2].drain <= mcons[0][0] and mcons[0][2] <= islands[3].pad + 0.17
+
+
+def with_trims(*trims):
+    return dataclasses.replace(topologies.get("std_1"), trims=trims)
+
+
+def test_combs_that_meet_or_leave_the_rails_are_refused():
+    chain.generate(with_trims(Trim(1, 2, 0.3, "right"), Trim(3, 1, 0.3, "left")))
+    with pytest.raises(LayoutError, match="runs into the trim on node 3"):
+        chain.generate(with_trims(Trim(1, 3, 0.3, "right"), Trim(3, 1, 0.3, "left")))
+    chain.generate(with_trims(Trim(1, 1, 0.3, "left")))
+    with pytest.raises(LayoutError, match="outside"):
+        chain.generate(with_trims(Trim(1, 2, 0.3, "left")))
+    chain.generate(with_trims(Trim(3, 6, 0.3, "right")))
+    with pytest.raises(LayoutError, match="outside"):
+        chain.generate(with_trims(Trim(3, 7, 0.3, "right")))
+
+
+def test_a_comb_past_the_chain_widens_its_need():
+    assert chain.need(with_trims(Trim(3, 8, 0.3, "right"))) > chain.need(topologies.get("std_1"))
+    assert chain.need(with_trims(Trim(3, 1, 0.3, "left"))) == chain.need(dataclasses.replace(
+        topologies.get("std_1"), trims=()))
 
 
 def test_end_cap_has_rails_only_and_passes_the_io_track_through():

@@ -15,8 +15,9 @@ def results(lost_at=0, slice_pin=2.5, buffer_pin=2.55):
               "exit_ratio_up": 1.01, "exit_ratio_down": 1.0,
               "slices": [{"slice": 1, "tplh": 160.0, "tphl": 161.0, "diff": -1.0,
                           "input_up": 40.0, "input_down": 36.0}]}
-    found = {("pin", topologies.COLUMN_BUFFER, CORNER): {"cap_ff": buffer_pin}}
+    found = {}
     for topology in topologies.slices(topologies.built()):
+        found[("pin", topologies.column_buffer(topology).name, CORNER)] = {"cap_ff": buffer_pin}
         found[("edges", topology.name, CORNER)] = column
         found[("pin", topology.name, CORNER)] = {"cap_ff": slice_pin}
     return found
@@ -46,7 +47,7 @@ def test_jobs_cover_every_column_and_pin_at_every_corner(tmp_path, monkeypatch):
     (tmp_path / "sky130A/libs.tech/combined/sky130.lib.spice").write_text("* models\n")
     work = junctions.jobs(tmp_path, tmp_path, list(junctions.CORNERS))
     kinds = sorted((kind, name, corner) for kind, name, corner, _, _ in work)
-    assert len(kinds) == 2 * (3 + 4)
-    assert ("pin", "clkbuf_1", "ss_100C_1v60") in kinds
+    assert len(kinds) == 2 * (3 + 6)
+    assert {("pin", name, "ss_100C_1v60") for name in ("clkbuf_1", "clkbuf_stk_1", "clkbuf_cap_1")} <= set(kinds)
     assert ".lib" in (tmp_path / "ss_100C_1v60.spice").read_text() and ".temp 100" in (
         tmp_path / "ss_100C_1v60.spice").read_text()

@@ -83,10 +83,11 @@ def test_garbled_size_fails(text):
 
 def test_library_sizes_from_the_committed_schematics():
     found = models.schematic_devices(ROOT / models.SCHEMATICS)
-    assert set(found) == {("sky130_fd_pr__nfet_01v8", 0.42, 0.15, 1), ("sky130_fd_pr__pfet_01v8", 1.09, 0.15, 1),
-                          ("sky130_fd_pr__pfet_01v8", 1.3, 0.15, 1), ("sky130_fd_pr__nfet_01v8", 0.42, 1.2, 1),
-                          ("sky130_fd_pr__pfet_01v8", 1.255, 1.2, 1)}
-    assert found[("sky130_fd_pr__pfet_01v8", 1.3, 0.15, 1)] == {"uprise_dly4_stk_1": ["xmp1a", "xmp1b", "xmp2a", "xmp2b", "xmp3a", "xmp3b", "xmp4a", "xmp4b"]}
+    pfets = {1.085, 1.09, 1.22, 1.235, 1.26, 1.27}
+    assert set(found) == ({("sky130_fd_pr__nfet_01v8", 0.42, 0.15, 1), ("sky130_fd_pr__nfet_01v8", 0.42, 1.2, 1),
+                           ("sky130_fd_pr__pfet_01v8", 1.255, 1.2, 1)}
+                          | {("sky130_fd_pr__pfet_01v8", width, 0.15, 1) for width in pfets})
+    assert found[("sky130_fd_pr__pfet_01v8", 1.27, 0.15, 1)] == {"uprise_clkbuf_stk_1": ["xmp2a", "xmp2b"]}
 
 
 def test_kit_sizes_of_every_study_cell():

@@ -13,10 +13,10 @@ CASES = Path(__file__).parent / "cases" / "pincap"
 
 
 def test_gate_figure_by_hand():
-    # (0.42 x 0.15 um at 8.325 fF/um2) + (1.09 x 0.15 um at 8.163 fF/um2)
-    assert pincap.gate_ff(topologies.get("std_1")) == pytest.approx(0.5245 + 1.3347, rel=1e-3)
-    # both stacked gates of stk_1 hang on A
-    assert pincap.gate_ff(topologies.get("stk_1")) == pytest.approx(2 * (0.5245 + 1.5918), rel=1e-3)
+    # (0.42 x 0.15 um at 8.325 fF/um2) + (1.22 x 0.15 um at 8.163 fF/um2)
+    assert pincap.gate_ff(topologies.get("std_1")) == pytest.approx(0.5245 + 1.4938, rel=1e-3)
+    # both stacked gates of stk_1 hang on A, pfets of 1.26 um
+    assert pincap.gate_ff(topologies.get("stk_1")) == pytest.approx(2 * (0.5245 + 1.5428), rel=1e-3)
 
 
 def test_wiring_counts_capacitors_on_pieces_of_a_only():

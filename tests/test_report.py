@@ -211,3 +211,18 @@ def test_report_lists_every_kit_row_that_is_not_valid():
     kit[(cell, SS)] = kit_row(cell, SS, 610.0)
     text = report.write([], kit, "the run", "the kit run")
     assert "Every kit row of the kit run passed ngspice's model check." in text
+
+
+def test_tap_loads_are_reported_at_both_corners():
+    cell = "sky130_fd_sc_hd__clkdlybuf4s15_1"
+    kit = {(cell, corner): kit_row(cell, corner, 190.0) for corner in (TT, SS)}
+    figures = {"tplh": 178.0, "tphl": 178.1, "rise_minus_fall": -0.1, "duty_change": 0.008,
+               "delay_per_um2": 6.7, "energy": 64.2, "mean": 178.05}
+    entry = {"name": "std_1", "own_area": 18.768, "balanced": 1, "imbalance": 0.045, "imbalance_loaded": 0.148,
+             "balance_area": 0.84, "failed": [], "nearest": cell, "worst": (0.055, SS, 1),
+             "corners": {TT: figures, SS: figures},
+             "slices": {TT: {k: 0.045 for k in range(1, 9)}, SS: {k: 0.055 for k in range(1, 9)}},
+             "loaded": {TT: 0.148, SS: 1.910}, "per_ff": {TT: 0.033, SS: 0.617}}
+    text = report.write([entry], kit, "the run", "the kit run")
+    section = text.split("Tap loads")[1].split("Figures at")[0]
+    assert "std_1     0.045      0.148        0.0330       0.055      1.910        0.6170" in section

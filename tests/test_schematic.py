@@ -11,7 +11,7 @@ def test_slice_netlist_in_plain_microns():
     assert text.splitlines()[0] == schematic.HEADER
     assert re.search(r"\.SUBCKT uprise_dly4_std_1\n\+ A VGND VPWR X", text)
     assert len(re.findall(r"sky130_fd_pr__nfet_01v8\n\+ w='0.42' l='0.15'", text)) == 4
-    assert len(re.findall(r"sky130_fd_pr__pfet_01v8\n\+ w='1.09' l='0.15'", text)) == 4
+    assert len(re.findall(r"sky130_fd_pr__pfet_01v8\n\+ w='1.22' l='0.15'", text)) == 4
     assert "e-06" not in text and "µ" not in text
 
 
@@ -45,7 +45,10 @@ def test_end_cap_holds_its_gates_on_between_the_rails():
     assert pfets == [("VPWR", "VGND", "VPWR", "VPWR")] * 4
 
 
-def test_clock_buffer_is_two_inverters_with_a_cap_unit_between():
+def test_clock_buffers_are_two_inverters_and_the_cap_family_keeps_a_cap_unit_between():
     text = schematic.netlist(schematic.slice_module(topologies.get("clkbuf_1")))
+    gates = re.findall(r"^\+ (\S+) (\S+) VGND VGND", text, re.M)
+    assert gates == [("n1", "A"), ("X", "n1")]
+    text = schematic.netlist(schematic.slice_module(topologies.get("clkbuf_cap_1")))
     gates = re.findall(r"^\+ (\S+) (\S+) VGND VGND", text, re.M)
     assert gates == [("n1", "A"), ("VGND", "n1"), ("X", "n1")]

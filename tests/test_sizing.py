@@ -26,8 +26,9 @@ def test_pn_matches_the_kit_models():
     assert values["rn_dc"] == pytest.approx(values["rn"], rel=1e-3)
     assert values["rp_dc"] == pytest.approx(values["rp"], rel=1e-3)
 
-    # the pfet is the weaker device, by the ratio the std slice is sized to
+    # the pfet is the weaker device, by the first-pass ratio; the balance sweeps
+    # then settle the std slice between it and the largest ratio the sizing may pick
     assert values["rp"] > values["rn"]
     assert values["rp"] / values["rn"] == pytest.approx(topologies.PN_FIRST_PASS, rel=0.01)
     stage = topologies.get("std_1").stages[0]
-    assert stage.wp / stage.wn == pytest.approx(values["rp"] / values["rn"], rel=0.01)
+    assert values["rp"] / values["rn"] * 0.99 <= stage.wp / stage.wn <= topologies.PN_LARGEST

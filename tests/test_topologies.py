@@ -6,7 +6,7 @@ import dataclasses
 import pytest
 
 from uprise import topologies
-from uprise.topologies import Stage, Topology, TopologyError
+from uprise.topologies import Stage, Topology, TopologyError, Trim
 
 
 def slice_of(*stages):
@@ -59,8 +59,10 @@ def test_unknown_topology_fails():
 def test_rows_of_the_table():
     std = topologies.get("std_1")
     assert (std.cell, std.column) == ("uprise_dly4_std_1", "uprise_col8_std_1")
-    assert std.stages[0].wp / std.stages[0].wn == pytest.approx(topologies.PN_FIRST_PASS, abs=0.01)
-    assert topologies.get("stk_1").stages[0].wp / 0.42 == pytest.approx(topologies.PN_LARGEST, abs=0.01)
+    for name in ("std_1", "stk_1", "cap_1"):
+        stage = topologies.get(name).stages[0]
+        assert topologies.PN_FIRST_PASS - 0.01 <= stage.wp / stage.wn <= topologies.PN_LARGEST
+    assert [(trim.node, trim.side) for trim in std.trims] == [(3, "left")]
     assert [stage.fingers for stage in topologies.get("std_2").stages] == [1, 1, 1, 2]
     caps = [stage.caps for stage in topologies.get("cap_1").stages]
     assert caps[0] - caps[1] + caps[2] - caps[3] == 0
@@ -106,7 +108,8 @@ def test_drive_2_rows_cancel(name):
 def test_buffer_and_end_cap_rows():
     buffer, end = topologies.get("clkbuf_1"), topologies.get("endcap_1")
     assert (buffer.cell, end.cell) == ("uprise_clkbuf_1", "uprise_endcap_1")
-    assert [stage.caps for stage in buffer.stages] == [1, 0]
+    assert [stage.caps for stage in buffer.stages] == [0, 0]
+    assert [stage.caps for stage in topologies.get("clkbuf_cap_1").stages] == [1, 0]
     assert end.stages == () and end.decap.gates == 4
 
 
@@ -132,3 +135,40 @@ def test_columns_bring_their_end_cap_and_buffer():
     assert names == ["endcap_1", "clkbuf_1", "stk_2"]
     assert [t.name for t in topologies.with_column_cells([topologies.get("clkbuf_1")])] == ["clkbuf_1"]
     assert [t.name for t in topologies.with_column_cells(topologies.built())] == list(topologies.LIBRARY)
+
+
+# ============================================================================
+# Trims
+# ============================================================================
+
+def trimmed(*trims):
+    return dataclasses.replace(topologies.get("std_1"), trims=trims)
+
+
+@pytest.mark.parametrize("length, accepted", [(0.10, True), (0.095, False), (0.62, True), (0.625, False)])
+def test_trim_length_just_inside_and_just_past(length, accepted):
+    if accepted:
+        assert trimmed(Trim(3, 4, length)).check().trims[0].length == length
+    else:
+        with pytest.raises(TopologyError, match="finger length"):
+            trimmed(Trim(3, 4, length)).check()
+
+
+@pytest.mark.parametrize("trims, match", [
+    ((Trim(4, 4, 0.3),), "inner node, 1 to 3"),
+    ((Trim(0, 4, 0.3),), "inner node, 1 to 3"),
+    ((Trim(3, 0, 0.3),), "0 VPWR fingers"),
+    ((Trim(3, 4, 0.3, "up"),), "not left or right"),
+    ((Trim(3, 4, 0.3025),), "off the 0.005 um grid"),
+    ((Trim(3, 4, 0.3), Trim(3, 1, 0.3, "right")), "two trims on one node"),
+])
+def test_garbled_trims_are_refused(trims, match):
+    with pytest.raises(TopologyError, match=match):
+        trimmed(*trims).check()
+
+
+def test_only_a_slice_names_its_column_buffer():
+    assert topologies.column_buffer(topologies.get("stk_1")).name == "clkbuf_stk_1"
+    assert topologies.column_buffer(topologies.get("stk_2")).name == topologies.COLUMN_BUFFER
+    with pytest.raises(TopologyError, match="only a delay slice"):
+        dataclasses.replace(topologies.get("clkbuf_1"), buffer="clkbuf_1").check()

@@ -347,9 +347,9 @@ def run_all(extracted, out, corners, workers):
         collect(jobs, results)
 
         jobs = {}
-        buffer = topologies.get(topologies.COLUMN_BUFFER).cell
         for corner in corners:
             for topology in topologies.slices(library):
+                buffer = topologies.column_buffer(topology).cell
                 estimate = column_estimate(results[(topology.cell, corner)], results[(buffer, corner)])
                 jobs[(topology.column, corner)] = pool.submit(
                     progress.timed, characterise, topology.column, corner,

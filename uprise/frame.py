@@ -37,6 +37,17 @@ STRAP_VGND = (0.12, 0.40)
 STRAP_VPWR = (3.00, 3.28)
 
 # ============================================================================
+# X jog and trim combs
+# ============================================================================
+
+Y_X_JOG = (2.30, 2.58)          # met2 jog of X from the last drain over to the I/O track
+TRIM_BAR = (1.40, 1.54)         # met1 bar of a comb, one met1 space over the A and X pads
+TRIM_LOW = 1.68                 # lower end of the VPWR fingers, one met1 space over the bar
+TRIM_LENGTH = (0.10, 0.62)      # node fingers above TRIM_LOW, stopping under the X jog
+TRIM_PITCH = 0.28               # finger and space of met1
+TRIM_WIDTH = 0.14
+
+# ============================================================================
 # Keep-outs from y = 0 and y = HEIGHT
 # ============================================================================
 

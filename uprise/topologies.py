@@ -25,6 +25,15 @@ class Stage:
 
 
 @dataclass(frozen=True)
+class Trim:
+    """met1 comb on the output of stage node against fingers hung from the VPWR strap."""
+    node: int
+    fingers: int
+    length: float
+    side: str = "left"
+
+
+@dataclass(frozen=True)
 class Decap:
     """Gates of an end cap: nfets tied on to VPWR in the n row, pfets tied on to VGND in the well."""
     gates: int
@@ -42,6 +51,8 @@ class Topology:
     pfet: str = "pfet_01v8"
     cap_l: float = frame.GATE_L
     decap: Decap = None
+    trims: tuple = ()
+    buffer: str = None
 
     @property
     def cell(self):
@@ -79,10 +90,30 @@ class Topology:
                                     f"and caps {stage.caps} are out of range")
             for value in (stage.wn, stage.wp, stage.l):
                 on_grid(where, value)
+        self.check_trims()
+        if self.kind != "slice" and self.buffer is not None:
+            raise TopologyError(f"{self.cell}: only a delay slice names the buffer of its column")
         if self.cap_l < frame.GATE_L:
             raise TopologyError(f"{self.cell}: cap unit length {self.cap_l} um is under {frame.GATE_L} um")
         on_grid(self.cell, self.cap_l)
         return self
+
+    def check_trims(self):
+        nodes = [trim.node for trim in self.trims]
+        if len(set(nodes)) != len(nodes):
+            raise TopologyError(f"{self.cell}: two trims on one node")
+        for trim in self.trims:
+            where = f"{self.cell} trim on node {trim.node}"
+            if not 1 <= trim.node < len(self.stages):
+                raise TopologyError(f"{where}: a trim sits on an inner node, 1 to {len(self.stages) - 1}")
+            if trim.fingers < 1:
+                raise TopologyError(f"{where}: {trim.fingers} VPWR fingers")
+            if not frame.TRIM_LENGTH[0] <= trim.length <= frame.TRIM_LENGTH[1]:
+                raise TopologyError(f"{where}: finger length {trim.length} um is outside "
+                                    f"{frame.TRIM_LENGTH[0]} to {frame.TRIM_LENGTH[1]} um")
+            if trim.side not in ("left", "right"):
+                raise TopologyError(f"{where}: side {trim.side!r} is not left or right")
+            on_grid(where, trim.length)
 
     def check_decap(self):
         decap = self.decap
@@ -102,10 +133,10 @@ def on_grid(where, value):
         raise TopologyError(f"{where}: {value} um is off the {frame.GRID} um grid")
 
 
-def chain(name, wn, wp, stack=1, drive=1, caps=(0, 0, 0, 0), **devices):
+def chain(name, wn, wp, stack=1, drive=1, caps=(0, 0, 0, 0), **more):
     """Four equal inverters; drive 2 doubles stage 4 as two fingers."""
     stages = tuple(Stage(wn, wp, stack=stack, caps=caps[k], fingers=drive if k == 3 else 1) for k in range(4))
-    return Topology(name, "slice", stages, **devices)
+    return Topology(name, "slice", stages, **more)
 
 
 # ============================================================================
@@ -124,33 +155,42 @@ PN_LARGEST = 3.1
 # C1 - C2 + C3 - C4 = 0 with C4 the next slice's input.
 CAPS_121 = (1, 2, 1, 0)
 
-# The clock buffer is two std_1 stages, so its A loads like a slice's A. One cap
-# unit on its inner node slows the edge into stage 2 to about that of a cap_1
-# stage 4, so slice 1 of both the std_1 and the cap_1 column sees an inner
-# slice's input edge within 10 %.
-CLKBUF_1 = Topology("clkbuf_1", "buffer", (Stage(0.42, 1.09, caps=1), Stage(0.42, 1.09)))
-
-# Four long gates per row fill the end cap from the p tap to the n tap.
-ENDCAP_1 = Topology("endcap_1", "endcap", decap=Decap(gates=4, l=1.2, wn=0.42, wp=1.255))
-
+# Each slice's P/N and trims come from sweeps of its extracted column at both
+# corners: the comb on node 3 sets the alternating load sum to nothing at the
+# slow corner, and P/N sets what is left at the typical one. A column's buffers
+# copy the slice's stage 1 (so the exit buffer loads slice 8 like a slice's A)
+# and its node-3 load; the entry edge is set by the buffer's stage 2 pfet.
 TABLE = {
-    "std_1": chain("std_1", 0.42, 1.09),
-    "stk_1": chain("stk_1", 0.42, 1.30, stack=2),
-    "cap_1": chain("cap_1", 0.42, 1.09, caps=CAPS_121),
+    "std_1": chain("std_1", 0.42, 1.22, trims=(Trim(3, 4, 0.57, "left"),), buffer="clkbuf_1"),
+    "stk_1": chain("stk_1", 0.42, 1.26, stack=2, trims=(Trim(3, 4, 0.62, "left"),), buffer="clkbuf_stk_1"),
+    "cap_1": chain("cap_1", 0.42, 1.09, caps=CAPS_121,
+                   trims=(Trim(1, 4, 0.50, "right"), Trim(3, 1, 0.40, "left")), buffer="clkbuf_cap_1"),
     "std_2": chain("std_2", 0.42, 1.09, drive=2),
     "stk_2": chain("stk_2", 0.42, 1.30, stack=2, drive=2),
     "cap_2": chain("cap_2", 0.42, 1.09, drive=2, caps=CAPS_121),
-    "clkbuf_1": CLKBUF_1,
-    "endcap_1": ENDCAP_1,
+    "clkbuf_1": Topology("clkbuf_1", "buffer", (Stage(0.42, 1.22), Stage(0.42, 1.235)),
+                         trims=(Trim(1, 4, 0.45, "right"),)),
+    "clkbuf_stk_1": Topology("clkbuf_stk_1", "buffer", (Stage(0.42, 1.26, stack=2), Stage(0.42, 1.27, stack=2)),
+                             trims=(Trim(1, 4, 0.62, "right"),)),
+    "clkbuf_cap_1": Topology("clkbuf_cap_1", "buffer", (Stage(0.42, 1.09, caps=1), Stage(0.42, 1.085)),
+                             trims=(Trim(1, 1, 0.40, "right"),)),
+    # Four long gates per row fill the end cap from the p tap to the n tap.
+    "endcap_1": Topology("endcap_1", "endcap", decap=Decap(gates=4, l=1.2, wn=0.42, wp=1.255)),
 }
+ENDCAP_1 = TABLE["endcap_1"]
 
 # Cells of the library, and cells drawn only as trials of the frame
-LIBRARY = ("endcap_1", "clkbuf_1", "std_1", "stk_1", "cap_1")
+LIBRARY = ("endcap_1", "clkbuf_1", "clkbuf_stk_1", "clkbuf_cap_1", "std_1", "stk_1", "cap_1")
 TRIAL = ("stk_2", "cap_2")
 
-# Each column stands between an entry and an exit buffer, closed by an end cap at both ends
+# Each column stands between an entry and an exit buffer, closed by an end cap at both ends.
+# A slice that names no buffer of its own, and the kit's reference chains, take clkbuf_1.
 COLUMN_BUFFER = "clkbuf_1"
 COLUMN_END = "endcap_1"
+
+
+def column_buffer(topology):
+    return get(topology.buffer or COLUMN_BUFFER)
 
 
 def slices(selection):
@@ -201,10 +241,12 @@ def trials():
 
 
 def with_column_cells(selection):
-    """The selection, led by the end cap and buffer that its columns place where it lacks them."""
+    """The selection, led by the end cap and buffers that its columns place where it lacks them."""
     selection = list(selection)
     if not slices(selection):
         return selection
     names = {topology.name for topology in selection}
-    return [get(name) for name in (COLUMN_END, COLUMN_BUFFER) if name not in names] + selection
+    needed = [COLUMN_END] + [column_buffer(topology).name for topology in slices(selection)]
+    lead = [name for index, name in enumerate(needed) if name not in names and name not in needed[:index]]
+    return [get(name) for name in lead] + selection
 

@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------
 # chain.py : layout of the inverter chains in the slice frame
 # ----------------------------------------------------------------------------
+from dataclasses import dataclass
+
 from uprise import frame
 from uprise.layout import pieces
 from uprise.layout import rules as r
@@ -36,8 +38,71 @@ def islands(topology):
 
 
 def need(topology):
-    """Width that the chain needs, with the frame's margin on the right."""
-    return snap(islands(topology)[-1].x1 + frame.WIDTH - pieces.X_LAST)
+    """Width that the chain needs, with the frame's margin on the right, or past its last comb."""
+    chain = islands(topology)
+    width = snap(chain[-1].x1 + frame.WIDTH - pieces.X_LAST)
+    for comb in combs(topology, chain):
+        width = max(width, snap(comb.x1 + r.M1_SPACE + frame.RAIL))
+    return width
+
+
+# ============================================================================
+# Trim combs
+# ============================================================================
+
+@dataclass
+class Comb:
+    """A trim on one node: its spine from the gate row and its fingers' extent in x."""
+    trim: object
+    spine: tuple
+    x0: float
+    x1: float
+
+
+def combs(topology, chain):
+    """Each trim's spine sits on its node's link, midway from the drain column to the next contact."""
+    result = []
+    for trim in topology.trims:
+        source, target = chain[trim.node - 1], chain[trim.node]
+        x = snap((source.drain + target.pad + r.LICON) / 2 - r.MCON / 2)
+        spine = (snap(x - r.M1_MCON), snap(x + r.MCON + r.M1_MCON))
+        span = snap(2 * trim.fingers * frame.TRIM_PITCH + frame.TRIM_WIDTH)
+        x0 = spine[0] if trim.side == "right" else snap(spine[0] - span + frame.TRIM_WIDTH)
+        result.append(Comb(trim, spine, x0, snap(x0 + span)))
+    return result
+
+
+def check_combs(name, found):
+    """Every comb between the rails' spacing, and clear of the other combs and spines."""
+    low, high = snap(frame.RAIL + r.M1_SPACE), snap(frame.WIDTH - frame.RAIL - r.M1_SPACE)
+    for comb in found:
+        if comb.x0 < low - 1e-9 or comb.x1 > high + 1e-9:
+            raise LayoutError(f"{name}: the trim on node {comb.trim.node} runs from {comb.x0} to {comb.x1} um, "
+                              f"outside {low} to {high} um")
+        for other in found:
+            if other is comb:
+                continue
+            for x0, x1 in ((other.x0, other.x1), other.spine):
+                if comb.x0 < x1 + r.M1_SPACE - 1e-9 and x0 < comb.x1 + r.M1_SPACE - 1e-9:
+                    raise LayoutError(f"{name}: the trim on node {comb.trim.node} runs into the trim on "
+                                      f"node {other.trim.node}")
+
+
+def draw_comb(cell, comb):
+    """Node fingers up from a bar, between fingers hung from the VPWR strap."""
+    trim = comb.trim
+    x = snap(comb.spine[0] + r.M1_MCON)
+    cell.rect("viali", x, snap(frame.Y_GATE - r.MCON / 2), snap(x + r.MCON), snap(frame.Y_GATE + r.MCON / 2))
+    cell.rect("metal1", comb.spine[0], snap(frame.Y_GATE - r.MCON / 2 - r.M1_MCON_END), comb.spine[1],
+              frame.TRIM_BAR[1])
+    cell.rect("metal1", comb.x0, frame.TRIM_BAR[0], comb.x1, frame.TRIM_BAR[1])
+    top = snap(frame.TRIM_LOW + trim.length)
+    for k in range(2 * trim.fingers + 1):
+        x = snap(comb.x0 + k * frame.TRIM_PITCH)
+        if k % 2:
+            cell.rect("metal1", x, frame.TRIM_LOW, snap(x + frame.TRIM_WIDTH), frame.STRAP_VPWR[0])
+        else:
+            cell.rect("metal1", x, frame.TRIM_BAR[0], snap(x + frame.TRIM_WIDTH), top)
 
 
 # ============================================================================
@@ -108,6 +173,10 @@ def generate(topology):
         draw_island(cell, island)
     for source, target in zip(chain, chain[1:]):
         link(cell, source, target)
+    found = combs(topology, chain)
+    check_combs(cell.name, found)
+    for comb in found:
+        draw_comb(cell, comb)
 
     pieces.input_a(cell)
     pieces.output_x(cell, snap(chain[-1].drain + HALF))

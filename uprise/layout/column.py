@@ -14,7 +14,7 @@ def positions(topology):
     if topology.kind != "slice":
         raise LayoutError(f"a column holds delay slices, not the {topology.kind} {topology.cell}")
     end = topologies.get(topologies.COLUMN_END).cell
-    buffer = topologies.get(topologies.COLUMN_BUFFER).cell
+    buffer = topologies.column_buffer(topology).cell
     return ([("xend1", end), ("xbuf1", buffer)]
             + [(f"x{k}", topology.cell) for k in range(1, SLICES + 1)]
             + [("xbuf2", buffer), ("xend2", end)])

@@ -19,8 +19,7 @@ TAP_N = ((snap(W - 0.46), snap(W - 0.18)), (frame.Y_PDIFF, snap(H - 0.18)))   # 
 X_FIRST = snap(TAP_P[0][1] + r.DIFF_SPACE)
 X_LAST = snap(TAP_N[0][0] - r.DIFF_SPACE)
 
-# met2 jog of X, from the last drain over to the I/O track
-Y_X_JOG = (2.30, 2.58)
+Y_X_JOG = frame.Y_X_JOG
 
 
 # ============================================================================

@@ -24,12 +24,15 @@ PERIOD   = edges.PERIOD
 START    = edges.START
 STEP     = 5e-12
 STOP     = START + 1.5 * PERIOD     # the third fall of A reaches X of the slowest column by then
-LOADED   = ("tt_025C_1v80",)      # the tap-loaded copy runs where its row is judged
+LOADED   = tuple(spice.CORNERS)   # the tap-loaded copy, judged at tt and reported at ss
 LIMIT    = 5.0          # % imbalance, the specification's balance limit
 TAP_LOAD = 1e-15        # beside the input of a sky130_fd_sc_hd__inv_1 on t1 to t7
 INVERTER = "sky130_fd_sc_hd__inv_1"
 TAPS     = [f"t{k}" for k in range(column.SLICES + 1)]
 KIT_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+KIT_LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib"
+METERED  = "t4"         # the tap whose load current is read
+TAP_AGREE = 0.01        # its charge over the rise and the fall
 
 
 def require_resistors(text):
@@ -131,11 +134,19 @@ def deck(dut, vdd, header=None, copies=("u", "l"), high=PERIOD / 2 - edges.RAMP,
         taps = " ".join(f"{copy}_{tap}" for tap in TAPS)
         lines += [f"x{copy} a vgnd vpwr_{copy} {copy}_x {taps} dut", f"cload_{copy} {copy}_x 0 {edges.LOAD:g}"]
     for tap in TAPS[1:-1] if "l" in copies else ():
-        lines += [f"xinv_{tap} l_{tap} vgnd vgnd vpwr_i vpwr_i inv_{tap} {INVERTER}", f"ctap_{tap} l_{tap} 0 {TAP_LOAD:g}"]
+        lines += [f"vload_{tap} l_{tap} load_{tap} 0",
+                  f"xinv_{tap} load_{tap} vgnd vgnd vpwr_i vpwr_i inv_{tap} {INVERTER}",
+                  f"ctap_{tap} load_{tap} 0 {TAP_LOAD:g}"]
     lines += ["", f".tran {STEP:g} {stop:g} 0 {STEP:g}"]
     for copy in copies:
         probes = ["v(a)"] + [f"v({copy}_{tap})" for tap in TAPS] + [f"v({copy}_x)"]
         lines += edges.measures(probes[1:-1], vdd, prefix=f"{copy}_", stop=stop)
+    if "l" in copies:
+        lines += [
+            "* charge into one tap's load over the rising and the falling half of the third period",
+            f".meas tran load_up integ i(vload_{METERED}) from={START:g} to={START + PERIOD / 2:g}",
+            f".meas tran load_down integ i(vload_{METERED}) from={START + PERIOD / 2:g} to={START + PERIOD:g}",
+        ]
     lines += [
         "* supply charge over the third period, and the leakage at time 0 with A low",
         f".meas tran charge integ i(vvpwr_u) from={START:g} to={START + PERIOD:g}",
@@ -191,7 +202,7 @@ def figures(values, vdd, area, own_area, energy_ends, reference=None, hand=None)
         "delay_per_um2": mean / area,
     })
     if loaded is not None and not loaded["lost_at"]:
-        result["imbalance_loaded"] = loaded["imbalance"]
+        result.update(tap_load(values, vdd, bare, loaded))
 
     for name in ("charge", "leakage"):
         if name not in values:
@@ -205,18 +216,48 @@ def figures(values, vdd, area, own_area, energy_ends, reference=None, hand=None)
     return {**result, **per_slice}
 
 
+def tap_load(values, vdd, bare, loaded):
+    """The loaded copy's imbalance, and its change per fF of the load that one tap measures.
+
+    The load is the charge into it over the rising half of the period over VDD.
+    Over the falling half the same charge must come back, or a window has cut
+    an edge and nothing is decided.
+    """
+    for name in ("load_up", "load_down"):
+        if name not in values:
+            raise BenchError(f"ngspice printed no {name}")
+    rise, fall = values["load_up"] / vdd * 1e15, -values["load_down"] / vdd * 1e15
+    if rise <= 0 or abs(rise - fall) > TAP_AGREE * rise:
+        raise BenchError(f"the load of {METERED} took {rise:.4g} fF over its rise and gave back {fall:.4g} fF "
+                         "over its fall")
+    return {"imbalance_loaded": loaded["imbalance"], "tap_load": rise,
+            "imbalance_per_ff": (loaded["imbalance"] - bare["imbalance"]) / rise}
+
+
+def kit_pin_capacitance(corner, cell=INVERTER, pin="A"):
+    """A kit cell's pin capacitance at a corner from the kit's Liberty, fF."""
+    text = kit_file(KIT_LIBERTY.format(corner=corner), f"Liberty of {corner}").read_text()
+    start = text.find(f'cell ("{cell}")')
+    if start < 0:
+        raise BenchError(f"the kit's Liberty of {corner} holds no {cell}")
+    found = re.compile(rf'pin \("{pin}"\)\s*\{{.*?[^_]capacitance\s*:\s*([\d.eE+-]+)\s*;', re.S).search(text, start)
+    end = text.find("cell (", start + 1)
+    if not found or (end >= 0 and found.start() > end):
+        raise BenchError(f"the kit's Liberty of {corner} gives no capacitance of {cell} pin {pin}")
+    return float(found.group(1)) * 1e3
+
+
 # ============================================================================
 # Second readings
 # ============================================================================
 
-def buffer_energy(library):
+def buffer_energy(library, buffer):
     """The entry and exit buffers per period from their Liberty, fJ, with the loads that they charge.
 
     The entry buffer is read at the nearest grid points to the bench's 60 ps
     input edge and to a slice's A, and the exit buffer at a slice's output edge
     and the bench's load on X. Each charges its load once per period.
     """
-    buffer = topologies.get(topologies.COLUMN_BUFFER).cell
     tables = library["cells"][buffer]["pins"]["X"]["tables"]
     slice_a = library["cells"][buffer]["pins"]["A"]["capacitance"]
     vdd = library["vdd"]
@@ -299,8 +340,8 @@ def measure(name, netlist, vdd, corner, out, header=None, lib=None, stop=STOP):
         raise BenchError(f"no netlist at {netlist}")
     text = netlist.read_text()
     require_resistors(text)
+    buffer = topologies.column_buffer(topology).cell if topology else topologies.get(topologies.COLUMN_BUFFER).cell
     if kit:
-        buffer = topologies.get(topologies.COLUMN_BUFFER).cell
         if not re.search(rf"^\.subckt\s+{buffer}\b", text, re.M | re.I):
             extracted = Path(BUFFER_NETLIST.format(cell=buffer))
             if not extracted.is_file():
@@ -323,10 +364,13 @@ def measure(name, netlist, vdd, corner, out, header=None, lib=None, stop=STOP):
         area = lef_area(Path("views/lef") / f"{topology.cell}.lef")
         own_area = own_width(topology) * frame.HEIGHT
     try:
-        return figures(values, vdd, area, own_area, buffer_energy(library),
-                       None if kit else (library, topology.cell), hand)
+        result = figures(values, vdd, area, own_area, buffer_energy(library, buffer),
+                         None if kit else (library, topology.cell), hand)
     except edges.EdgeError as error:
         raise BenchError(str(error)) from None
+    if "tap_load" in result:
+        result["tap_load_ratio"] = result["tap_load"] / (kit_pin_capacitance(corner) + TAP_LOAD * 1e15)
+    return result
 
 
 def slices_over(result, limit=LIMIT):

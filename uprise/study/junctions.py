@@ -29,8 +29,9 @@ def header(out, corner):
 
 def jobs(extracted, out, corners):
     """One ngspice run per column and corner, and one per A pin and corner."""
-    buffer = topologies.get(topologies.COLUMN_BUFFER)
     slices = topologies.slices(topologies.built())
+    buffers = list({topologies.column_buffer(topology).name: topologies.column_buffer(topology)
+                    for topology in slices}.values())
     result = []
     for corner in corners:
         vdd = CORNERS[corner][2]
@@ -39,7 +40,7 @@ def jobs(extracted, out, corners):
             result.append(("edges", topology.name, corner, edges.measure, (
                 extracted / f"{topology.column}.spice", topology.column, ENDS,
                 out / corner / topology.column, vdd, path)))
-        for topology in [buffer] + slices:
+        for topology in buffers + slices:
             result.append(("pin", topology.name, corner, pincap.measure, (
                 extracted / f"{topology.cell}.spice", topology.cell,
                 out / corner / f"pin_{topology.cell}", vdd, path)))
@@ -62,10 +63,10 @@ def run(extracted, out, corners, workers):
 
 
 def table(results, corners):
-    buffer = topologies.COLUMN_BUFFER
     rows = []
     for corner in corners:
         for topology in topologies.slices(topologies.built()):
+            buffer = topologies.column_buffer(topology).name
             column = results[("edges", topology.name, corner)]
             if column["lost_at"]:
                 raise JunctionError(f"the {topology.column} pulse is lost at tap {column['lost_at']} at {corner}")

@@ -144,6 +144,12 @@ def collect(folder, kit):
             if (f"{name}_{key}", tt) not in values:
                 raise ReportError(f"no figure {name}_{key} at {tt}")
             entry[key] = values[(f"{name}_{key}", tt)]
+        entry["loaded"], entry["per_ff"] = {}, {}
+        for corner in spice.CORNERS:
+            for key, row in (("loaded", "imbalance_loaded_reported"), ("per_ff", "imbalance_per_ff")):
+                if (f"{name}_{row}", corner) not in values:
+                    raise ReportError(f"no figure {name}_{row} at {corner}")
+                entry[key][corner] = values[(f"{name}_{row}", corner)]
         entry["failed"] = sorted(row for row, status in statuses.items()
                                  if row.startswith(f"{name}_") and status != "pass")
         entry["worst"] = worst(entry["slices"])
@@ -217,7 +223,17 @@ def write(entries, kit, run, kit_run):
                    [[entry["name"], f"{entry['worst'][0]:.3f}", entry["worst"][1], entry["worst"][2]]
                     for entry in entries])
 
-    number_ = 4
+    lines += section(4, "Tap loads")
+    lines += paragraph(f"Each topology's worst slice with a sky130_fd_sc_hd__inv_1 input and 1 fF on every "
+                       f"tap, and its change per fF of the load that a tap measures, are given below at "
+                       f"both corners from {run}. The limit is set at tt_025C_1v80 only.")
+    tt, ss = spice.CORNERS
+    lines += table(["topology", "bare tt %", "loaded tt %", "per fF tt %", "bare ss %", "loaded ss %", "per fF ss %"],
+                   [[entry["name"]] + [value for corner in (tt, ss) for value in (
+                       f"{max(entry['slices'][corner].values()):.3f}", f"{entry['loaded'][corner]:.3f}",
+                       f"{entry['per_ff'][corner]:.4f}")] for entry in entries])
+
+    number_ = 5
     for corner in spice.CORNERS:
         lines += section(number_, f"Figures at {corner}")
         lines += paragraph(f"Each topology is given below beside its nearest kit cell at {corner}, from "

@@ -13,7 +13,7 @@ module uprise_clkbuf_1 (A, VGND, VPWR, X);
     buf (X, A);
 
     specify
-        (A => X) = (0.0967, 0.1033);
+        (A => X) = (0.0901, 0.0955);
     endspecify
 endmodule
 

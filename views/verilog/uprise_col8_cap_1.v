@@ -13,7 +13,7 @@ module uprise_col8_cap_1 (A, VGND, VPWR, X);
     buf (X, A);
 
     specify
-        (A => X) = (2.0995, 2.1061);
+        (A => X) = (2.2506, 2.2583);
     endspecify
 endmodule
 

@@ -13,7 +13,7 @@ module uprise_col8_std_1 (A, VGND, VPWR, X);
     buf (X, A);
 
     specify
-        (A => X) = (1.5010, 1.5098);
+        (A => X) = (1.6202, 1.6264);
     endspecify
 endmodule
 

@@ -13,7 +13,7 @@ module uprise_dly4_cap_1 (A, VGND, VPWR, X);
     buf (X, A);
 
     specify
-        (A => X) = (0.2299, 0.2350);
+        (A => X) = (0.2462, 0.2519);
     endspecify
 endmodule
 

@@ -13,7 +13,7 @@ module uprise_dly4_std_1 (A, VGND, VPWR, X);
     buf (X, A);
 
     specify
-        (A => X) = (0.1573, 0.1622);
+        (A => X) = (0.1721, 0.1763);
     endspecify
 endmodule
 

@@ -13,7 +13,7 @@ module uprise_dly4_stk_1 (A, VGND, VPWR, X);
     buf (X, A);
 
     specify
-        (A => X) = (0.4191, 0.4318);
+        (A => X) = (0.4429, 0.4559);
     endspecify
 endmodule
 

@@ -20,12 +20,18 @@ The library cells built so far are listed below. The rest of the plan stands in
 
 | cell | function | devices | size (um) |
 |---|---|---|---|
-| uprise_dly4_std_1 | four inverters, X = A | per stage nfet_01v8 0.42/0.15, pfet_01v8 1.09/0.15 | 7.82 x 3.40 |
-| uprise_dly4_stk_1 | four inverters of stacked pairs, X = A | per stage nfet_01v8 2 x 0.42/0.15, pfet_01v8 2 x 1.30/0.15 | 7.82 x 3.40 |
-| uprise_dly4_cap_1 | std_1 with MOS gate caps 1-2-1 on nodes 1 to 3, X = A | as std_1, each cap unit one 0.15 um gate across both strips | 7.82 x 3.40 |
-| uprise_clkbuf_1 | two-stage clock buffer, X = A | two std_1 stages | 7.82 x 3.40 |
+| uprise_dly4_std_1 | four inverters, X = A | per stage nfet_01v8 0.42/0.15, pfet_01v8 1.22/0.15; a trim comb on node 3 | 7.82 x 3.40 |
+| uprise_dly4_stk_1 | four inverters of stacked pairs, X = A | per stage nfet_01v8 2 x 0.42/0.15, pfet_01v8 2 x 1.26/0.15; a trim comb on node 3 | 7.82 x 3.40 |
+| uprise_dly4_cap_1 | four inverters with MOS gate caps 1-2-1 on nodes 1 to 3, X = A | per stage nfet_01v8 0.42/0.15, pfet_01v8 1.09/0.15, each cap unit one 0.15 um gate across both strips; trim combs on nodes 1 and 3 | 7.82 x 3.40 |
+| uprise_clkbuf_1 | two-stage clock buffer of the std_1 column and the kit's reference chains, X = A | std_1's stage 1, a trim comb, pfet 1.23/0.15 in stage 2 | 7.82 x 3.40 |
+| uprise_clkbuf_stk_1 | two-stage clock buffer of the stk_1 column, X = A | stk_1's stage 1, a trim comb, pfet 2 x 1.27/0.15 in stage 2 | 7.82 x 3.40 |
+| uprise_clkbuf_cap_1 | two-stage clock buffer of the cap_1 column, X = A | cap_1's stage 1 with one cap unit and a trim comb, pfet 1.085/0.15 in stage 2 | 7.82 x 3.40 |
 | uprise_endcap_1 | no logic: taps, decap, the I/O track passed through | nfet_01v8 4 x 0.42/1.2 on VPWR, pfet_01v8 4 x 1.255/1.2 on VGND | 7.82 x 3.40 |
-| uprise_col8_std_1, _stk_1, _cap_1 | end cap, clkbuf_1, eight slices, clkbuf_1, end cap; taps t0 to t8 labelled | the above | 7.82 x 40.80 |
+| uprise_col8_std_1, _stk_1, _cap_1 | end cap, the family's buffer, eight slices, the same buffer, end cap; taps t0 to t8 labelled | the above | 7.82 x 40.80 |
+
+A trim comb is met1 on one inner node facing met1 fingers hung from the VPWR strap. It is a
+linear capacitor, which LVS sees as wiring only, and it is sized with P/N from sweeps of each
+extracted column at both corners (`doc/frame.rst`, section 14).
 
 The ports of every slice, buffer and column are A, VGND, VPWR and X, in that order, and those
 of the end cap are VGND and VPWR. Wells are tied inside each cell, and the LEF class is BLOCK.
