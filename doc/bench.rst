@@ -13,10 +13,12 @@ resistor, because the columns and the kit references are compared as RC extracti
 finding R1).
 
 The bench declares the column's subckt again with the taps t0 to t8 as ports after A, VGND, VPWR
-and X, and places two copies of it on one clock. The first copy has bare taps. The second, run
-at tt_025C_1v80 where its row is judged, hangs the input of a sky130_fd_sc_hd__inv_1 (the kit's
-own netlist, on a supply of its own) and 1 fF on each of t1 to t7 (review finding S1). The
-conditions are given below.
+and X, and places two copies of it on one clock. The first copy has bare taps. The second hangs
+the input of a sky130_fd_sc_hd__inv_1 (the kit's own netlist, on a supply of its own) and 1 fF on
+each of t1 to t7 (review finding S1). It runs at both corners, and its row is judged at tt only.
+A copy of one tap's load hangs on the clock itself, behind a 0 V source that reads the charge it
+takes over the rising half of the third period, and the same charge must come back over the
+falling half within 1 %, or the run fails. The conditions are given below.
 
 ==========================  ====================================================================
 item                        value
@@ -41,7 +43,10 @@ figure               taken as
 tplh, tphl           mean rising and falling delay of the eight slices, ps
 rise_minus_fall      tplh - tphl, ps
 imbalance            worst slice of abs(tplh_k - tphl_k) over their mean, %, bare taps
-imbalance_loaded     the same with the tap loads (tt only)
+imbalance_loaded     the same with the tap loads
+tap_load             charge into the copy of a tap's load over the clock's rise, over VDD, fF
+imbalance_per_ff     imbalance_loaded less imbalance, over tap_load, %/fF
+tap_load_ratio       tap_load over the kit's Liberty capacitance of inv_1's A plus 1 fF
 pulse_change         high time at t8 less high time at t0, ps
 duty_change          100 x pulse_change / T, both in ps, percentage points
 identity_error       abs(pulse_change + 8 x rise_minus_fall), ps
@@ -89,13 +94,16 @@ energy               within 5 % of the slice's Liberty rise and fall energy plus
                      within 0.75 to 1.25 of the hand calculation of section 4, with each
                      corner's models (rows ``*_energy_against_hand``)
 delay_per_um2        the slice's LEF SIZE must be the 7.82 by 3.40 um frame, or the run fails
+tap loads            the measured load within 0.8 to 1.25 of the kit's Liberty value for the
+                     inv_1 input plus 1 fF (rows ``*_tap_load_against_liberty``), which a load
+                     off by a factor of 2 fails
 ===================  ==========================================================================
 
 The Liberty reading compares the bench with the characteriser's own simulation. The hand
 calculation compares it with the capacitance that the extraction and the kit's models give.
 
 4 Hand calculation of the energy
-===============================
+================================
 
 The hand calculation (``python3 -m uprise.study.energy TOPOLOGY``, the same code that the
 bench runs) takes every node that the eight slices charge once per period. These are the nodes

@@ -139,45 +139,30 @@ sized to fill the frame from the p tap to the n tap. The first budget of the
 turned frame gave 7.36 um with shared sources, which the routing above rules out. Gate length in
 the inner stages costs x alone, at 1 um of x per um of length.
 
-4 Clock buffer
-==============
+4 Clock buffers
+===============
 
-uprise_clkbuf_1 is two inverters of the std_1 stage (nfet_01v8 0.42/0.15 um, pfet_01v8
-1.09/0.15 um), drawn by the chain generator as two islands with one cap unit (section 6) on the
-node between them. Its A is therefore a std_1 slice's A, and its stage 2 drives the next cell as
-a slice's stage 4 does. The cap unit slows the edge into stage 2 to about the edge that a cap_1
-stage 4 receives, so one buffer serves both the std_1 and the cap_1 column. With two plain
-stages, slice 1 of the cap_1 column saw an input edge 14 to 16 % faster than an inner slice's at
-both corners (review finding K2, ``make junctions`` on that drawing before commit dc9f5ed). Each
-stage has the P/N of 2.6 of the slices, so the buffer is balanced stage by stage.
+Each slice family has a two-stage clock buffer of its own, which stands at both ends of its
+column. The buffer's stage 1 is the slice's stage 1, so the exit buffer loads slice 8 as a slice's
+A does. The node between its stages carries the slice's node-3 load (the cap unit and a trim
+comb, section 13), and its stage 2 is the slice's stage 4 with its pfet width as the entry knob,
+because the buffer's stage 1 is driven by the bench's 100 ps ramp and not by a slice's node 2. The
+buffers are listed below.
 
-The buffer has two jobs in a column. Slice 1 must see an input transition within 10 % of the
-one an inner slice sees, and the exit buffer's A must load slice 8 within 10 % of a slice's own
-A. Both are given in the table below from ``make junctions`` at commit dc9f5ed. The entry ratio
-is the 20 to 80 % transition at t0 over the mean at t1 to t7. The exit load is the A pin
-capacitance of uprise_clkbuf_1 over that of the slice, each measured by the charge that A's
-source gives over a 100 ps edge on the cell's own extracted netlist and checked against the gate
-area and the extracted wiring on A (``uprise/study/pincap.py``). The last two columns show the same
-load as the column sees it, the transition at t8 over the mean at t1 to t7.
+===================  ======================  =============================  ==============
+buffer               stage 1 (nfet/pfet um)  node 1                         stage 2 pfet
+===================  ======================  =============================  ==============
+uprise_clkbuf_1      0.42/1.22, as std_1     comb of 4 fingers, 0.45 right  1.235
+uprise_clkbuf_stk_1  2 x 0.42/2 x 1.26       comb of 4 fingers, 0.62 right  2 x 1.27
+uprise_clkbuf_cap_1  0.42/1.09, as cap_1     cap unit, comb of 1, 0.40 right 1.085
+===================  ======================  =============================  ==============
 
-=================  ============  =========  =========  ======  ======  =========  =========
-column             corner        entry up   entry dn   A fF    load    t8 up      t8 dn
-=================  ============  =========  =========  ======  ======  =========  =========
-uprise_col8_std_1  tt_025C_1v80  1.033      1.043      2.550   1.001   0.992      0.996
-uprise_col8_std_1  ss_100C_1v60  1.057      1.013      2.518   1.000   0.994      0.995
-uprise_col8_cap_1  tt_025C_1v80  0.928      0.934      2.554   0.999   1.003      1.002
-uprise_col8_cap_1  ss_100C_1v60  0.933      0.924      2.522   0.999   1.002      1.001
-uprise_col8_stk_1  tt_025C_1v80  0.537      0.538      4.779   0.534   0.752      0.758
-uprise_col8_stk_1  ss_100C_1v60  0.521      0.502      4.716   0.534   0.772      0.757
-=================  ============  =========  =========  ======  ======  =========  =========
-
-The A pin of uprise_clkbuf_1 measures 2.551 fF at tt and 2.519 fF at ss. The std_1 and cap_1
-columns meet both jobs at both corners. stk_1's input is two stacked gates per side (4.78 fF) and
-its stage 4 is a stacked pair, so a buffer of std stages cannot serve it (review finding G3).
-The stk_1 column uses the same uprise_clkbuf_1, and its slices 1 and 8 are reported apart from
-the inner slices 2 to 7. At tt slice 1 takes 447.6 ps and slice 8 450.2 ps against 472.0 ps for
-an inner slice, and slice 8's tpLH - tpHL is -4.9 ps (1.1 % of its delay) against -0.26 to
--0.53 ps inside.
+uprise_clkbuf_1 serves the std_1 column and the kit's reference chains. A buffer's comb runs to
+the right of its spine, because the spine sits 0.85 um from the VGND rail's spacing and a comb of
+four fingers does not fit to its left (review finding V11). Each stage 2 pfet was run one grid
+step either side (section 13). Until this change one uprise_clkbuf_1 of two plain std_1 stages
+with one cap unit between them served every column, and stk_1's slice 8 then drove an input of
+53 % of a stacked one and showed -4.9 ps of rise minus fall (1.1 %) at tt.
 
 5 End cap
 =========
@@ -253,7 +238,7 @@ unit shares then cancels to first order. A unit is not level independent (the re
 found 1.88 fF from 0 to 0.9 V against 1.56 fF from 0.9 to 1.8 V), and it is not the charge over
 the full swing that sets a delay (review finding K4). A unit of L 0.30 um would cost 0.63 um and
 take cap_2 to 8.30 um, which would raise W to 8.74 um for every cell, so the 0.15 um unit was
-chosen for area (review finding G4). The same unit sits on the clock buffer's inner node.
+chosen for area (review finding G4). The same unit sits on the inner node of uprise_clkbuf_cap_1.
 
 7 Final column
 ==============
@@ -407,11 +392,12 @@ The study bench turns these figures into rows.
 
 The first-pass P/N of 2.6 is the ratio of VDD/Idsat at W = 1 um, L = 0.15 um, tt, 25 C and
 1.80 V, which ngspice gives as 9838 ohm for pfet_01v8 and 3775 ohm for nfet_01v8 with the kit's
-combined models (``cd benches && ngspice -b idsat.sp``). So Wn = 0.42 um and Wp = 1.09 um. The
-deck reads each current twice, at the operating point and at the end of a drain sweep, and
-``tests/test_sizing.py`` holds the two readings within 0.1 % and the table's P/N within 1 % of
-their ratio. The stacked slice takes Wp = 1.30 um (P/N 3.1), the largest that the sizing may
-pick.
+combined models (``cd benches && ngspice -b idsat.sp``). The deck reads each current twice, at
+the operating point and at the end of a drain sweep, and ``tests/test_sizing.py`` holds the two
+readings within 0.1 % and the std slice's P/N between the first pass and 3.1, the largest that
+the sizing may pick. The first release used Wp = 1.09 um (std_1 and cap_1) and 1.30 um (stk_1).
+The sizes of this release come from the balance sweeps of section 13: 1.22 um for std_1, 1.26 um
+for stk_1 and 1.09 um for cap_1.
 
 12 Topology table
 =================
@@ -429,6 +415,10 @@ fingers    1, or 2 for a stage doubled about its drain
 caps       cap units on the stage's output, drawn in the next stage's island
 =========  ==============================================================================
 
+A row may also name trims, each a node, a count of VPWR fingers, a finger length and a side
+(section 13), and a slice names the buffer of its column (section 4). A slice that names none,
+such as the drive-2 trials, takes uprise_clkbuf_1.
+
 A slice has four stages and a buffer two, and the last stage of either takes no cap units. An
 end cap has no stages and instead gives its decap as a count of gates, their length and the
 widths of the n and the p row. A derived width is snapped to the grid before it enters the
@@ -436,9 +426,150 @@ table, so two thirds of 1.09 um is written as 0.725 um. ``skew_load`` gives the 
 C2/f2 + C3/f3 - C4/f4 in input gates, where fk is stage k's finger count. It is zero for std_1,
 stk_1 and cap_1, and 1.5 for the three drive-2 rows (review finding H2).
 
-13 Open items
+13 Trims and balance at every corner
+====================================
+
+13.1 Trim comb
+--------------
+
+P/N zeroes a chain's rise/fall difference at one corner only, and a slice's X carries more
+wiring than its inner nodes, so at ss_100C_1v60 every slice of the first release lost 0.6 to
+0.9 % of its delay to rise minus fall. Each slice therefore carries a trim, a linear capacitor
+drawn in met1 on one inner node k. Its geometry is given below.
+
+==============  ======================================================================
+piece           drawing
+==============  ======================================================================
+node tap        an mcon on node k's li link in the gate row, midway between the driving
+                island's drain column and the driven island's gate contact
+spine           met1 0.23 um wide from the mcon up to the bar
+bar             met1 at y = 1.40 to 1.54 um, one met1 space over the A and X pads
+node fingers    f + 1 fingers, 0.14 um wide at a 0.56 um pitch, from the bar up to
+                y = 1.68 + L, with L at most 0.62 um, so they stop under X's met2 jog
+VPWR fingers    f fingers between them, hung from the VPWR strap (y = 3.00 um) down to 1.68
+side            the comb runs left or right of the spine, clear of every other comb and
+                spine by one met1 space and of the rails' spacing
+==============  ======================================================================
+
+The comb is metal only, so its charge does not depend on the node's level (review finding T1).
+LVS sees it as wiring of node k and of VPWR, and the schematic holds no device for it. On the
+netlist that ``signoff extract`` writes at commit c6258f0, std_1's comb (f = 4, L = 0.57 um, left
+of node 3's spine) adds 0.80 fF to VPWR, 0.08 fF to X, 0.08 fF to n2, 0.05 fF to n1 and 0.14 fF to
+VGND, 1.16 fF in all against the same slice drawn without it, and one 5 nm step of L moves a
+four-finger comb by about 5 aF (review finding V9). In the sweeps a comb to the right of std_1's
+node-3 spine, which passes under X's met2, moved the slice by -0.7 ps at ss against the same comb
+on the left, so the slices' combs run left wherever they fit.
+
+13.2 Sizes
+----------
+
+The node, the comb and P/N of each slice, and the entry width of its buffer, were chosen
+together from sweeps of the drawn, extracted final column at both corners. Every sweep point drew
+the variant with the chain generator at commit 3503657 plus the comb above, extracted it with
+``signoff extract`` and ran the study bench's own deck (``uprise.study.bench.deck``) on it, through
+a driver script that is not in the repository. The observed slopes of the inner slices' rise minus
+fall are given below.
+
+==============================================  =============  =============
+knob                                            tt             ss
+==============================================  =============  =============
+std_1 node-3 comb L (f = 4) at Wp = 1.09 um     -0.2 ps/um     +2.2 ps/um
+std_1 node-3 comb L (f = 4) at Wp = 1.20 um     +1.2 ps/um     +3.9 ps/um
+std_1 ideal capacitor on node 3, Wp = 1.09 um   +0.2 ps/fF     +2.3 ps/fF
+std_1 ideal capacitor on node 1, Wp = 1.09 um   +0.45 ps/fF    +2.3 ps/fF
+buffer stage 2 pfet, std_1's slice 1            -12 ps/um      -20 ps/um
+buffer stage 2 pfet, cap_1's slice 1            -13 ps/um      -20 ps/um
+buffer stage 2 pfet, stk_1's slice 1            -32 ps/um      -53 ps/um
+==============================================  =============  =============
+
+The comb's slope at tt follows the driving stage's b - a, which P/N sets, while at ss it is large
+at any P/N, so the comb length sets ss and P/N sets tt. The chosen rows are given below.
+
+=========  ========  ======================================  ==========================
+slice      pfet um   trims (fingers, L um, side)             buffer stage 2 pfet um
+=========  ========  ======================================  ==========================
+std_1      1.22      node 3: 4, 0.57, left                   1.235 (1.23 to 1.24 run)
+stk_1      2 x 1.26  node 3: 4, 0.62, left                   2 x 1.27 (1.265, 1.275 run)
+cap_1      1.09      node 1: 4, 0.50, right; node 3: 1, 0.40  1.085 (1.08, 1.09 run)
+                     left
+=========  ========  ======================================  ==========================
+
+The buffer widths one grid step either side give, as the worst slice at tt and ss in the sweep:
+std_1 0.044/0.055 % at 1.23 um and 0.076/0.044 % at 1.24 um; stk_1 0.084/0.073 % at 1.265 um and
+0.143 % at ss at 1.275 um; cap_1 0.039/0.082 % at 1.08 um and 0.090/0.056 % at 1.09 um. At 1.275
+um the extracted resistance from stk_1's buffer drain to t0 drops from about 285 ohm to 231.9 ohm
+(review finding V3), so that width sits one step from a cliff of the extraction. A wider stage 2
+nfet, tried as a second entry knob for cap_1, moves slice 1 the same way at both corners.
+
+13.3 Results
+------------
+
+Each slice's rise minus fall along its final column is given below in ps, from ``signoff run
+signoff/uprise.toml`` at commit c6258f0 (study bench, bare taps).
+
+=====  ========  ========  ========  ========  ========  ========
+slice  std_1 tt  std_1 ss  stk_1 tt  stk_1 ss  cap_1 tt  cap_1 ss
+=====  ========  ========  ========  ========  ========  ========
+1      -0.090    +0.071    +0.242    -0.156    -0.162    +0.210
+2      -0.067    +0.086    +0.268    -0.534    -0.036    -0.119
+3      -0.014    +0.106    +0.225    -0.535    -0.066    -0.165
+4      -0.060    +0.007    +0.250    -0.504    -0.072    -0.168
+5      -0.079    +0.075    +0.222    -0.579    -0.075    -0.169
+6      -0.059    +0.067    +0.245    -0.537    -0.067    -0.166
+7      -0.046    +0.076    +0.289    -0.309    -0.045    -0.118
+8      -0.061    +0.120    +0.393    -0.449    -0.094    -0.216
+=====  ========  ========  ========  ========  ========  ========
+
+The figures before and after the change are given below. Before is ``make study`` at commit
+1c0e823 (the study report of commit 3503657), except stk_1's worst slice at ss, which that report
+does not print and which comes from the study bench's deck on the same extracted column. After is
+``signoff run`` at commit c6258f0. Loaded is the worst slice with a
+sky130_fd_sc_hd__inv_1 input and 1 fF on t1 to t7, and the loaded run at ss is new in this change.
+
+=========  ======  ===============  ===============  ==============  ===========  =============
+topology   corner  worst % before   worst % after    loaded % after  delay ps     energy fJ
+                                                                     before/after before/after
+=========  ======  ===============  ===============  ==============  ===========  =============
+std_1      tt      0.234            0.051            0.170           161.8/178.1  55.3/64.2
+std_1      ss      0.918            0.044            1.937           247.0/272.2  44.6/51.6
+stk_1      tt      1.083            0.079            0.799           466.8/497.5  94.5/97.8
+stk_1      ss      0.868            0.074            1.343           736.6/784.5  75.3/77.8
+cap_1      tt      0.091            0.064            0.661           236.5/254.5  80.6/86.8
+cap_1      ss      0.601            0.056            0.904           356.9/384.0  64.2/69.1
+=========  ======  ===============  ===============  ==============  ===========  =============
+
+Every topology's worst slice is under 0.1 % at both corners, and the worst slice of each column
+is within 0.05 points of its inner slices' imbalance at both corners. std_1, the best, misses its
+0.05 % budget by 0.0006 points at tt (slice 1), and one grid step of either knob moves the worst
+slice by more than that, because the extraction scatters each slice's rise minus fall by about
+0.04 ps whenever any part of the column changes; the miss stands in ``signoff/pending``. Read on
+the signed difference, cap_1's slice 1 is 0.36 ps from its inner slices' mean at ss (0.094
+points), which the one entry knob cannot close at both corners (review finding V6). Delay grows
+by 6 to 10 % and energy by 3 to 16 %. The frame density in the study report falls with the delay's
+growth.
+
+The tap loads undo the trims at ss, as the plan expected: std_1 moves by 0.63 % per fF of tap
+load there against 0.04 % at tt, stk_1 by 0.42 and 0.24 % and cap_1 by 0.28 and 0.20 % per fF.
+The tap load that t4 measures is 3.06 fF at tt and 3.00 fF at ss, 0.93 of the kit's inv_1 A
+capacitance plus 1 fF.
+
+13.4 What the figures rest on
+-----------------------------
+
+The balance lies within three effects that the bench does not vary. The extraction ties every
+device's body to the slice's one p tap and one n tap through kilo-ohm well and substrate
+resistors. With the pfet bodies tied straight to VPWR std_1 moves by +0.2 ps at tt and +0.3 ps
+at ss, with the nfet bodies tied to VGND by -0.17 and -0.14 ps, and with both by +0.18 ps at ss
+(review finding V2). An n-tap strip along the top of the well band fits only pfets up to 1.23 um,
+and the substrate side has no room between the bottom keep-out and the n strips, so no tap per
+island is drawn. At ss signoff moves the device models only: scaled to the kit's high wiring
+the worst slices reach 0.067 % (std_1), 0.079 % (stk_1) and 0.078 % (cap_1) (review finding
+V8). With the kit's mismatch on, one slice's rise minus fall spreads by about 8 ps RMS at tt
+and 16 ps at ss (review finding V7), so every figure of this section is systematic.
+
+14 Open items
 =============
 
-The trial cells and the drive-2 skew load stand in ``signoff/pending``. The end slices of the
-stk_1 column are reported apart from its inner slices (section 4). The P/N of every chain was
-set at tt, and the ss figures of section 10 are left to the study.
+The trial cells, the drive-2 skew load and std_1's 0.05 % budget stand in ``signoff/pending``.
+The ranking key of the study no longer separates the trimmed topologies beyond the extraction's
+scatter, and its change waits for a review of its own (``plan:study:ranking_resolution``).

@@ -306,9 +306,11 @@ def test_kit_inverter_pin_capacitance_from_its_liberty():
         bench.kit_pin_capacitance("nokit")
 
 
-def test_metered_tap_carries_its_load_in_the_deck():
+def test_a_copy_of_the_tap_load_hangs_on_the_clock():
     text = bench.deck("* dut", VDD, header="header.spice", copies=("u", "l"))
-    assert "vload_t4 l_t4 load_t4 0" in text
-    assert "xinv_t4 load_t4 vgnd vgnd vpwr_i vpwr_i inv_t4 sky130_fd_sc_hd__inv_1" in text
-    assert ".meas tran load_up integ i(vload_t4) from=2e-08 to=2.5e-08" in text
+    assert "xinv_t4 l_t4 vgnd vgnd vpwr_i vpwr_i inv_t4 sky130_fd_sc_hd__inv_1" in text
+    assert "vload_meter a load_meter 0" in text
+    assert "xinv_meter load_meter vgnd vgnd vpwr_i vpwr_i inv_meter sky130_fd_sc_hd__inv_1" in text
+    assert ".meas tran load_up integ i(vload_meter) from=2e-08 to=2.5e-08" in text
+    assert ".meas tran load_down integ i(vload_meter) from=2.5e-08 to=3e-08" in text
     assert "load_up" not in bench.deck("* dut", VDD, header="header.spice", copies=("u",))

@@ -31,8 +31,7 @@ INVERTER = "sky130_fd_sc_hd__inv_1"
 TAPS     = [f"t{k}" for k in range(column.SLICES + 1)]
 KIT_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 KIT_LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib"
-METERED  = "t4"         # the tap whose load current is read
-TAP_AGREE = 0.01        # its charge over the rise and the fall
+TAP_AGREE = 0.01        # the charge of the tap load's copy over the clock's rise and fall
 
 
 def require_resistors(text):
@@ -134,18 +133,21 @@ def deck(dut, vdd, header=None, copies=("u", "l"), high=PERIOD / 2 - edges.RAMP,
         taps = " ".join(f"{copy}_{tap}" for tap in TAPS)
         lines += [f"x{copy} a vgnd vpwr_{copy} {copy}_x {taps} dut", f"cload_{copy} {copy}_x 0 {edges.LOAD:g}"]
     for tap in TAPS[1:-1] if "l" in copies else ():
-        lines += [f"vload_{tap} l_{tap} load_{tap} 0",
-                  f"xinv_{tap} load_{tap} vgnd vgnd vpwr_i vpwr_i inv_{tap} {INVERTER}",
-                  f"ctap_{tap} load_{tap} 0 {TAP_LOAD:g}"]
+        lines += [f"xinv_{tap} l_{tap} vgnd vgnd vpwr_i vpwr_i inv_{tap} {INVERTER}", f"ctap_{tap} l_{tap} 0 {TAP_LOAD:g}"]
+    if "l" in copies:
+        lines += ["* a copy of one tap's load on the clock itself, whose edges fall at known times",
+                  "vload_meter a load_meter 0",
+                  f"xinv_meter load_meter vgnd vgnd vpwr_i vpwr_i inv_meter {INVERTER}",
+                  f"ctap_meter load_meter 0 {TAP_LOAD:g}"]
     lines += ["", f".tran {STEP:g} {stop:g} 0 {STEP:g}"]
     for copy in copies:
         probes = ["v(a)"] + [f"v({copy}_{tap})" for tap in TAPS] + [f"v({copy}_x)"]
         lines += edges.measures(probes[1:-1], vdd, prefix=f"{copy}_", stop=stop)
     if "l" in copies:
         lines += [
-            "* charge into one tap's load over the rising and the falling half of the third period",
-            f".meas tran load_up integ i(vload_{METERED}) from={START:g} to={START + PERIOD / 2:g}",
-            f".meas tran load_down integ i(vload_{METERED}) from={START + PERIOD / 2:g} to={START + PERIOD:g}",
+            "* charge into the copy of a tap's load over the rising and the falling half of the third period",
+            f".meas tran load_up integ i(vload_meter) from={START:g} to={START + PERIOD / 2:g}",
+            f".meas tran load_down integ i(vload_meter) from={START + PERIOD / 2:g} to={START + PERIOD:g}",
         ]
     lines += [
         "* supply charge over the third period, and the leakage at time 0 with A low",
@@ -217,19 +219,19 @@ def figures(values, vdd, area, own_area, energy_ends, reference=None, hand=None)
 
 
 def tap_load(values, vdd, bare, loaded):
-    """The loaded copy's imbalance, and its change per fF of the load that one tap measures.
+    """The loaded copy's imbalance, and its change per fF of the load on every tap.
 
-    The load is the charge into it over the rising half of the period over VDD.
-    Over the falling half the same charge must come back, or a window has cut
-    an edge and nothing is decided.
+    The load is read on a copy of it that the clock drives, as the charge
+    taken over the clock's rising half period over VDD. The same charge must
+    come back over the falling half, or a window has cut an edge.
     """
     for name in ("load_up", "load_down"):
         if name not in values:
             raise BenchError(f"ngspice printed no {name}")
     rise, fall = values["load_up"] / vdd * 1e15, -values["load_down"] / vdd * 1e15
     if rise <= 0 or abs(rise - fall) > TAP_AGREE * rise:
-        raise BenchError(f"the load of {METERED} took {rise:.4g} fF over its rise and gave back {fall:.4g} fF "
-                         "over its fall")
+        raise BenchError(f"the copy of a tap's load took {rise:.4g} fF over the clock's rise and gave back "
+                         f"{fall:.4g} fF over its fall")
     return {"imbalance_loaded": loaded["imbalance"], "tap_load": rise,
             "imbalance_per_ff": (loaded["imbalance"] - bare["imbalance"]) / rise}
 

@@ -31,7 +31,7 @@ The library cells built so far are listed below. The rest of the plan stands in
 
 A trim comb is met1 on one inner node facing met1 fingers hung from the VPWR strap. It is a
 linear capacitor, which LVS sees as wiring only, and it is sized with P/N from sweeps of each
-extracted column at both corners (`doc/frame.rst`, section 14).
+extracted column at both corners (`doc/frame.rst`, section 13).
 
 The ports of every slice, buffer and column are A, VGND, VPWR and X, in that order, and those
 of the end cap are VGND and VPWR. Wells are tied inside each cell, and the LEF class is BLOCK.
