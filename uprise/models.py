@@ -133,13 +133,7 @@ def schematic_devices(folder):
 
 
 def kit_path():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise ModelError("PDK_ROOT is not set, so the kit's cells cannot be read")
-    path = Path(root) / KIT_SPICE
-    if not path.is_file():
-        raise ModelError(f"no kit SPICE library at {path}")
-    return path
+    return spice.kit_file(KIT_SPICE, "kit SPICE library", ModelError)
 
 
 def kit_devices(path, cells=KIT_CELLS):
@@ -176,13 +170,7 @@ def merge(*tables):
 # ============================================================================
 
 def library_file():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise ModelError("PDK_ROOT is not set, so the models cannot be found")
-    path = Path(root) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    if not path.is_file():
-        raise ModelError(f"no sky130A model library at {path}")
-    return path
+    return spice.kit_file(spice.COMBINED, "sky130A model library", ModelError)
 
 
 def deck(devices, corner, library):

@@ -26,16 +26,25 @@ CORNERS = {
 }
 
 
+COMBINED = "sky130A/libs.tech/combined/sky130.lib.spice"
+
+
+def kit_file(relative, what, error):
+    """A file of the kit under $PDK_ROOT, which must be there."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise error(f"PDK_ROOT is not set, so the {what} cannot be found")
+    path = Path(root) / relative
+    if not path.is_file():
+        raise error(f"no {what} at {path}")
+    return path
+
+
 def model_lines(error, header=None, corner=TYPICAL):
     """The bench header that signoff supplies, or the kit's combined models at a corner."""
     if header is not None:
         return [f".include {Path(header).resolve()}"]
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise error("PDK_ROOT is not set, so the models cannot be found")
-    library = Path(root) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    if not library.is_file():
-        raise error(f"no sky130A model library at {library}")
+    library = kit_file(COMBINED, "sky130A model library", error)
     process, temp = corner
     return [f".lib {library} {process}", f".temp {temp}"]
 

@@ -86,13 +86,7 @@ def kit_chain(text, kit_cell, buffer, name):
 
 
 def kit_file(relative, what):
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise BenchError(f"PDK_ROOT is not set, so the kit's {what} cannot be read")
-    path = Path(root) / relative
-    if not path.is_file():
-        raise BenchError(f"no kit {what} at {path}")
-    return path
+    return spice.kit_file(relative, f"kit {what}", BenchError)
 
 
 def kit_area(cell):

@@ -214,12 +214,7 @@ def binned_header(signoff_header, corner):
             raise KitrefError(f"{path} sets no {name}")
         values[name] = match.group(1)
 
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise KitrefError("PDK_ROOT is not set, so the binned models cannot be found")
-    library = Path(root) / BINNED
-    if not library.is_file():
-        raise KitrefError(f"no binned model library at {library}")
+    library = spice.kit_file(BINNED, "binned model library", KitrefError)
     process = spice.CORNERS[corner][0]
     section = re.search(rf"^\.lib\s+{process}\s*$(.*?)^\.endl\s+{process}\s*$", library.read_text(), re.M | re.S)
     if not section:
