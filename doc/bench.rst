@@ -194,33 +194,36 @@ the grid points nearest the column's edges.
 5 Results
 =========
 
-The figures of the three topologies are given below, from the whole ``signoff run`` of a
-clean-clone CI run (``bash .ci/run``) at commit fc0f45d. The imbalance and the loaded imbalance
-are judged at tt only, and a dash marks a figure that is not run at that corner.
+The figures of the three topologies are given below, from ``make study`` at commit dff9af6
+(``signoff run signoff/uprise.toml --only spec``). The imbalance rows are judged at tt only, and
+the rest are reported at both corners.
 
-======================  ======  ========  ========  ========  ========  ========  ========
-figure                  unit    std_1 tt  std_1 ss  stk_1 tt  stk_1 ss  cap_1 tt  cap_1 ss
-======================  ======  ========  ========  ========  ========  ========  ========
-tplh                    ps      161.7     245.9     466.3     733.5     236.6     355.9
-tphl                    ps      161.9     248.1     467.3     739.6     236.5     358.0
-rise_minus_fall         ps      -0.18     -2.19     -1.00     -6.14     0.12      -2.07
-imbalance               %       0.23      -         1.08      -         0.09      -
-imbalance_loaded        %       1.03      -         1.55      -         0.77      -
-pulse_change            ps      1.45      17.51     8.04      49.15     -0.94     16.58
-duty_change             pp      0.014     0.175     0.080     0.492     -0.009    0.166
-delay_per_um2           ps/um2  6.09      9.29      17.56     27.70     8.90      13.43
-balance_area            % um2   4.39      17.23     25.40     20.37     2.28      15.05
-energy                  fJ      55.3      44.6      94.5      75.3      80.6      64.2
-delay_against_liberty           1.015     1.019     0.994     1.001     1.012     1.015
-energy_against_liberty          1.002     1.004     0.994     0.997     1.002     1.003
-======================  ======  ========  ========  ========  ========  ========  ========
+====================  ======  ========  ========  ========  ========  ========  ========
+figure                unit    std_1 tt  std_1 ss  stk_1 tt  stk_1 ss  cap_1 tt  cap_1 ss
+====================  ======  ========  ========  ========  ========  ========  ========
+tplh                  ps      178.1     272.2     497.6     784.3     254.4     383.9
+tphl                  ps      178.2     272.1     497.4     784.7     254.5     384.1
+rise_minus_fall       ps      -0.06     0.08      0.27      -0.45     -0.08     -0.11
+imbalance             %       0.054     0.045     0.079     0.074     0.064     0.057
+imbalance_loaded      %       0.172     1.936     0.799     1.341     0.661     0.902
+imbalance_per_ff      %/fF    0.039     0.628     0.236     0.421     0.196     0.281
+tap_load              fF      3.05      3.01      3.05      3.01      3.05      3.01
+pulse_change          ps      0.46      -0.61     -2.14     3.61      0.62      0.91
+duty_change           pp      0.005     -0.006    -0.021    0.036     0.006     0.009
+delay_per_um2         ps/um2  6.70      10.24     18.71     29.51     9.57      14.44
+balance_area          % um2   1.01      0.85      1.85      1.73      1.61      1.42
+energy                fJ      64.2      51.6      97.8      77.8      86.8      69.1
+delay_liberty_ratio           1.013     1.015     0.993     1.000     1.013     1.016
+energy_liberty_ratio          1.002     1.003     0.993     0.996     1.002     1.003
+energy_hand_ratio             1.066     1.065     1.033     1.030     0.974     0.972
+tap_load_ratio                0.923     0.929     0.923     0.929     0.923     0.929
+====================  ======  ========  ========  ========  ========  ========  ========
 
-All three topologies are balanced at tt. The worst slice of stk_1 is its slice 8, which drives the
-exit buffer's lighter input (frame chapter, section 4), and its inner slices stay within 0.11 %.
-The loaded copies stay within 1.6 %, so the inv_1 loads add about 0.8 to 1 point of imbalance to
-the std and cap slices and about 0.5 to the stacked one. At ss_100C_1v60 every topology shows a
-negative rise minus fall of 0.6 to 0.9 % of its slice delay, as the frame chapter found. The kit's
-delay cells, measured by the same bench, are given in the kit reference chapter.
+Every topology's worst slice stays under 0.08 % at both corners, after the trims and sizes of the
+frame chapter (section 13). The tap loads undo the trims at ss: the loaded copies reach 0.9 to
+1.9 % there against 0.2 to 0.8 % at tt, and std_1, the most tightly trimmed, moves the most per fF.
+The energy stays within 1 % of the Liberty and within 0.97 to 1.07 of the hand calculation. The
+kit's delay cells, measured by the same bench, are given in the kit reference chapter.
 
 6 Narrowed pull-up fault
 ========================

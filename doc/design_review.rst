@@ -452,10 +452,10 @@ given in the table below, with what was done about each.
        and no swept point met 0.05 % at both corners. The inner slices alone scatter by 0.033 %.
      - serious
      - The entry buffer's stage 2 pfet goes from 1.23 to 1.235 um, which brings slice 1 to the
-       inner slices at ss: 0.0506 % at tt and 0.044 % at ss, so the target is still missed by
-       0.0006 points at tt. One grid step either side gives 0.055 % (1.23 um) and 0.076 %
-       (1.24 um), and shorter buffer combs move the inner slices' scatter instead (frame chapter,
-       section 13). The miss stands in ``signoff/pending``.
+       inner slices at ss. The target is still missed at tt: 0.054 % at commit dff9af6 (0.0506 %
+       at c6258f0, before the deck changed) and 0.045 % at ss. One grid step either side gives
+       0.055 % (1.23 um) and 0.076 % (1.24 um), and shorter buffer combs move the inner slices'
+       scatter instead (frame chapter, section 13). The miss stands in ``signoff/pending``.
      - Row ``plan:design:balance_best`` of the pending list; the study report at both corners.
    * - V2
      - The extraction ties every device's body to the slice's one p tap and one n tap through

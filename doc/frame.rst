@@ -157,6 +157,26 @@ uprise_clkbuf_stk_1  2 x 0.42/2 x 1.26       comb of 4 fingers, 0.62 right  2 x 
 uprise_clkbuf_cap_1  0.42/1.09, as cap_1     cap unit, comb of 1, 0.40 right 1.085
 ===================  ======================  =============================  ==============
 
+The buffers' two jobs are given below from ``make junctions`` at commit dff9af6. The entry ratio
+is the 20 to 80 % transition at t0 over the mean at t1 to t7, and the exit load is the A pin
+capacitance of the buffer over that of the slice, each measured by charge on its own extracted
+netlist (``uprise/study/pincap.py``). The last two columns show the same load as the column sees
+it, the transition at t8 over the mean at t1 to t7.
+
+=================  ============  ========  ========  =======  =====  ======  ======
+column             corner        entry up  entry dn  A fF     load   t8 up   t8 dn
+=================  ============  ========  ========  =======  =====  ======  ======
+uprise_col8_std_1  tt_025C_1v80  0.962     0.970     2.713    1.007  0.993   0.996
+uprise_col8_std_1  ss_100C_1v60  0.962     0.966     2.679    1.007  0.995   0.998
+uprise_col8_stk_1  tt_025C_1v80  0.973     0.977     4.695    1.005  0.998   1.001
+uprise_col8_stk_1  ss_100C_1v60  0.975     0.972     4.632    1.005  1.000   1.001
+uprise_col8_cap_1  tt_025C_1v80  0.911     0.914     2.590    0.999  1.006   1.003
+uprise_col8_cap_1  ss_100C_1v60  0.916     0.903     2.558    0.999  1.004   1.003
+=================  ============  ========  ========  =======  =====  ======  ======
+
+Every exit load is within 0.7 % of a slice's A. The entry edges are within 10 %, and the stage 2
+pfet then sets slice 1's balance, which the edge's 20 to 80 % time alone does not.
+
 uprise_clkbuf_1 serves the std_1 column and the kit's reference chains. A buffer's comb runs to
 the right of its spine, because the spine sits 0.85 um from the VGND rail's spacing and a comb of
 four fingers does not fit to its left (review finding V11). Each stage 2 pfet was run one grid
@@ -504,45 +524,47 @@ nfet, tried as a second entry knob for cap_1, moves slice 1 the same way at both
 13.3 Results
 ------------
 
-Each slice's rise minus fall along its final column is given below in ps, from ``signoff run
-signoff/uprise.toml`` at commit c6258f0 (study bench, bare taps).
+Each slice's rise minus fall along its final column is given below in ps, from ``make study`` at
+commit dff9af6 (``signoff run signoff/uprise.toml --only spec``, study bench, bare taps).
 
 =====  ========  ========  ========  ========  ========  ========
 slice  std_1 tt  std_1 ss  stk_1 tt  stk_1 ss  cap_1 tt  cap_1 ss
 =====  ========  ========  ========  ========  ========  ========
-1      -0.090    +0.071    +0.242    -0.156    -0.162    +0.210
-2      -0.067    +0.086    +0.268    -0.534    -0.036    -0.119
-3      -0.014    +0.106    +0.225    -0.535    -0.066    -0.165
-4      -0.060    +0.007    +0.250    -0.504    -0.072    -0.168
-5      -0.079    +0.075    +0.222    -0.579    -0.075    -0.169
-6      -0.059    +0.067    +0.245    -0.537    -0.067    -0.166
-7      -0.046    +0.076    +0.289    -0.309    -0.045    -0.118
-8      -0.061    +0.120    +0.393    -0.449    -0.094    -0.216
+1      -0.096    +0.071    +0.242    -0.158    -0.163    +0.209
+2      -0.062    +0.087    +0.266    -0.534    -0.033    -0.117
+3      -0.012    +0.106    +0.225    -0.536    -0.067    -0.166
+4      -0.056    +0.007    +0.252    -0.504    -0.073    -0.167
+5      -0.083    +0.074    +0.223    -0.578    -0.076    -0.170
+6      -0.045    +0.067    +0.246    -0.528    -0.065    -0.167
+7      -0.042    +0.077    +0.290    -0.319    -0.046    -0.116
+8      -0.062    +0.123    +0.392    -0.449    -0.096    -0.218
 =====  ========  ========  ========  ========  ========  ========
 
 The figures before and after the change are given below. Before is ``make study`` at commit
 1c0e823 (the study report of commit 3503657), except stk_1's worst slice at ss, which that report
 does not print and which comes from the study bench's deck on the same extracted column. After is
-``signoff run`` at commit c6258f0. Loaded is the worst slice with a
+``make study`` at commit dff9af6. Loaded is the worst slice with a
 sky130_fd_sc_hd__inv_1 input and 1 fF on t1 to t7, and the loaded run at ss is new in this change.
 
 =========  ======  ===============  ===============  ==============  ===========  =============
 topology   corner  worst % before   worst % after    loaded % after  delay ps     energy fJ
                                                                      before/after before/after
 =========  ======  ===============  ===============  ==============  ===========  =============
-std_1      tt      0.234            0.051            0.170           161.8/178.1  55.3/64.2
-std_1      ss      0.918            0.044            1.937           247.0/272.2  44.6/51.6
+std_1      tt      0.234            0.054            0.172           161.8/178.1  55.3/64.2
+std_1      ss      0.918            0.045            1.936           247.0/272.1  44.6/51.6
 stk_1      tt      1.083            0.079            0.799           466.8/497.5  94.5/97.8
-stk_1      ss      0.868            0.074            1.343           736.6/784.5  75.3/77.8
+stk_1      ss      0.868            0.074            1.341           736.6/784.5  75.3/77.8
 cap_1      tt      0.091            0.064            0.661           236.5/254.5  80.6/86.8
-cap_1      ss      0.601            0.056            0.904           356.9/384.0  64.2/69.1
+cap_1      ss      0.601            0.057            0.902           356.9/384.0  64.2/69.1
 =========  ======  ===============  ===============  ==============  ===========  =============
 
 Every topology's worst slice is under 0.1 % at both corners, and the worst slice of each column
 is within 0.05 points of its inner slices' imbalance at both corners. std_1, the best, misses its
-0.05 % budget by 0.0006 points at tt (slice 1), and one grid step of either knob moves the worst
-slice by more than that, because the extraction scatters each slice's rise minus fall by about
-0.04 ps whenever any part of the column changes; the miss stands in ``signoff/pending``. Read on
+0.05 % budget at tt by 0.004 points (slice 1, 0.054 %). The same slice read 0.0506 % in the
+``signoff run`` at commit c6258f0, before the deck held the copy of the tap load on the clock, so
+the solver and the extraction together scatter each slice's rise minus fall by a few hundredths of
+a ps whenever the column or the deck changes, and one grid step of either knob moves the worst slice
+by more than the miss. The miss stands in ``signoff/pending``. Read on
 the signed difference, cap_1's slice 1 is 0.36 ps from its inner slices' mean at ss (0.094
 points), which the one entry knob cannot close at both corners (review finding V6). Delay grows
 by 6 to 10 % and energy by 3 to 16 %. The frame density in the study report falls with the delay's
@@ -550,8 +572,8 @@ growth.
 
 The tap loads undo the trims at ss, as the plan expected: std_1 moves by 0.63 % per fF of tap
 load there against 0.04 % at tt, stk_1 by 0.42 and 0.24 % and cap_1 by 0.28 and 0.20 % per fF.
-The tap load that t4 measures is 3.06 fF at tt and 3.00 fF at ss, 0.93 of the kit's inv_1 A
-capacitance plus 1 fF.
+The tap load, read on a copy of it that the clock drives, is 3.05 fF at tt and 3.01 fF at ss,
+0.92 and 0.93 of the kit's inv_1 A capacitance plus 1 fF.
 
 13.4 What the figures rest on
 -----------------------------

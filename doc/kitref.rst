@@ -100,55 +100,53 @@ at 0.42/0.15 um at ss, and A2, Pscbe2 and Pdibl2 of the fatal bin).
 4 Results
 =========
 
-The figures below come from ``make extract models`` followed by ``python -m uprise.study.kitref
---workers 2``, at commit 5a7488f with no changes in the tree. The 28 runs and the two binned runs
-took 7 min 19 s of wall time together with the extraction and the model check. The rows of each
-corner are in order of mean delay, and every chain carried its pulse to t8. A row named binned is
-the same chain on the binned models. The next table gives tt_025C_1v80.
+The figures below come from ``make kitref``, run by ``make study`` at commit dff9af6. The rows of
+each corner are in order of mean delay, and every chain carried its pulse to t8. A row named binned
+is the same chain on the binned models. The next table gives tt_025C_1v80.
 
-=====================  =======  =======  =======  =========  =======  =======  =======
-cell                   tplh     tphl     mean     imbalance  pulse    energy   lost_at
-                       ps       ps       ps       %          ps       fJ
-=====================  =======  =======  =======  =========  =======  =======  =======
-dlymetal6s2s_1         113.8    151.5    132.7    37.32      301.5    74.57    0
-clkdlybuf4s15_1        190.2    191.2    190.7    1.90       8.4      54.62    0
-clkdlybuf4s15_2        188.4    205.6    197.0    8.92       137.8    62.80    0
-clkdlybuf4s18_1        209.5    209.0    209.3    0.94       -3.8     56.71    0
-clkdlybuf4s18_2        200.8    218.9    209.9    8.85       144.7    64.64    0
-dlygate4sd1_1          212.3    256.0    234.1    20.67      349.4    44.49    0
-dlymetal6s4s_1         205.3    288.6    246.9    38.54      666.1    74.73    0
-dlygate4sd2_1          235.9    281.6    258.8    19.60      365.2    47.03    0
-clkdlybuf4s25_1        270.1    264.7    267.4    2.14       -43.0    61.27    0
-clkdlybuf4s25_2        269.3    286.7    278.0    6.61       139.4    69.46    0
-dlymetal6s6s_1         274.8    411.9    343.4    41.47      1097.2   75.25    0
-clkdlybuf4s50_1        526.4    463.3    494.8    13.13      -505.1   75.97    0
-clkdlybuf4s50_2        534.5    521.2    527.9    3.45       -106.0   84.89    0
-dlygate4sd3_1          608.4    621.3    614.8    2.18       102.6    60.91    0
-dlygate4sd3_1 binned   585.6    590.2    587.9    0.89       37.1     61.61    0
-=====================  =======  =======  =======  =========  =======  =======  =======
+====================  =====  =====  =====  =========  ======  ======  =======
+cell                  tplh   tphl   mean   imbalance  pulse   energy  lost_at
+                      ps     ps     ps     %          ps      fJ
+====================  =====  =====  =====  =========  ======  ======  =======
+dlymetal6s2s_1        113.9  151.7  132.8  38.59      302.3   74.56   0
+clkdlybuf4s15_1       190.2  191.4  190.8  2.69       9.3     54.62   0
+clkdlybuf4s15_2       188.4  205.8  197.1  9.50       139.2   62.81   0
+clkdlybuf4s18_1       209.6  209.2  209.4  1.66       -2.8    56.71   0
+clkdlybuf4s18_2       200.8  219.1  210.0  9.25       146.0   64.65   0
+dlygate4sd1_1         212.4  256.2  234.3  21.34      350.2   44.49   0
+dlymetal6s4s_1        205.4  288.8  247.1  39.22      666.8   74.72   0
+dlygate4sd2_1         236.0  281.8  258.9  20.21      366.0   47.03   0
+clkdlybuf4s25_1       270.2  264.9  267.5  2.14       -42.0   61.27   0
+clkdlybuf4s25_2       269.3  286.9  278.1  6.55       140.8   69.47   0
+dlymetal6s6s_1        274.9  412.1  343.5  41.92      1098.1  75.25   0
+clkdlybuf4s50_1       526.5  463.5  495.0  12.81      -504.0  75.97   0
+clkdlybuf4s50_2       534.5  521.5  528.0  3.16       -104.6  84.90   0
+dlygate4sd3_1         608.6  621.5  615.1  2.19       103.5   60.91   0
+dlygate4sd3_1 binned  585.7  590.4  588.1  0.89       37.6    61.60   0
+====================  =====  =====  =====  =========  ======  ======  =======
 
 The next table gives ss_100C_1v60.
 
-=====================  =========  =======  =======  =========  =======  =======  =======
-cell                   tplh       tphl     mean     imbalance  pulse    energy   lost_at
-                       ps         ps       ps       %          ps       fJ
-=====================  =========  =======  =======  =========  =======  =======  =======
-dlymetal6s2s_1         176.6      249.2    212.9    44.24      580.4    59.76    0
-clkdlybuf4s15_1        293.8      295.7    294.7    2.31       15.0     43.87    0
-clkdlybuf4s15_2        290.6      313.1    301.9    8.03       179.4    50.39    0
-clkdlybuf4s18_1        324.8      324.8    324.8    1.38       0.1      45.40    0
-clkdlybuf4s18_2        312.0      337.9    325.0    8.33       207.2    51.61    0
-dlygate4sd1_1          350.7      430.2    390.5    22.85      635.9    35.61    0
-dlymetal6s4s_1         321.3      476.4    398.9    44.33      1240.9   59.89    0
-clkdlybuf4s25_1        415.5      409.0    412.2    1.74       -52.1    49.10    0
-clkdlybuf4s25_2        412.1      438.4    425.3    6.47       210.9    55.44    0
-dlygate4sd2_1          396.2      481.1    438.7    21.61      679.1    37.62    0
-dlymetal6s6s_1         434.2      682.6    558.4    46.34      1987.2   60.28    0
-clkdlybuf4s50_1        823.4      731.1    777.3    12.20      -738.2   60.37    0
-clkdlybuf4s50_2        836.9      817.9    827.4    3.00       -152.3   67.19    0
-dlygate4sd3_1          not valid  -        -        -          -        -        -
-dlygate4sd3_1 binned   1144.7     1219.9   1182.3   6.45       601.7    48.00    0
-=====================  =========  =======  =======  =========  =======  =======  =======
+====================  =========  ======  ======  =========  ======  ======  =======
+cell                  tplh       tphl    mean    imbalance  pulse   energy  lost_at
+                      ps         ps      ps      %          ps      fJ
+====================  =========  ======  ======  =========  ======  ======  =======
+dlymetal6s2s_1        176.7      249.5   213.1   45.68      582.4   59.75   0
+clkdlybuf4s15_1       293.9      296.0   295.0   3.27       17.2    43.86   0
+clkdlybuf4s15_2       290.6      313.4   302.0   8.94       182.0   50.39   0
+clkdlybuf4s18_1       324.9      325.2   325.0   2.26       2.3     45.39   0
+clkdlybuf4s18_2       312.0      338.3   325.1   9.18       209.8   51.61   0
+dlygate4sd1_1         350.8      430.6   390.7   23.58      637.9   35.60   0
+dlymetal6s4s_1        321.4      476.8   399.1   45.08      1242.9  59.87   0
+clkdlybuf4s25_1       415.6      409.4   412.5   1.74       -49.7   49.09   0
+clkdlybuf4s25_2       412.1      438.8   425.4   6.71       213.6   55.44   0
+dlygate4sd2_1         396.3      481.5   438.9   22.27      681.1   37.60   0
+dlymetal6s6s_1        434.4      683.0   558.7   46.86      1989.4  60.27   0
+clkdlybuf4s50_1       823.5      731.6   777.6   11.89      -735.7  60.37   0
+clkdlybuf4s50_2       837.0      818.3   827.6   2.65       -149.6  67.19   0
+dlygate4sd3_1         not valid  -       -       -          -       -       -
+dlygate4sd3_1 binned  1145.0     1220.4  1182.7  6.45       603.0   47.96   0
+====================  =========  ======  ======  =========  ======  ======  =======
 
 The ss_100C_1v60 row of dlygate4sd3_1 is not valid, because the ss_100C_1v60 bin of
 sky130_fd_pr__pfet_01v8_hvt at W 0.42 um and L 0.5 um fails ngspice's model check (Dsub and Pclm
@@ -157,11 +155,16 @@ negative), which the bench's runs turn off with ng_nomodcheck.
 Five cells meet the study's 5 % balance limit at tt_025C_1v80, where the limit is set
 (clkdlybuf4s15_1, clkdlybuf4s18_1, clkdlybuf4s25_1, clkdlybuf4s50_2 and dlygate4sd3_1), and the
 first four also stay under 5 % at ss_100C_1v60. dlygate4sd3_1 reads 6.45 % at ss_100C_1v60 on the
-binned models. dlygate4sd1_1, dlygate4sd2_1 and the three dlymetal cells are 19.6 to 46.3 % out of
+binned models. dlygate4sd1_1, dlygate4sd2_1 and the three dlymetal cells are 20.2 to 46.9 % out of
 balance, with tphl the longer, so their pulse grows by up to 2.0 ns over eight cells.
 
+The chains stand between two uprise_clkbuf_1, which changed in this release to carry std_1's stage
+1 and a trim comb (frame chapter, section 4). Against the run of commit 5a7488f the worst slices
+moved by up to 1.4 points (dlymetal6s2s_1 at ss_100C_1v60) and the delays by at most 0.5 ps, because
+the first and last cell of a chain see the buffers' new edge and load.
+
 At tt_025C_1v80, where both model libraries pass the check, the binned chain of dlygate4sd3_1 is
-4.4 % faster in mean delay than the combined one (587.9 ps against 614.8 ps) and 1.3 points
+4.4 % faster in mean delay than the combined one (588.1 ps against 615.1 ps) and 1.3 points
 better balanced. The binned figures are therefore close to, but not the same as, those of the
 other rows, which all come from the combined models.
 
@@ -175,8 +178,9 @@ first grid point). The cause is the combined ss bin of the 0.42/0.5 um pfet_01v8
 stages, which BSIM4 rejects for a negative Dsub and Pclm. With ng_nomodcheck set, ngspice simulates
 that bin anyway. In a one-off session of the deck that the bench wrote in a signoff sim run of
 dlygate4sd3_1 at ss_100C_1v60, with the option left out, ngspice stopped at the parameter check of
-one of these pfets (X6 of the eighth cell in the extracted netlist). The binned models give 1182.3
-ps at ss_100C_1v60 against 587.9 ps at tt_025C_1v80, a ratio of 2.01 beside the Liberty's 1.95. Note
+one of these pfets (X6 of the eighth cell in the extracted netlist). The binned models give 1182.7
+ps at ss_100C_1v60 against 588.1 ps at tt_025C_1v80 (commit dff9af6), a ratio of 2.01 beside the
+Liberty's 1.95. Note
 that the binned runs use the same bench runner, with ng_nomodcheck set, so ``make models`` does not
 judge the binned library. A one-off deck of the same form on the binned ss section, holding the 15
 kit cell sizes, printed no fatal line and no parameter warning.
