@@ -229,17 +229,14 @@ kit's delay cells, measured by the same bench, are given in the kit reference ch
 ========================
 
 ``tests/faults/narrowed_pullup.patch`` places a copy of uprise_dly4_std_1 at slice 4 of
-uprise_col8_std_1 whose stage 2 pfet is narrowed by a third (1.09 um to 0.725 um). It changes the
-layout generator and the committed schematic alike, so lvs still matches. Stage 2 pulls node 2 up
-when A rises, so slice 4's rising delay grows. Two [[fault]] entries plant it.
-narrowed_pullup_spec must fail the row std_1_imbalance, and narrowed_pullup_slices runs the
-project's own check, ``make slices``, which extracts the std_1 column, runs the bench at tt with
-``--check-slices`` and names every slice that reaches 5 %.
+uprise_col8_std_1 whose stage 2 pfet is narrowed by a third (1.22 um to 0.815 um), with the same
+trim comb. It changes the layout generator and the committed schematic alike, so lvs still
+matches. Stage 2 pulls node 2 up when A rises, so slice 4's rising delay grows. Two [[fault]]
+entries plant it. narrowed_pullup_spec must fail the row std_1_imbalance, and
+narrowed_pullup_slices runs the project's own check, ``make slices``, which extracts the std_1
+column, runs the bench at tt with ``--check-slices`` and names every slice that reaches 5 %.
 
-In the same CI run both entries caught the fault. The spec entry failed std_1_imbalance at
-9.82 % against 5 %, and the own check printed ``slices at or over 5 %: 4`` and exited non-zero.
-In a one-off run on a copy of the tree just before commit fc0f45d with the patch applied
-(``signoff extract`` of the column and the bench at tt with ``--check-slices``), slice 4 took
-170.2 ps rising and 154.3 ps falling against 161.7 and 161.9 ps for slice 3, and every other
-slice stayed under 0.24 %. The falling delay also dropped, because the narrower drain
-loads node 2 less.
+In the clean-clone CI run of commit 36bf65d both entries caught the fault. The spec entry failed
+std_1_imbalance at 9.21 % against 5 %, and the own check printed ``slices at or over 5 %: 4`` and
+exited non-zero, with slice 4 at 186.6 ps rising and 170.1 ps falling against 178.2 ps both ways
+for slice 3. The falling delay also dropped, because the narrower drain loads node 2 less.
