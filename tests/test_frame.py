@@ -229,6 +229,17 @@ def test_combs_that_meet_or_leave_the_rails_are_refused():
         chain.generate(with_trims(Trim(3, 7, 0.3, "right")))
 
 
+def test_a_node_takes_a_comb_on_each_side_of_one_spine():
+    topology = with_trims(Trim(2, 2, 0.3, "left"), Trim(2, 6, 0.3, "right"))
+    left, right = chain.combs(topology, chain.islands(topology))
+    assert left.spine == right.spine
+    assert left.x1 == pytest.approx(left.spine[0] + frame.TRIM_WIDTH) and right.x0 == left.spine[0]
+    rising, hung = comb_fingers(chain.generate(topology))
+    assert (len(set(rising)), len(set(hung))) == (3 + 7 - 1, 8)
+    with pytest.raises(LayoutError, match="the trim on node 2 runs into the trim on node 1"):
+        chain.generate(with_trims(Trim(2, 2, 0.3, "left"), Trim(1, 1, 0.3, "right")))
+
+
 def test_a_comb_past_the_chain_widens_its_need():
     assert chain.need(with_trims(Trim(3, 8, 0.3, "right"))) > chain.need(topologies.get("std_1"))
     assert chain.need(with_trims(Trim(3, 1, 0.3, "left"))) == chain.need(dataclasses.replace(

@@ -160,7 +160,7 @@ def test_trim_length_just_inside_and_just_past(length, accepted):
     ((Trim(3, 0, 0.3),), "0 VPWR fingers"),
     ((Trim(3, 4, 0.3, "up"),), "not left or right"),
     ((Trim(3, 4, 0.3025),), "off the 0.005 um grid"),
-    ((Trim(3, 4, 0.3), Trim(3, 1, 0.3, "right")), "two trims on one node"),
+    ((Trim(3, 4, 0.3), Trim(3, 1, 0.3)), "two trims on one side of one node"),
 ])
 def test_garbled_trims_are_refused(trims, match):
     with pytest.raises(TopologyError, match=match):

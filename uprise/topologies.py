@@ -99,9 +99,9 @@ class Topology:
         return self
 
     def check_trims(self):
-        nodes = [trim.node for trim in self.trims]
-        if len(set(nodes)) != len(nodes):
-            raise TopologyError(f"{self.cell}: two trims on one node")
+        places = [(trim.node, trim.side) for trim in self.trims]
+        if len(set(places)) != len(places):
+            raise TopologyError(f"{self.cell}: two trims on one side of one node")
         for trim in self.trims:
             where = f"{self.cell} trim on node {trim.node}"
             if not 1 <= trim.node < len(self.stages):

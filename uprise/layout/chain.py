@@ -80,7 +80,8 @@ def check_combs(name, found):
             raise LayoutError(f"{name}: the trim on node {comb.trim.node} runs from {comb.x0} to {comb.x1} um, "
                               f"outside {low} to {high} um")
         for other in found:
-            if other is comb:
+            # the two combs of one node share its spine
+            if other is comb or other.trim.node == comb.trim.node:
                 continue
             for x0, x1 in ((other.x0, other.x1), other.spine):
                 if comb.x0 < x1 + r.M1_SPACE - 1e-9 and x0 < comb.x1 + r.M1_SPACE - 1e-9:
