@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG  := signoff/uprise.toml
 CELLS    = $(shell $(PY) -c "from uprise.layout.__main__ import names; print(' '.join(names()))")
 
-.PHONY: all venv mag schematics lef verilog liberty views install-views extract trial datasheet slices models kitref irsim junctions study signoff check test pending clean
+.PHONY: all venv mag schematics lef verilog liberty views install-views extract datasheet slices models kitref irsim junctions study signoff check test pending clean
 
 all: views signoff
 
@@ -97,14 +97,6 @@ irsim: venv
 junctions: extract
 	$(PY) -m uprise.study.junctions --extracted build/extracted --out build/junctions
 
-# The widest cells of the plan, drawn in the frame before they join the library
-trial: venv
-	$(PY) -m uprise.layout --set trial --out build/trial/mag
-	$(PY) -m uprise.schematic --set trial --out build/trial/spice
-	set -o pipefail; signoff run signoff/trial.toml --only drc,lvs 2>&1 | tee build/trial/signoff.txt
-	@grep -q -E '^SIGNOFF PARTIAL' build/trial/signoff.txt && ! grep -q -E '^FAIL' build/trial/signoff.txt \
-	    || { echo "the trial cells did not pass drc and lvs"; exit 1; }
-
 # ============================================================================
 # Study
 # ============================================================================
@@ -144,7 +136,6 @@ check:
 	@$(call timed,pytest,$(MAKE) --no-print-directory test)
 	@$(call timed,views,$(MAKE) --no-print-directory mag schematics lef verilog)
 	@$(call timed,liberty,$(MAKE) --no-print-directory liberty)
-	@$(call timed,trial,$(MAKE) --no-print-directory trial)
 	@$(call timed,models,$(MAKE) --no-print-directory models)
 	@mkdir -p build
 	@$(call timed,signoff,set -o pipefail; signoff run $(CONFIG) 2>&1 | tee build/signoff.txt)

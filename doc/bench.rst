@@ -45,7 +45,8 @@ rise_minus_fall      tplh - tphl, ps
 imbalance            worst slice of abs(tplh_k - tphl_k) over their mean, %, bare taps
 imbalance_loaded     the same with the tap loads
 tap_load             charge into the copy of a tap's load over the clock's rise, over VDD, fF
-imbalance_per_ff     imbalance_loaded less imbalance, over tap_load, %/fF
+imbalance_per_ff     the inner slices' mean move of rise minus fall with the tap loads, in %
+                     of the mean delay, over tap_load, %/fF
 tap_load_ratio       tap_load over the kit's Liberty capacitance of inv_1's A plus 1 fF
 pulse_change         high time at t8 less high time at t0, ps
 duty_change          100 x pulse_change / T, both in ps, percentage points

@@ -196,7 +196,8 @@ def test_energy_against_the_hand_calculation():
 
 def test_hand_rows_bind_every_topology_at_both_corners():
     rows = hand_rows()
-    assert sorted(rows) == [f"{name}.energy_hand_ratio" for name in ("cap_1", "std_1", "stk_1")]
+    names = sorted(topology.name for topology in topologies.slices(topologies.built()))
+    assert sorted(rows) == [f"{name}.energy_hand_ratio" for name in names]
     for row in rows.values():
         assert (row["min"], row["max"]) == (0.75, 1.25)
         assert "corners" not in row and not row.get("stretch")
@@ -279,7 +280,16 @@ def test_tap_load_and_imbalance_per_ff():
     result = figures(found)
     assert result["tap_load"] == pytest.approx(3.4)
     assert result["imbalance_loaded"] == pytest.approx(6.6 / 163.3 * 100)
-    assert result["imbalance_per_ff"] == pytest.approx(6.6 / 163.3 * 100 / 3.4)
+    # slices 2 to 7 move by -6.6 ps in all, 1.1 ps on average, on a 160 ps slice
+    assert result["imbalance_per_ff"] == pytest.approx(1.1 / 160 * 100 / 3.4)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_imbalance_per_ff_is_the_size_of_the_move_either_way(sign):
+    found = values([160.0] * 8, [160.0] * 8)
+    moved = values([160.0] + [160.0 + sign * 0.5] * 6 + [160.0], [160.0] * 8)
+    found.update({key: value for key, value in moved.items() if key.startswith("l_")})
+    assert figures(found)["imbalance_per_ff"] == pytest.approx(0.5 / 160 * 100 / 3.4)
 
 
 @pytest.mark.parametrize("change, match", [({"load_up": None}, "printed no load_up"),
@@ -314,3 +324,13 @@ def test_a_copy_of_the_tap_load_hangs_on_the_clock():
     assert ".meas tran load_up integ i(vload_meter) from=2e-08 to=2.5e-08" in text
     assert ".meas tran load_down integ i(vload_meter) from=2.5e-08 to=3e-08" in text
     assert "load_up" not in bench.deck("* dut", VDD, header="header.spice", copies=("u",))
+
+
+def test_slope_of_x_from_the_liberty_by_hand(library):
+    # delay 0.1 ns + 5 ns/pF of load + 0.2 x input transition: 5 ps/fF at any transition
+    tt = library("tt_025C_1v80", lambda slew, load: 0.1 + 5 * load + 0.2 * slew)
+    tables = tt["cells"]["uprise_dly4_std_1"]["pins"]["X"]["tables"]
+    assert bench.x_slope(tables) == pytest.approx(5.0)
+    assert bench.x_slope(tables, slew=0.64) == pytest.approx(5.0)
+    halved = library("tt_025C_1v80", lambda slew, load: 0.1 + 2.5 * load)
+    assert bench.x_slope(halved["cells"]["uprise_dly4_std_1"]["pins"]["X"]["tables"]) == pytest.approx(2.5)

@@ -127,39 +127,58 @@ def test_deck_sets_every_grid_point():
 # ============================================================================
 
 def simulated(value, corner_offset=0.0):
-    """Simulated rows of a column's grid, the far corner moved by corner_offset."""
+    """Simulated points of a column's grid, the far corner moved by corner_offset."""
     points = []
     for slew, load, _ in characterise.grid("column", estimate=lambda slew, load: 2.0):
         row = {"slew": slew, "load": load}
         for key in characterise.QUANTITIES:
-            row[key] = value(slew, load)
+            row[key] = value(slew, load) if not key.startswith("transition") else 0.05 + load
         if (slew, load) == (characterise.SLEWS[-1], characterise.LOADS[-1]):
             row["delay_rise"] += corner_offset
         points.append(row)
     return {"points": points}
 
 
-def test_column_grid_is_its_row_its_column_and_far_corner():
+def entry(value):
+    """An entry buffer's full grid: every quantity value(slew, load)."""
+    return {"points": [{"slew": slew, "load": load, **{key: value(slew, load) for key in characterise.QUANTITIES}}
+                       for slew in characterise.SLEWS for load in characterise.LOADS]}
+
+
+SLICE_A = 0.0030
+
+
+def test_column_grid_is_its_column_of_loads_and_far_corner():
     pairs = [(slew, load) for slew, load, _ in characterise.grid("column", estimate=lambda slew, load: 2.0)]
-    assert len(pairs) == len(characterise.SLEWS) + len(characterise.LOADS)
-    assert (characterise.SLEWS[-1], characterise.LOADS[-1]) in pairs
+    assert pairs[:len(characterise.LOADS)] == [(characterise.REFERENCE[0], load) for load in characterise.LOADS]
+    assert pairs[-1] == (characterise.SLEWS[-1], characterise.LOADS[-1])
+    assert len(pairs) == len(characterise.LOADS) + 1
+
+
+def test_entry_row_is_the_buffers_change_with_the_input_edge_at_the_slices_load():
+    added = characterise.entry_row(entry(lambda slew, load: 0.1 + slew / 3 + 10 * load), SLICE_A)
+    for slew in characterise.SLEWS:
+        assert added["delay_rise"][slew] == pytest.approx((slew - characterise.REFERENCE[0]) / 3)
+        assert added["transition_fall"][slew] == 0.0
 
 
 @pytest.mark.parametrize("value", [lambda slew, load: 1.5 + slew / 3 + 20 * load,
                                    lambda slew, load: 1.5 + 20 * slew + load / 3])
 def test_separable_column_composes_every_point(value):
-    result = characterise.compose(simulated(value))
+    result = characterise.compose(simulated(value), characterise.entry_row(entry(value), SLICE_A))
     assert len(result["points"]) == len(characterise.SLEWS) * len(characterise.LOADS)
     for row in result["points"]:
         assert row["delay_fall"] == pytest.approx(value(row["slew"], row["load"]))
+        assert row["transition_rise"] == pytest.approx(0.05 + row["load"])
 
 
 @pytest.mark.parametrize("offset, passes", [(0.004, True), (-0.004, True), (0.0125, False), (-0.0125, False)])
 def test_far_corner_must_agree_with_the_composed_value(offset, passes):
     value = lambda slew, load: 1.5 + slew / 3 + 20 * load
     # the far corner composes to 1.5 + 0.64/3 + 0.4 = 2.113 ns, so 0.5 % is about 0.0106 ns
+    added = characterise.entry_row(entry(value), SLICE_A)
     if passes:
-        characterise.compose(simulated(value, offset))
+        characterise.compose(simulated(value, offset), added)
     else:
         with pytest.raises(CharacteriseError, match="delay_rise .* more than 0.5% apart"):
-            characterise.compose(simulated(value, offset))
+            characterise.compose(simulated(value, offset), added)

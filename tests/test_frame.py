@@ -156,17 +156,18 @@ def ports_of(cell):
     return {label.text: label.port for label in cell.labels if label.port}
 
 
-@pytest.mark.parametrize("name", ["std_1", "stk_1", "cap_1"])
+@pytest.mark.parametrize("name", ["std_1", "stk_1", "cap_1", "std_2", "stk_2", "cap_2"])
 def test_column_buffer_copies_the_slice_input_and_the_load_of_node_3(name):
     slice_ = topologies.get(name)
     buffer = topologies.column_buffer(slice_)
     first, third, last = slice_.stages[0], slice_.stages[2], slice_.stages[3]
     entry, exit_ = buffer.stages
-    assert (entry.wn, entry.wp, entry.l, entry.stack) == (first.wn, first.wp, first.l, first.stack)
+    assert (entry.wn, entry.l, entry.stack, entry.fingers) == (first.wn, first.l, first.stack, first.fingers)
+    assert abs(entry.wp - first.wp) <= 0.06
     assert entry.caps == third.caps
     assert [(trim.fingers > 0) for trim in buffer.trims if trim.node == 1] == \
         [True] * len([trim for trim in slice_.trims if trim.node == 3])
-    assert (exit_.wn, exit_.l, exit_.stack) == (last.wn, last.l, last.stack)
+    assert (exit_.wn, exit_.l, exit_.stack, exit_.fingers) == (last.wn, last.l, last.stack, last.fingers)
     assert abs(exit_.wp - last.wp) <= 0.02
     cell = chain.generate(buffer)
     assert ports_of(cell) == {"A": 1, "VGND": 2, "VPWR": 3, "X": 4}

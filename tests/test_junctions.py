@@ -26,7 +26,7 @@ def results(lost_at=0, slice_pin=2.5, buffer_pin=2.55):
 @pytest.mark.parametrize("slice_pin, buffer_pin", [(2.5, 2.75), (2.75, 2.5)])
 def test_exit_load_is_the_buffer_pin_over_the_slice_pin(slice_pin, buffer_pin):
     rows = junctions.table(results(slice_pin=slice_pin, buffer_pin=buffer_pin), [CORNER])
-    assert [row["column"] for row in rows] == ["uprise_col8_std_1", "uprise_col8_stk_1", "uprise_col8_cap_1"]
+    assert [row["column"] for row in rows] == [topology.column for topology in topologies.slices(topologies.built())]
     assert rows[0]["exit_load"] == pytest.approx(buffer_pin / slice_pin)
     assert "uprise_col8_cap_1" in junctions.report(rows)
 
@@ -47,7 +47,9 @@ def test_jobs_cover_every_column_and_pin_at_every_corner(tmp_path, monkeypatch):
     (tmp_path / "sky130A/libs.tech/combined/sky130.lib.spice").write_text("* models\n")
     work = junctions.jobs(tmp_path, tmp_path, list(junctions.CORNERS))
     kinds = sorted((kind, name, corner) for kind, name, corner, _, _ in work)
-    assert len(kinds) == 2 * (3 + 6)
-    assert {("pin", name, "ss_100C_1v60") for name in ("clkbuf_1", "clkbuf_stk_1", "clkbuf_cap_1")} <= set(kinds)
+    slices = topologies.slices(topologies.built())
+    buffers = {topologies.column_buffer(topology).name for topology in slices}
+    assert len(kinds) == 2 * (2 * len(slices) + len(buffers))
+    assert {("pin", name, "ss_100C_1v60") for name in buffers} <= set(kinds)
     assert ".lib" in (tmp_path / "ss_100C_1v60.spice").read_text() and ".temp 100" in (
         tmp_path / "ss_100C_1v60.spice").read_text()

@@ -226,3 +226,45 @@ def test_tap_loads_are_reported_at_both_corners():
     text = report.write([entry], kit, "the run", "the kit run")
     section = text.split("Tap loads")[1].split("Figures at")[0]
     assert "std_1     0.045      0.148        0.0330       0.055      1.910        0.6170" in section
+
+
+# ============================================================================
+# Drive 1 and 2
+# ============================================================================
+
+def drive_entry(name, slope, per_ff):
+    return {"name": name, "x_slope": {TT: slope, SS: slope * 1.5}, "per_ff": {TT: per_ff, SS: per_ff * 2}}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_drive_pairs_set_drive_2_beside_its_family_in_either_order(order):
+    entries = [drive_entry("std_1", 6.0, 0.20), drive_entry("std_2", 3.0, 0.12), drive_entry("stk_1", 11.0, 0.3)]
+    rows = report.drive_pairs(entries[::order])
+    assert [(row["family"], row["corner"]) for row in rows] == [("std", TT), ("std", SS)]
+    assert rows[0]["slope"] == pytest.approx((6.0, 3.0, 0.5))
+    assert rows[1]["per_ff"] == pytest.approx((0.40, 0.24, 0.6))
+    assert all(row["earns"] for row in rows)
+
+
+@pytest.mark.parametrize("slope, per_ff, earns", [(3.6, 0.12, True), (3.61, 0.12, False), (3.0, 0.1203, False)])
+def test_drive_2_earns_its_place_at_0_6_and_not_just_past(slope, per_ff, earns):
+    rows = report.drive_pairs([drive_entry("cap_1", 6.0, 0.20), drive_entry("cap_2", slope, per_ff)])
+    assert rows[0]["earns"] is earns
+
+
+def test_drive_pair_without_a_drive_1_figure_fails():
+    with pytest.raises(ReportError, match="std_1 has no x_slope"):
+        report.drive_pairs([drive_entry("std_1", 0.0, 0.2), drive_entry("std_2", 3.0, 0.1)])
+
+
+def test_nearest_kit_cell_of_the_same_drive():
+    kit = {}
+    for cell, mean in (("sky130_fd_sc_hd__clkdlybuf4s15_1", 190.0), ("sky130_fd_sc_hd__clkdlybuf4s15_2", 197.0),
+                       ("sky130_fd_sc_hd__clkdlybuf4s25_2", 278.0)):
+        for corner in (TT, SS):
+            kit[(cell, corner)] = kit_row(cell, corner, mean)
+    assert report.nearest(kit, 192.0, 1).endswith("4s15_1")
+    assert report.nearest(kit, 192.0, 2).endswith("4s15_2")
+    assert report.nearest(kit, 250.0, 2).endswith("4s25_2")
+    with pytest.raises(ReportError, match="of drive 3"):
+        report.nearest(kit, 192.0, 3)

@@ -132,7 +132,9 @@ def test_garbled_buffer_and_end_cap_rows_are_refused():
 
 def test_columns_bring_their_end_cap_and_buffer():
     names = [topology.name for topology in topologies.with_column_cells([topologies.get("stk_2")])]
-    assert names == ["endcap_1", "clkbuf_1", "stk_2"]
+    assert names == ["endcap_1", "clkbuf_stk_2", "stk_2"]
+    plain = dataclasses.replace(topologies.get("std_2"), buffer=None)
+    assert [topology.name for topology in topologies.with_column_cells([plain])] == ["endcap_1", "clkbuf_1", "std_2"]
     assert [t.name for t in topologies.with_column_cells([topologies.get("clkbuf_1")])] == ["clkbuf_1"]
     assert [t.name for t in topologies.with_column_cells(topologies.built())] == list(topologies.LIBRARY)
 
@@ -169,6 +171,7 @@ def test_garbled_trims_are_refused(trims, match):
 
 def test_only_a_slice_names_its_column_buffer():
     assert topologies.column_buffer(topologies.get("stk_1")).name == "clkbuf_stk_1"
-    assert topologies.column_buffer(topologies.get("stk_2")).name == topologies.COLUMN_BUFFER
+    assert topologies.column_buffer(dataclasses.replace(topologies.get("stk_2"), buffer=None)).name == \
+        topologies.COLUMN_BUFFER
     with pytest.raises(TopologyError, match="only a delay slice"):
         dataclasses.replace(topologies.get("clkbuf_1"), buffer="clkbuf_1").check()

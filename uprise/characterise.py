@@ -236,16 +236,15 @@ def pin_capacitance(result):
 def grid(kind, estimate=None):
     """Every grid point for a cell.
 
-    A column is simulated along its row at the least load, along its column
-    at the reference input transition, and at the far corner. The input edge
-    reaches only the entry buffer and the load only the exit buffer, so the
-    other points are composed from those, and the far corner checks it.
+    A column is simulated along its column of loads at the reference input
+    transition, and at the far corner. The input edge reaches only the entry
+    buffer, so the rest of its row comes from the buffer's own tables, and the
+    far corner checks the composition.
     """
     if kind == "cell":
         pairs = [(slew, load) for slew in SLEWS for load in LOADS]
     else:
-        pairs = ([(slew, LOADS[0]) for slew in SLEWS] + [(REFERENCE[0], load) for load in LOADS[1:]]
-                 + [(SLEWS[-1], LOADS[-1])])
+        pairs = [(REFERENCE[0], load) for load in LOADS] + [(SLEWS[-1], LOADS[-1])]
     return [(slew, load, window(kind, slew, None if estimate is None else estimate(slew, load)))
             for slew, load in pairs]
 
@@ -254,18 +253,35 @@ QUANTITIES = {"delay_rise": "time", "delay_fall": "time", "transition_rise": "ti
               "energy_rise": "energy", "energy_fall": "energy", "input_rise": "energy", "input_fall": "energy"}
 
 
-def compose(result):
-    """A column's full grid from its simulated row and column, checked at the far corner."""
+def entry_row(entry, load):
+    """What the entry buffer adds to a column at each input transition, against the reference.
+
+    entry is the buffer's own result and load the A capacitance (pF) of the
+    slice that it drives. The column's output edges do not see the input edge,
+    so the transitions take nothing from it.
+    """
+    by_point = {(row["slew"], row["load"]): row for row in entry["points"]}
+    added = {}
+    for key in QUANTITIES:
+        if key.startswith("transition"):
+            added[key] = {slew: 0.0 for slew in SLEWS}
+            continue
+        table = {"index_1": list(SLEWS), "index_2": list(LOADS),
+                 "values": [[by_point[(slew, point)][key] for point in LOADS] for slew in SLEWS]}
+        reference = liberty.interpolate(table, REFERENCE[0], load)
+        added[key] = {slew: liberty.interpolate(table, slew, load) - reference for slew in SLEWS}
+    return added
+
+
+def compose(result, row_added):
+    """A column's full grid from its simulated column of loads and the entry buffer's row, checked at the far corner."""
     simulated = {(row["slew"], row["load"]): row for row in result["points"]}
-    reference_slew, first_load = REFERENCE[0], LOADS[0]
-    base = simulated[(reference_slew, first_load)]
     points = []
     for slew in SLEWS:
         for load in LOADS:
             row = {"slew": slew, "load": load}
             for key in QUANTITIES:
-                row[key] = (simulated[(slew, first_load)][key] + simulated[(reference_slew, load)][key]
-                            - base[key])
+                row[key] = simulated[(REFERENCE[0], load)][key] + row_added[key][slew]
             points.append(row)
 
     corner = (SLEWS[-1], LOADS[-1])
@@ -278,7 +294,7 @@ def compose(result):
     return {**result, "points": points}
 
 
-def characterise(netlist, cell, corner, out, kind="cell", estimate=None):
+def characterise(netlist, cell, corner, out, kind="cell", estimate=None, row_added=None):
     netlist = Path(netlist)
     if not netlist.is_file():
         raise CharacteriseError(f"no netlist at {netlist}")
@@ -286,7 +302,7 @@ def characterise(netlist, cell, corner, out, kind="cell", estimate=None):
     text = spice.run(out, deck(netlist, cell, corner, points, STEP[kind]), CharacteriseError)
     vdd = spice.CORNERS[corner][2]
     result = figures(read(text, len(points)), points, vdd)
-    return result if kind == "cell" else compose(result)
+    return result if kind == "cell" else compose(result, row_added)
 
 
 def endcap_leakage(netlist, cell, corner, out):
@@ -351,10 +367,12 @@ def run_all(extracted, out, corners, workers):
             for topology in topologies.slices(library):
                 buffer = topologies.column_buffer(topology).cell
                 estimate = column_estimate(results[(topology.cell, corner)], results[(buffer, corner)])
+                slice_a = sum(pin_capacitance(results[(topology.cell, corner)])) / 2
                 jobs[(topology.column, corner)] = pool.submit(
                     progress.timed, characterise, topology.column, corner,
                     extracted / f"{topology.column}.spice", topology.column, corner,
-                    out / corner / topology.column, "column", estimate)
+                    out / corner / topology.column, "column", estimate,
+                    entry_row(results[(buffer, corner)], slice_a))
         collect(jobs, results)
     return results
 
@@ -394,7 +412,7 @@ def main(argv=None):
     parser.add_argument("--extracted", default="build/extracted")
     parser.add_argument("--runs", default="build/characterise")
     parser.add_argument("--out", default="build/views/lib")
-    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
     args = parser.parse_args(argv)
     corners = list(spice.CORNERS)
 

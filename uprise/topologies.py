@@ -134,8 +134,9 @@ def on_grid(where, value):
 
 
 def chain(name, wn, wp, stack=1, drive=1, caps=(0, 0, 0, 0), **more):
-    """Four equal inverters; drive 2 doubles stage 4 as two fingers."""
-    stages = tuple(Stage(wn, wp, stack=stack, caps=caps[k], fingers=drive if k == 3 else 1) for k in range(4))
+    """Four inverters, of one pfet width or one per stage; drive 2 doubles stage 4 as two fingers."""
+    widths = wp if isinstance(wp, tuple) else (wp,) * 4
+    stages = tuple(Stage(wn, widths[k], stack=stack, caps=caps[k], fingers=drive if k == 3 else 1) for k in range(4))
     return Topology(name, "slice", stages, **more)
 
 
@@ -156,32 +157,42 @@ PN_LARGEST = 3.1
 CAPS_121 = (1, 2, 1, 0)
 
 # Each slice's P/N and trims come from sweeps of its extracted column at both
-# corners: the comb on node 3 sets the alternating load sum to nothing at the
-# slow corner, and P/N sets what is left at the typical one. A column's buffers
-# copy the slice's stage 1 (so the exit buffer loads slice 8 like a slice's A)
-# and its node-3 load; the entry edge is set by the buffer's stage 2 pfet.
+# corners: the comb sets the alternating load sum to nothing at the slow corner,
+# and P/N sets what is left at the typical one. Drive 2 doubles node 3's gate
+# load, so its combs sit on node 2, and its stage 3 pfet sets tt. A column's
+# buffers copy the slice's stage 1 (so the exit buffer loads slice 8 like a
+# slice's A) and its stage 4 with the node-3 load; the entry edge is set by the
+# buffer's stage 2 pfet.
 TABLE = {
     "std_1": chain("std_1", 0.42, 1.22, trims=(Trim(3, 4, 0.57, "left"),), buffer="clkbuf_1"),
     "stk_1": chain("stk_1", 0.42, 1.26, stack=2, trims=(Trim(3, 4, 0.62, "left"),), buffer="clkbuf_stk_1"),
     "cap_1": chain("cap_1", 0.42, 1.09, caps=CAPS_121,
                    trims=(Trim(1, 4, 0.50, "right"), Trim(3, 1, 0.40, "left")), buffer="clkbuf_cap_1"),
-    "std_2": chain("std_2", 0.42, 1.09, drive=2),
-    "stk_2": chain("stk_2", 0.42, 1.30, stack=2, drive=2),
-    "cap_2": chain("cap_2", 0.42, 1.09, drive=2, caps=CAPS_121),
+    "std_2": chain("std_2", 0.42, (1.09, 1.09, 1.125, 1.09), drive=2,
+                   trims=(Trim(2, 3, 0.62, "left"), Trim(2, 5, 0.62, "right")), buffer="clkbuf_2"),
+    "stk_2": chain("stk_2", 0.42, (1.30, 1.30, 1.33, 1.30), stack=2, drive=2,
+                   trims=(Trim(2, 4, 0.62, "left"), Trim(2, 6, 0.62, "right")), buffer="clkbuf_stk_2"),
+    "cap_2": chain("cap_2", 0.42, (1.09, 1.09, 1.11, 1.09), drive=2, caps=CAPS_121,
+                   trims=(Trim(2, 3, 0.62, "left"), Trim(2, 5, 0.62, "right")), buffer="clkbuf_cap_2"),
     "clkbuf_1": Topology("clkbuf_1", "buffer", (Stage(0.42, 1.22), Stage(0.42, 1.235)),
                          trims=(Trim(1, 4, 0.45, "right"),)),
     "clkbuf_stk_1": Topology("clkbuf_stk_1", "buffer", (Stage(0.42, 1.26, stack=2), Stage(0.42, 1.27, stack=2)),
                              trims=(Trim(1, 4, 0.62, "right"),)),
     "clkbuf_cap_1": Topology("clkbuf_cap_1", "buffer", (Stage(0.42, 1.09, caps=1), Stage(0.42, 1.085)),
                              trims=(Trim(1, 1, 0.40, "right"),)),
+    "clkbuf_2": Topology("clkbuf_2", "buffer", (Stage(0.42, 1.04), Stage(0.42, 1.10, fingers=2))),
+    "clkbuf_stk_2": Topology("clkbuf_stk_2", "buffer",
+                             (Stage(0.42, 1.30, stack=2), Stage(0.42, 1.30, stack=2, fingers=2))),
+    "clkbuf_cap_2": Topology("clkbuf_cap_2", "buffer", (Stage(0.42, 1.09, caps=1), Stage(0.42, 1.09, fingers=2))),
     # Four long gates per row fill the end cap from the p tap to the n tap.
     "endcap_1": Topology("endcap_1", "endcap", decap=Decap(gates=4, l=1.2, wn=0.42, wp=1.255)),
 }
 ENDCAP_1 = TABLE["endcap_1"]
 
 # Cells of the library, and cells drawn only as trials of the frame
-LIBRARY = ("endcap_1", "clkbuf_1", "clkbuf_stk_1", "clkbuf_cap_1", "std_1", "stk_1", "cap_1")
-TRIAL = ("stk_2", "cap_2")
+LIBRARY = ("endcap_1", "clkbuf_1", "clkbuf_stk_1", "clkbuf_cap_1", "clkbuf_2", "clkbuf_stk_2", "clkbuf_cap_2",
+           "std_1", "stk_1", "cap_1", "std_2", "stk_2", "cap_2")
+TRIAL = ()
 
 # Each column stands between an entry and an exit buffer, closed by an end cap at both ends.
 # A slice that names no buffer of its own, and the kit's reference chains, take clkbuf_1.

@@ -32,6 +32,7 @@ TAPS     = [f"t{k}" for k in range(column.SLICES + 1)]
 KIT_SPICE = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 KIT_LIBERTY = "sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner}.lib"
 TAP_AGREE = 0.01        # the charge of the tap load's copy over the clock's rise and fall
+SLOPE_SLEW = 0.08       # ns, the middle of the Liberty's input transitions, for X's slope
 
 
 def require_resistors(text):
@@ -213,11 +214,13 @@ def figures(values, vdd, area, own_area, energy_ends, reference=None, hand=None)
 
 
 def tap_load(values, vdd, bare, loaded):
-    """The loaded copy's imbalance, and its change per fF of the load on every tap.
+    """The loaded copy's imbalance, and how far a slice's rise minus fall moves per fF on every tap.
 
     The load is read on a copy of it that the clock drives, as the charge
     taken over the clock's rising half period over VDD. The same charge must
-    come back over the falling half, or a window has cut an edge.
+    come back over the falling half, or a window has cut an edge. The move is
+    the inner slices' mean change of rise minus fall, whose input and output
+    taps are both loaded, in percent of the bare copy's mean delay.
     """
     for name in ("load_up", "load_down"):
         if name not in values:
@@ -226,8 +229,11 @@ def tap_load(values, vdd, bare, loaded):
     if rise <= 0 or abs(rise - fall) > TAP_AGREE * rise:
         raise BenchError(f"the copy of a tap's load took {rise:.4g} fF over the clock's rise and gave back "
                          f"{fall:.4g} fF over its fall")
+    inner = range(1, len(bare["slices"]) - 1)
+    moves = [loaded["slices"][k]["diff"] - bare["slices"][k]["diff"] for k in inner]
+    mean_delay = (bare["tplh"] + bare["tphl"]) / 2
     return {"imbalance_loaded": loaded["imbalance"], "tap_load": rise,
-            "imbalance_per_ff": (loaded["imbalance"] - bare["imbalance"]) / rise}
+            "imbalance_per_ff": abs(sum(moves) / len(moves)) / mean_delay * 100 / rise}
 
 
 def kit_pin_capacitance(corner, cell=INVERTER, pin="A"):
@@ -280,7 +286,17 @@ def slice_check(result, bare, library, slice_cell, vdd):
                    + liberty.interpolate(tables["cell_fall"], edge, load)) / 2 * 1e3
     table_energy = (liberty.interpolate(tables["rise_power"], edge, load)
                     + liberty.interpolate(tables["fall_power"], edge, load)) * 1e3 + load * vdd ** 2 * 1e3
-    return {"delay_liberty_ratio": delay / table_delay, "energy_liberty_ratio": result["energy"] / table_energy}
+    return {"delay_liberty_ratio": delay / table_delay, "energy_liberty_ratio": result["energy"] / table_energy,
+            "x_slope": x_slope(tables)}
+
+
+def x_slope(tables, slew=SLOPE_SLEW):
+    """Delay of X per fF of load over the Liberty's load range at one input transition, mean of rise and fall."""
+    loads = tables["cell_rise"]["index_2"]
+    low, high = loads[0], loads[-1]
+    slopes = [(liberty.interpolate(tables[name], slew, high) - liberty.interpolate(tables[name], slew, low))
+              / (high - low) for name in ("cell_rise", "cell_fall")]
+    return sum(slopes) / 2
 
 
 def hand_check(result, parts):

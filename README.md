@@ -26,8 +26,12 @@ The library cells built so far are listed below. The rest of the plan stands in
 | uprise_clkbuf_1 | two-stage clock buffer of the std_1 column and the kit's reference chains, X = A | std_1's stage 1, a trim comb, pfet 1.23/0.15 in stage 2 | 7.82 x 3.40 |
 | uprise_clkbuf_stk_1 | two-stage clock buffer of the stk_1 column, X = A | stk_1's stage 1, a trim comb, pfet 2 x 1.27/0.15 in stage 2 | 7.82 x 3.40 |
 | uprise_clkbuf_cap_1 | two-stage clock buffer of the cap_1 column, X = A | cap_1's stage 1 with one cap unit and a trim comb, pfet 1.085/0.15 in stage 2 | 7.82 x 3.40 |
+| uprise_dly4_std_2 | std slice with stage 4 of two fingers, X = A | nfet_01v8 0.42/0.15, pfet_01v8 1.09/0.15 (1.125 in stage 3); trim combs on both sides of node 2 | 7.82 x 3.40 |
+| uprise_dly4_stk_2 | stk slice with stage 4 of two fingers, X = A | nfet_01v8 2 x 0.42/0.15, pfet_01v8 2 x 1.30/0.15 (1.33 in stage 3); trim combs on both sides of node 2 | 7.82 x 3.40 |
+| uprise_dly4_cap_2 | cap slice with stage 4 of two fingers, X = A | as cap_1, pfet 1.11/0.15 in stage 3; trim combs on both sides of node 2 | 7.82 x 3.40 |
+| uprise_clkbuf_2, _stk_2, _cap_2 | two-stage clock buffers of the drive-2 columns, X = A | the slice's stage 1 and its stage 4 of two fingers | 7.82 x 3.40 |
 | uprise_endcap_1 | no logic: taps, decap, the I/O track passed through | nfet_01v8 4 x 0.42/1.2 on VPWR, pfet_01v8 4 x 1.255/1.2 on VGND | 7.82 x 3.40 |
-| uprise_col8_std_1, _stk_1, _cap_1 | end cap, the family's buffer, eight slices, the same buffer, end cap; taps t0 to t8 labelled | the above | 7.82 x 40.80 |
+| uprise_col8_std_1, _stk_1, _cap_1, _std_2, _stk_2, _cap_2 | end cap, the family's buffer, eight slices, the same buffer, end cap; taps t0 to t8 labelled | the above | 7.82 x 40.80 |
 
 A trim comb is met1 on one inner node facing met1 fingers hung from the VPWR strap. It is a
 linear capacitor, which LVS sees as wiring only, and it is sized with P/N from sweeps of each
@@ -36,8 +40,7 @@ extracted column at both corners (`doc/frame.rst`, section 13).
 The ports of every slice, buffer and column are A, VGND, VPWR and X, in that order, and those
 of the end cap are VGND and VPWR. Wells are tied inside each cell, and the LEF class is BLOCK.
 The frame, its budget for every cell of the plan, the buffer, the end cap and the per-slice edges
-of the columns are in `doc/frame.rst`. The drive-2 cells stk_2 and cap_2 are drawn as trials of
-the frame and checked by `make trial`; they are not library cells yet.
+of the columns are in `doc/frame.rst`.
 
 ## Commands
 
@@ -66,7 +69,6 @@ listed below.
 | `make verilog` | Verilog with `specify` delays taken from the committed Liberty |
 | `make views`, `make install-views` | all of the above, and a copy of build/views into views/ for a commit |
 | `make datasheet` | doc/datasheet.rst from the committed Liberty |
-| `make trial` | drc and lvs of the trial cells, also run by `make check` |
 | `make junctions` | entry edge, exit load and per-slice delays of each final column at both corners |
 | `make irsim` | the kit's IRSIM seed resistances beside ngspice VDD/Idsat |
 | `make models` | ngspice's model check of every device size of the library and the study's kit cells at both corners, also run by `make check` |
