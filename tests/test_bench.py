@@ -238,7 +238,7 @@ def test_run_lasts_to_its_stop(stop):
 def test_stop_before_the_benches_own_fails(tmp_path, capsys):
     with pytest.raises(SystemExit):
         bench.main(["std_1", "--netlist", "n.spice", "--vdd", "1.8", "--corner", "tt_025C_1v80",
-                    "--out", str(tmp_path), "--stop", "30e-9"])
+                    "--out", str(tmp_path), "--stop", f"{bench.STOP * 0.99:g}"])
     assert "--stop must be at least" in capsys.readouterr().err
 
 
@@ -321,8 +321,9 @@ def test_a_copy_of_the_tap_load_hangs_on_the_clock():
     assert "xinv_t4 l_t4 vgnd vgnd vpwr_i vpwr_i inv_t4 sky130_fd_sc_hd__inv_1" in text
     assert "vload_meter a load_meter 0" in text
     assert "xinv_meter load_meter vgnd vgnd vpwr_i vpwr_i inv_meter sky130_fd_sc_hd__inv_1" in text
-    assert ".meas tran load_up integ i(vload_meter) from=2e-08 to=2.5e-08" in text
-    assert ".meas tran load_down integ i(vload_meter) from=2.5e-08 to=3e-08" in text
+    half = bench.START + bench.PERIOD / 2
+    assert f".meas tran load_up integ i(vload_meter) from={bench.START:g} to={half:g}" in text
+    assert f".meas tran load_down integ i(vload_meter) from={half:g} to={bench.START + bench.PERIOD:g}" in text
     assert "load_up" not in bench.deck("* dut", VDD, header="header.spice", copies=("u",))
 
 

@@ -95,11 +95,35 @@ def test_pin_capacitance_needs_both_edges_alike():
         characterise.pin_capacitance(result)
 
 
-def test_column_window_follows_its_cells():
-    assert characterise.window("cell", 0.06) == pytest.approx(0.1 + 2.0)
+def test_window_follows_the_delay():
+    assert characterise.window("cell", 0.06, estimate=1.0) == pytest.approx(0.1 + 1.0)
     assert characterise.window("column", 0.06, estimate=2.0) == pytest.approx(0.1 + 2.3 + 0.5)
-    with pytest.raises(CharacteriseError, match="needs the delay"):
-        characterise.window("column", 0.06)
+    for kind in ("cell", "column"):
+        with pytest.raises(CharacteriseError, match="needs the delay"):
+            characterise.window(kind, 0.06)
+
+
+def slowest_point(rise, fall):
+    """A cell's result whose slowest point has these (delay, transition) pairs in ns."""
+    result = grid_result(lambda slew, load: 0.01)
+    row = result["points"][-1]
+    row["delay_rise"], row["transition_rise"] = rise
+    row["delay_fall"], row["transition_fall"] = fall
+    return result
+
+
+@pytest.mark.parametrize("rise, fall", [((1.0, 0.5), (0.8, 0.2)), ((0.8, 0.2), (1.0, 0.5))])
+def test_settling_takes_the_slower_edge_of_the_slowest_point(rise, fall):
+    assert characterise.settling(slowest_point(rise, fall)) == pytest.approx(1.0 + characterise.TAIL * 0.5)
+
+
+def test_settling_past_the_first_session_fails():
+    window = characterise.PROBE_WINDOW
+    inside = (window - characterise.TAIL * 0.1 - 0.001, 0.1)
+    assert characterise.settling(slowest_point(inside, (0.1, 0.01))) < window
+    past = (window - characterise.TAIL * 0.1 + 0.001, 0.1)
+    with pytest.raises(CharacteriseError, match="more than"):
+        characterise.settling(slowest_point(past, (0.1, 0.01)))
 
 
 def test_column_estimate_takes_the_input_edge_at_entry_and_the_load_at_exit():
@@ -115,7 +139,7 @@ def test_column_estimate_takes_the_input_edge_at_entry_and_the_load_at_exit():
 
 def test_deck_sets_every_grid_point():
     text = characterise.deck(CASES / "worked.out", "uprise_dly4_std_1", "ss_100C_1v60",
-                             characterise.grid("cell"), 1)
+                             characterise.grid("cell", lambda slew, load: 1.0), 1)
     assert text.count("\ntran 1p ") == 2 * len(characterise.SLEWS) * len(characterise.LOADS)
     assert text.count("alter @va[pulse] = [ 1.6 0 5.000000e-11 ") == len(characterise.SLEWS) * len(characterise.LOADS)
     assert "alter cload = 0.02p" in text and "vvpwr vpwr 0 1.6" in text

@@ -133,12 +133,12 @@ def test_output_without_measurements_fails():
 
 def test_deck_probes_ports_outside_and_taps_inside(monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(CASES))
-    with pytest.raises(EdgeError, match="no sky130A model library"):
+    with pytest.raises(EdgeError, match="no model library"):
         edges.deck(CASES / "column.spice", "uprise_col8_std_1", ["A", "X"], 1.8)
     text = edges.deck(CASES / "column.spice", "uprise_col8_std_1", ["A", "X"], 1.8, header=CASES / "worked.out")
-    assert "targ v(a) val=0.9 rise=3" in text and "targ v(x) val=0.9 fall=3" in text
-    assert "targ v(xdut.t7) val=0.9 rise=3" in text
-    assert ".tran 2e-12 4e-08 0 2e-12" in text
+    assert "targ v(a) val=0.9 rise=2" in text and "targ v(x) val=0.9 fall=2" in text
+    assert "targ v(xdut.t7) val=0.9 rise=2" in text
+    assert f".tran 2e-12 {edges.STOP:g} 0 2e-12" in text
     assert "xdut  a vgnd vpwr x uprise_col8_std_1" in text
     with pytest.raises(EdgeError, match="no net t0"):
         edges.deck(CASES / "column.spice", "uprise_col8_std_1", ["t0", "t8"], 1.8, header=CASES / "worked.out")

@@ -44,12 +44,13 @@ def test_unknown_corner_is_refused():
 def test_jobs_cover_every_column_and_pin_at_every_corner(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     (tmp_path / "sky130A/libs.tech/combined").mkdir(parents=True)
-    (tmp_path / "sky130A/libs.tech/combined/sky130.lib.spice").write_text("* models\n")
+    (tmp_path / "sky130A/libs.tech/combined/sky130.lib.spice").write_text(
+        "* models\n" + "".join(f".lib {process}\n.param corner_factor=1\n.endl {process}\n" for process in ("tt", "ss")))
     work = junctions.jobs(tmp_path, tmp_path, list(junctions.CORNERS))
     kinds = sorted((kind, name, corner) for kind, name, corner, _, _ in work)
     slices = topologies.slices(topologies.built())
     buffers = {topologies.column_buffer(topology).name for topology in slices}
     assert len(kinds) == 2 * (2 * len(slices) + len(buffers))
     assert {("pin", name, "ss_100C_1v60") for name in buffers} <= set(kinds)
-    assert ".lib" in (tmp_path / "ss_100C_1v60.spice").read_text() and ".temp 100" in (
+    assert ".param corner_factor=1" in (tmp_path / "ss_100C_1v60.spice").read_text() and ".temp 100" in (
         tmp_path / "ss_100C_1v60.spice").read_text()

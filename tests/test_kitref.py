@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from uprise.study import kitref
+from uprise.study import edges, kitref
 from uprise.study.kitref import KitrefError
 
 CASES = Path(__file__).parent / "cases" / "kitref"
@@ -277,7 +277,7 @@ def test_row_with_a_fatal_bin_is_not_valid_and_read_on_binned_models(project, fa
 
     calls = fake_bench.read_text().splitlines()
     assert len(calls) == 2
-    assert all("--stop 4e-08" in call and BAD_CELL in call for call in calls)
+    assert all(f"--stop {edges.STOP:g}" in call and BAD_CELL in call for call in calls)
     header = (project / "build/kitref/binned/dlygate4sd3_1.ss_100C_1v60/header.spice").read_text()
     assert "ngspice/corners/ss.spice" in header and "r+c/res_high__cap_high__lin.spice" in header
     assert ".temp 100" in header and ".param vdd=1.6" in header and "combined" not in header

@@ -161,7 +161,7 @@ def test_fatal_instance_outside_the_deck_fails():
 
 def test_every_size_judged_after_each_fatal_one(tmp_path, fake_ngspice):
     fake_ngspice.setenv("BAD", "1 3")
-    sessions, results = models.check_corner(keys(5), SS, tmp_path, "models.lib")
+    sessions, results = models.check_corner(keys(5), SS, tmp_path, models.library_file())
     assert sessions == 3
     assert [results[key]["status"] for key in keys(5)] == ["pass", "fatal", "pass", "fatal", "pass"]
     assert results[keys(5)[3]]["fatal"] == ["Dsub = -0.0586198 is negative"]
@@ -171,16 +171,16 @@ def test_every_size_judged_after_each_fatal_one(tmp_path, fake_ngspice):
 def test_session_that_prints_nothing_fails(tmp_path, fake_ngspice):
     fake_ngspice.setenv("SILENT", "1")
     with pytest.raises(ModelError, match="printed no current of xd0"):
-        models.check_corner(keys(2), TT, tmp_path, "models.lib")
+        models.check_corner(keys(2), TT, tmp_path, models.library_file())
 
 
 def test_missing_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path / "nothing"))
     with pytest.raises(ModelError, match="ngspice is not on PATH"):
-        models.check_corner(keys(1), TT, tmp_path, "models.lib")
+        models.check_corner(keys(1), TT, tmp_path, models.library_file())
 
 
-# The three tests below run ngspice on the kit's combined models, a few seconds each.
+# The tests below run ngspice on the kit's combined models.
 
 def test_known_bad_bin_fails_at_ss_and_a_good_bin_passes(tmp_path):
     sessions, results = models.check_corner([BAD, GOOD], SS, tmp_path, models.library_file())

@@ -33,10 +33,14 @@ START = 0.05                    # ns before A's first edge
 SETTLE = 0.5                    # ns after the slowest output edge
 REFERENCE = (0.04, 0.0025)      # point of the pin capacitance and the Verilog delays
 
-# Step (ps) and window (ns) of a tran: a cell settles within 2 ns of its input
-# edge; a column within 1.15 times the delay that its cells add up to.
-STEP = {"cell": 1, "column": 10}
-CELL_WINDOW = 2.0
+# Step (ps) and window (ns) of a tran. A cell's window follows from a first
+# session at the grid's slowest point, whose output edge bounds every other
+# point's: the slowest delay and TAIL of its output transitions. A column
+# settles within 1.15 times the delay that its cells add up to.
+STEP = {"cell": 2, "column": 10}
+PROBE_STEP = 5
+PROBE_WINDOW = 8.0
+TAIL = 4
 MARGIN = 1.15
 
 # The leakage operating points take a gmin far under ngspice's own, because at
@@ -52,14 +56,24 @@ AGREE = {"time": 0.005, "energy": 0.02}
 def window(kind, slew, estimate=None):
     """Length of each edge's transient after START, ns: the ramp, the cell's delay and its settling.
 
-    estimate is a column's delay in ns at this point, from its cells.
+    estimate is a cell's settling time after the ramp, or a column's delay, in ns at this point.
     """
     ramp = slew * RAMP
-    if kind == "cell":
-        return round(ramp + CELL_WINDOW, 3)
     if estimate is None:
-        raise CharacteriseError("a column's window needs the delay of its cells")
+        raise CharacteriseError(f"a {kind}'s window needs the delay of its cells")
+    if kind == "cell":
+        return round(ramp + estimate, 3)
     return round(ramp + MARGIN * estimate + SETTLE, 3)
+
+
+def settling(result):
+    """Time after the ramp that a cell's slowest point needs: its delay and TAIL output transitions, ns."""
+    row = next(row for row in result["points"] if (row["slew"], row["load"]) == (SLEWS[-1], LOADS[-1]))
+    after = max(row[f"delay_{edge}"] + TAIL * row[f"transition_{edge}"] for edge in ("rise", "fall"))
+    if after > PROBE_WINDOW:
+        raise CharacteriseError(f"the slowest point needs {after:.3f} ns after its ramp, more than the "
+                                f"{PROBE_WINDOW} ns that its first session simulates")
+    return round(after, 3)
 
 
 # ============================================================================
@@ -233,7 +247,7 @@ def pin_capacitance(result):
 # Runs
 # ============================================================================
 
-def grid(kind, estimate=None):
+def grid(kind, estimate):
     """Every grid point for a cell.
 
     A column is simulated along its column of loads at the reference input
@@ -245,8 +259,7 @@ def grid(kind, estimate=None):
         pairs = [(slew, load) for slew in SLEWS for load in LOADS]
     else:
         pairs = [(REFERENCE[0], load) for load in LOADS] + [(SLEWS[-1], LOADS[-1])]
-    return [(slew, load, window(kind, slew, None if estimate is None else estimate(slew, load)))
-            for slew, load in pairs]
+    return [(slew, load, window(kind, slew, estimate(slew, load))) for slew, load in pairs]
 
 
 QUANTITIES = {"delay_rise": "time", "delay_fall": "time", "transition_rise": "time", "transition_fall": "time",
@@ -298,9 +311,14 @@ def characterise(netlist, cell, corner, out, kind="cell", estimate=None, row_add
     netlist = Path(netlist)
     if not netlist.is_file():
         raise CharacteriseError(f"no netlist at {netlist}")
+    vdd = spice.CORNERS[corner][2]
+    if kind == "cell":
+        slowest = [(SLEWS[-1], LOADS[-1], window("cell", SLEWS[-1], PROBE_WINDOW))]
+        text = spice.run(Path(out) / "probe", deck(netlist, cell, corner, slowest, PROBE_STEP), CharacteriseError)
+        after = settling(figures(read(text, 1), slowest, vdd))
+        estimate = lambda slew, load: after
     points = grid(kind, estimate)
     text = spice.run(out, deck(netlist, cell, corner, points, STEP[kind]), CharacteriseError)
-    vdd = spice.CORNERS[corner][2]
     result = figures(read(text, len(points)), points, vdd)
     return result if kind == "cell" else compose(result, row_added)
 

@@ -36,6 +36,7 @@ PENDING_KEY = "kitref:sim:{bench}/{corner}"
 # check leaves it out, because BSIM4's parameter check is what it reads.
 CHECKINIT = """set ngbehavior=hsa
 set num_threads=1
+option klu
 """
 
 SUFFIX = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
@@ -181,7 +182,7 @@ def deck(devices, corner, library):
     """
     process, temp, vdd = spice.CORNERS[corner]
     lines = [f"* model check of {len(devices)} device sizes at {corner}",
-             f".lib {library} {process}", f".temp {temp}"]
+             *spice.statements(library, process, ModelError), f".temp {temp}"]
     for index, (model, width, length, fingers) in devices:
         if "nfet" in model:
             nodes = f"n{index} n{index} 0 0"

@@ -23,7 +23,7 @@ class BenchError(RuntimeError):
 PERIOD   = edges.PERIOD
 START    = edges.START
 STEP     = 5e-12
-STOP     = START + 1.5 * PERIOD     # the third fall of A reaches X of the slowest column by then
+STOP     = START + 1.5 * PERIOD     # the second fall of A reaches X of the slowest column by then
 LOADED   = tuple(spice.CORNERS)   # the tap-loaded copy, judged at tt and reported at ss
 LIMIT    = 5.0          # % imbalance, the specification's balance limit
 TAP_LOAD = 1e-15        # beside the input of a sky130_fd_sc_hd__inv_1 on t1 to t7
@@ -140,12 +140,12 @@ def deck(dut, vdd, header=None, copies=("u", "l"), high=PERIOD / 2 - edges.RAMP,
         lines += edges.measures(probes[1:-1], vdd, prefix=f"{copy}_", stop=stop)
     if "l" in copies:
         lines += [
-            "* charge into the copy of a tap's load over the rising and the falling half of the third period",
+            "* charge into the copy of a tap's load over the rising and the falling half of the second period",
             f".meas tran load_up integ i(vload_meter) from={START:g} to={START + PERIOD / 2:g}",
             f".meas tran load_down integ i(vload_meter) from={START + PERIOD / 2:g} to={START + PERIOD:g}",
         ]
     lines += [
-        "* supply charge over the third period, and the leakage at time 0 with A low",
+        "* supply charge over the second period, and the leakage at time 0 with A low",
         f".meas tran charge integ i(vvpwr_u) from={START:g} to={START + PERIOD:g}",
         ".meas tran leakage find i(vvpwr_u) at=0",
         ".end", "",
@@ -343,8 +343,11 @@ def topology_of(name):
     return topology
 
 
-def measure(name, netlist, vdd, corner, out, header=None, lib=None, stop=STOP):
-    """A topology's final column, or a chain of eight kit cells between two clock buffers."""
+def measure(name, netlist, vdd, corner, out, header=None, lib=None, stop=STOP, loaded=True):
+    """A topology's final column, or a chain of eight kit cells between two clock buffers.
+
+    loaded adds the tap-loaded copy at the corners that read it.
+    """
     kit = name.startswith(KIT_PREFIX)
     topology = None if kit else topology_of(name)
     netlist = Path(netlist)
@@ -368,7 +371,7 @@ def measure(name, netlist, vdd, corner, out, header=None, lib=None, stop=STOP):
     library = liberty.read(Path(lib).read_text())
     library["vdd"] = vdd
     hand = None if kit else hand_parts(text, topology, corner, vdd)
-    copies = ("u", "l") if corner in LOADED else ("u",)
+    copies = ("u", "l") if loaded and corner in LOADED else ("u",)
     values = spice.read_measurements(spice.run(out, deck(dut, vdd, header, copies, stop=stop), BenchError), BenchError)
     if kit:
         area = own_area = kit_area(name)
@@ -407,7 +410,7 @@ def main(argv=None):
     parser.add_argument("--stop", type=float, default=STOP,
                         help="end of the simulation, s, for a chain slower than any column")
     parser.add_argument("--check-slices", action="store_true",
-                        help=f"exit 1 and name the slices that reach {LIMIT:g} % imbalance")
+                        help=f"exit 1 and name the slices that reach {LIMIT:g} % imbalance, on the bare copy alone")
     args = parser.parse_args(argv)
     for name in ("netlist", "vdd", "corner", "out"):
         if getattr(args, name) is None:
@@ -420,7 +423,7 @@ def main(argv=None):
     lib = Path("views/lib") / f"uprise__{args.corner}.lib"
     try:
         result = measure(args.topology, args.netlist, float(args.vdd), args.corner, args.out, args.header, lib,
-                         args.stop)
+                         args.stop, loaded=not args.check_slices)
     except (BenchError, liberty.LibertyError) as error:
         raise SystemExit(f"bench: {error}") from None
     Path(args.out, "bench.json").write_text(json.dumps(edges.rounded(result), indent=2) + "\n")

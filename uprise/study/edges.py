@@ -21,7 +21,7 @@ class EdgeError(RuntimeError):
 PERIOD  = 10e-9
 RAMP    = 100e-12
 LOAD    = 5e-15
-PERIODS = 3
+PERIODS = 2
 STEP    = 2e-12
 START   = (PERIODS - 1) * PERIOD
 STOP    = (PERIODS + 1) * PERIOD
@@ -61,11 +61,12 @@ def measures(probes, vdd, prefix="", stop=STOP):
     """Crossings, swing and edges of every tap, and the second readings of slice 4."""
     half = vdd / 2
     lines = []
-    # Every tap is read at the crossing of A's third edge, counted from time 0, so
-    # a column slower than half a period still pairs its edges. The simulation
-    # runs a fourth period to let that edge reach X. Crossings are printed
-    # relative to START, because ngspice gives an absolute time only six digits
-    # and would round a 20 ns crossing to 0.1 ps.
+    # Every tap is read at the crossing of A's second edge, counted from time 0,
+    # so a column slower than half a period still pairs its edges. The first
+    # period settles the stacks' middle nodes, which start from the operating
+    # point. The simulation runs a third period to let that edge reach X.
+    # Crossings are printed relative to START, because ngspice gives an
+    # absolute time only six digits and would round a 20 ns crossing to 0.1 ps.
     low, high = LOW * vdd, HIGH * vdd
     for index, node in enumerate(probes):
         lines += [

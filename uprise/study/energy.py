@@ -22,7 +22,6 @@ class EnergyError(RuntimeError):
 # Kit models
 # ============================================================================
 
-LIBRARY   = "sky130A/libs.tech/combined/sky130.lib.spice"
 EPSILON_0 = 8.854e-12      # F/m
 SCALE     = 1e-6           # the library's .option scale=1.0u, so sizes are in microns
 RAILS     = ("VGND", "VPWR")
@@ -153,31 +152,18 @@ def top_level(text):
 
 def kit(process, root=None):
     """The combined library's .lib section of a process and the files that it includes."""
-    root = root or os.environ.get("PDK_ROOT")
-    if not root:
-        raise EnergyError("PDK_ROOT is not set, so the kit's models cannot be read")
-    library = Path(root) / LIBRARY
-    if not library.is_file():
-        raise EnergyError(f"no model library at {library}")
-    text = joined(library.read_text())
-    section = re.search(rf"^\.lib\s+{re.escape(process)}\s*$(.*?)^\.endl\b", text, re.M | re.S | re.I)
-    if not section:
-        raise EnergyError(f"{library} has no .lib {process} section")
-
-    parameters = Parameters(f"the .lib {process} section of {library.name}")
+    base = spice.kit_file(spice.COMBINED, "model library", EnergyError, root).parent
+    parameters = Parameters(f"the .lib {process} section of {Path(spice.COMBINED).name}")
     files = {}
-    for line in section.group(1).splitlines():
-        line = line.strip()
+    for line in spice.section(process, EnergyError, root):
         if line.lower().startswith(".param"):
             parameters.add(line[len(".param"):])
-        elif line.lower().startswith(".include"):
-            name = line.split(None, 1)[1].strip().strip("'\"")
-            path = library.parent / name
-            if not path.is_file():
-                raise EnergyError(f"the .lib {process} section includes {name}, which is missing")
-            files[name] = joined(path.read_text(errors="replace"))
-            for statement in re.findall(r"^\.param\b(.*)$", top_level(files[name]), re.M | re.I):
-                parameters.add(statement)
+            continue
+        path = Path(line.split(None, 1)[1])
+        name = str(path.relative_to(base))
+        files[name] = joined(path.read_text(errors="replace"))
+        for statement in re.findall(r"^\.param\b(.*)$", top_level(files[name]), re.M | re.I):
+            parameters.add(statement)
     return Kit(process, parameters, files)
 
 

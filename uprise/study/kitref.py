@@ -241,7 +241,7 @@ def binned_header(signoff_header, corner):
 def binned(bench, corner, out):
     """The chain that signoff sim extracted, on the study bench with the binned models.
 
-    The binned ss chain of dlygate4sd3_1 reaches its third fall at t8 after
+    The binned ss chain of dlygate4sd3_1 reaches its second fall at t8 after
     the bench's own stop, so these runs last to the end of the third period.
     """
     run = out / "runs" / f"{bench}.{corner}" / "spec" / bench / corner

@@ -13,7 +13,7 @@ module uprise_col8_stk_1 (A, VGND, VPWR, X);
     buf (X, A);
 
     specify
-        (A => X) = (4.5601, 4.5756);
+        (A => X) = (4.5601, 4.5755);
     endspecify
 endmodule
 

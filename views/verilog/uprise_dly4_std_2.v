@@ -13,7 +13,7 @@ module uprise_dly4_std_2 (A, VGND, VPWR, X);
     buf (X, A);
 
     specify
-        (A => X) = (0.1876, 0.1907);
+        (A => X) = (0.1877, 0.1907);
     endspecify
 endmodule
 
