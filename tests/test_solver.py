@@ -16,7 +16,7 @@ def read(name):
 
 
 def test_named_and_echoed_values_are_read():
-    found = read("klu.log")
+    found = read("klu.out")
     assert found["leakage_low"] == pytest.approx(1.23456e-12)
     assert found["rise 0 #0"] == pytest.approx(1.65264e-10)
     assert found["fall 0 #3"] == pytest.approx(-1.3e-15)
@@ -24,13 +24,13 @@ def test_named_and_echoed_values_are_read():
 
 
 def test_equal_runs_differ_by_nothing():
-    rows = solver.compare(read("klu.log"), read("sparse.log"))
+    rows = solver.compare(read("klu.out"), read("sparse.out"))
     assert all(row[3] == 0 for row in rows)
 
 
 @pytest.mark.parametrize("order", [0, 1])
 def test_largest_difference_comes_first_either_way(order):
-    klu, sparse = read("klu.log"), read("sparse.log")
+    klu, sparse = read("klu.out"), read("sparse.out")
     moved = [klu, sparse][order]
     moved["rise 0 #0"] *= 1 + 2 * solver.LIMIT
     moved["fall 0 #0"] *= 1 + solver.LIMIT / 2
@@ -41,7 +41,7 @@ def test_largest_difference_comes_first_either_way(order):
 
 def test_garbled_empty_or_repeated_output_fails():
     with pytest.raises(SolverError, match="cannot read"):
-        read("garbled.log")
+        read("garbled.out")
     with pytest.raises(SolverError, match="printed no value"):
         solver.values("Circuit: * nothing\n", "empty")
     with pytest.raises(SolverError, match="twice"):
@@ -49,7 +49,7 @@ def test_garbled_empty_or_repeated_output_fails():
 
 
 def test_runs_that_print_different_values_fail():
-    klu, sparse = read("klu.log"), read("sparse.log")
+    klu, sparse = read("klu.out"), read("sparse.out")
     del sparse["leakage_low"]
     with pytest.raises(SolverError, match="different values: leakage_low"):
         solver.compare(klu, sparse)
