@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG  := signoff/uprise.toml
 CELLS    = $(shell $(PY) -c "from uprise.layout.__main__ import names; print(' '.join(names()))")
 
-.PHONY: all venv mag schematics lef verilog liberty views install-views extract datasheet slices models kitref irsim junctions study signoff check test pending clean
+.PHONY: all venv mag schematics lef verilog liberty views install-views extract datasheet slices models kitref irsim junctions cost study signoff check test pending clean
 
 all: views signoff
 
@@ -96,6 +96,12 @@ irsim: venv
 # Entry edges, exit loads and per-slice edges of the final columns at both corners
 junctions: extract
 	$(PY) -m uprise.study.junctions --extracted build/extracted --out build/junctions
+
+# CPU seconds of every sign-off check per cell, of each study bench and of
+# the characteriser, each run alone on one core. CORES gives the cores, one run
+# on each, such as CORES=2-5.
+cost: extract
+	$(PY) -m uprise.cost --cores $${CORES:-0} --liberty --out build/cost
 
 # ============================================================================
 # Study

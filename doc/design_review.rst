@@ -542,6 +542,61 @@ given in the table below, with what was done about each.
      - Remade from the new row: std_1's slice 4 with its comb and stage 2 at 0.815 um.
      - The faults narrowed_pullup_spec and narrowed_pullup_slices in every ``signoff run``.
 
+1.9 Review of the flow cuts
+---------------------------
+
+Change C10 of this record (cuts of CI time) was reviewed before it was settled by one fresh
+reviewer who got the plan, its review record and the change with its measured figures, and who ran
+the project's own characterisation and end cap decks on the extracted netlists. The reviewer found
+no failing case for the one settling period of the delay slices, for KLU, for the models written
+out, for the probe step, for the logic fault on the cut cell alone or for ``make slices`` on the
+bare copy. Its findings are given in the table below, with what was done about each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - L1
+     - The window of delay plus four transitions does not hold a stacked cell's energy.
+       uprise_dly4_stk_1 at ss and (0.02 ns, 0.02 pF) gives 29.77 fJ rising at 3.25 ns after the
+       ramp, 30.27 fJ at 25 ns and 30.44 fJ at 60 ns, as the off stacks' middle nodes recharge,
+       while std_1 is flat. The change had called the 1 % that the 2 ns window lost the end of
+       the output edge.
+     - minor
+     - A cell's energy is what the supply gives up to 4.9 ns after the ramp, the time that an
+       edge has on the study bench. The first session runs the slowest and the least grid point
+       to 4.9 ns, and the window is the first 0.1 ns step past the timing at which both points'
+       energy lies within 0.5 % of its value at 4.9 ns. The Liberty chapter gives the figures.
+     - ``test_window_waits_for_the_energy_to_settle`` and
+       ``test_energy_just_inside_and_just_past_its_agreement`` in
+       ``tests/test_characterise.py``; the arcs check of every cell in each ``signoff run``.
+   * - L2
+     - The bench that reads A's second edges cannot read uprise_div2_1, whose X toggles once per
+       rising edge of A (its second rise follows A's third), nor uprise_cmux_1, whose enables
+       pass two flip-flops on A's falling edges. The characteriser's window assumes that every
+       edge of A moves X.
+     - minor
+     - None now, because neither cell is built. Their benches will count A's edges from a
+       stated reset or enable sequence, with the stop taken from that count, and their
+       characterisation will define a window for a clock edge that moves no output.
+     - The pending rows plan:cell:div2_slice and plan:cell:mux_slice, whose issues build them.
+   * - L3
+     - The change gave the binned dlygate4sd3_1 chain at ss as about 745 ps a cell, against the
+       1145.0 and 1220.4 ps of the kit reference chapter. Its first rise reaches t8 at about
+       9.4 ns, 0.6 ns before the period that is read begins, so a slightly slower chain would
+       bring its first edge, the one run from the operating point, into the figures with no
+       message.
+     - minor
+     - The figure is corrected here. Every tap's first rise must come before the period that is
+       read, or the bench fails with the tap and the time.
+     - ``test_first_rise_must_come_before_the_period_that_is_read`` in ``tests/test_edges.py``;
+       the study benches in each ``signoff run`` and ``make kitref``.
+
 2 Changes to the plan
 =====================
 
@@ -565,4 +620,8 @@ C9  the trim is a met1 comb on one inner node against fingers hung from the VPWR
     slice family has a buffer that copies its stage 1 and its node-3 load, with the stage 2 pfet
     as the entry knob (uprise_clkbuf_1 for std_1 and the kit chains, uprise_clkbuf_stk_1 and
     uprise_clkbuf_cap_1)
+C10 the study bench reads A's second edges after one settling period, and every tap's first rise
+    must come before them; own decks solve with KLU and write the models' section out; a cell's
+    transients last for its timing and for its energy to settle within 0.5 % of its value at
+    4.9 ns after the ramp; the logic fault is judged on the cut cell
 ==  ===========================================================================================

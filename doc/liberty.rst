@@ -10,8 +10,29 @@ Every library cell is characterised at tt_025C_1v80 and ss_100C_1v60 by ``uprise
 models at the corner's process and temperature. Each cell and corner is one ngspice session with
 one thread, in its own folder under ``build/characterise``, and a pool of ``nproc`` workers takes
 the sessions. A session first finds the leakage at two operating points (A low, A high) and then
-runs two transients per grid point, so the models are loaded once per session. The Liberty goes
-to ``views/lib/uprise__CORNER.lib``, one library per corner.
+runs two transients per grid point, so the models are loaded once per session. The models are
+written into each deck as the statements of the combined library's ``.lib`` section, because
+ngspice loads them about 6 s faster that way than through ``.lib``, and every session solves with
+KLU (section 6). The Liberty goes to ``views/lib/uprise__CORNER.lib``, one library per corner.
+
+A cell's transients last for the input ramp and a time after it that a first session of the cell
+sets. That session runs the slowest grid point (0.64 ns, 0.02 pF) and the least one (0.02 ns,
+0.0025 pF) for 4.9 ns after the ramp, the time that an edge has before the next one on the study
+bench, at a 10 ps step, and reads the supply charge of each edge every 0.1 ns. The time is the
+first of those steps that passes the slowest point's slower delay plus four of its output
+transitions and at which the energy of both points and both edges lies within 0.5 % of its value
+at 4.9 ns. The run fails if the timing alone needs more than 4.9 ns. The grid's transients then
+run at a 2 ps step.
+
+Stacked cells go on drawing current long after X has settled, as the middle nodes of their off
+stacks recharge through subthreshold conduction, so their energy is taken over most of the half
+period. A uprise_dly4_stk_1 at ss_100C_1v60 and (0.02 ns, 0.02 pF) gave 29.46 fJ rising with the
+earlier fixed 2 ns window, 29.77 fJ at 3.25 ns, 30.27 fJ at 25 ns and 30.44 fJ at 60 ns (review
+finding L1), while uprise_dly4_std_1 gave 20.5151 fJ at 3.28 ns and 20.5158 fJ at 60 ns. The
+time is 1.1 ns for uprise_dly4_std_1 at tt_025C_1v80 and 3.3 ns for uprise_dly4_stk_1 at
+ss_100C_1v60. Against the earlier fixed 2 ns window at a 1 ps step, delays moved by at most
+0.05 %, transitions by 0.2 % and energies by 0.5 %, except the stacked cells, whose energy rose
+by up to 1.06 %.
 
 Each edge starts from the rest state before it: A is held at one rail, the operating point is
 found, and A is driven to the other rail by a straight ramp. X carries a capacitor as its load.
@@ -71,7 +92,7 @@ the run fails.
 
 Each edge's transient of a column lasts for the input ramp, 1.15 times the delay that its cells
 add up to at that point (eight slices at the reference point, the entry buffer at the input edge
-and the exit buffer at the load) and 0.5 ns. The columns run with a 10 ps step, and the cells with 1 ps.
+and the exit buffer at the load) and 0.5 ns. The columns run with a 10 ps step, and the cells with 2 ps.
 On a column of std_1 at tt the 10 ps step moved the delay by 5.6 ps of 1500 ps and the transition
 by 0.5 ps of 46 ps against a 2 ps step.
 

@@ -38,7 +38,8 @@ def values(tplh, tphl, peaks=None, copies=("u", "l"), edges_ps=(40.0, 36.0)):
             result[f"{copy}_trough{index}"] = 0.0
             if peak > VDD / 2:
                 result.update({f"{copy}_rise{index}": up * 1e-12, f"{copy}_fall{index}": down * 1e-12,
-                               f"{copy}_up{index}": edges_ps[0] * 1e-12, f"{copy}_down{index}": edges_ps[1] * 1e-12})
+                               f"{copy}_up{index}": edges_ps[0] * 1e-12, f"{copy}_down{index}": edges_ps[1] * 1e-12,
+                               f"{copy}_first{index}": up * 1e-12})
     return result
 
 

@@ -103,27 +103,72 @@ def test_window_follows_the_delay():
             characterise.window(kind, 0.06)
 
 
-def slowest_point(rise, fall):
-    """A cell's result whose slowest point has these (delay, transition) pairs in ns."""
-    result = grid_result(lambda slew, load: 0.01)
-    row = result["points"][-1]
-    row["delay_rise"], row["transition_rise"] = rise
-    row["delay_fall"], row["transition_fall"] = fall
-    return result
+def probe(rise, fall):
+    """First-session figures whose slowest point has these (delay, transition) pairs in ns, no leakage."""
+    points = []
+    for slew, load in characterise.PROBE_POINTS:
+        points.append({"slew": slew, "load": load, "delay_rise": rise[0], "transition_rise": rise[1],
+                       "delay_fall": fall[0], "transition_fall": fall[1]})
+    return {"points": points, "leakage_nw": {"low": 0.0, "high": 0.0}}
 
 
-@pytest.mark.parametrize("rise, fall", [((1.0, 0.5), (0.8, 0.2)), ((0.8, 0.2), (1.0, 0.5))])
-def test_settling_takes_the_slower_edge_of_the_slowest_point(rise, fall):
-    assert characterise.settling(slowest_point(rise, fall)) == pytest.approx(1.0 + characterise.TAIL * 0.5)
+def charges(settled_at, short=0.99, vdd=1.8):
+    """Ladders whose every edge gives 10 fJ at HALF, and short times that before settled_at ns past the ramp."""
+    found = []
+    for slew, load in characterise.PROBE_POINTS:
+        point = {}
+        for edge in ("rise", "fall"):
+            loaded = load * 1e-12 * vdd ** 2 if edge == "rise" else 0.0
+            point[edge] = [-(10e-15 * (short if after < settled_at else 1.0) + loaded) / vdd
+                           for after in characterise.ladder()]
+        found.append(point)
+    return found
 
 
-def test_settling_past_the_first_session_fails():
-    window = characterise.PROBE_WINDOW
-    inside = (window - characterise.TAIL * 0.1 - 0.001, 0.1)
-    assert characterise.settling(slowest_point(inside, (0.1, 0.01))) < window
-    past = (window - characterise.TAIL * 0.1 + 0.001, 0.1)
+@pytest.mark.parametrize("rise, fall", [((1.0, 0.1), (0.8, 0.05)), ((0.8, 0.05), (1.0, 0.1))])
+def test_window_takes_the_slower_edge_of_the_slowest_point(rise, fall):
+    assert characterise.settling(probe(rise, fall), charges(0.0), 1.8) == pytest.approx(1.4)
+
+
+def test_window_waits_for_the_energy_to_settle():
+    timing = probe((0.2, 0.05), (0.2, 0.05))
+    assert characterise.settling(timing, charges(2.0), 1.8) == pytest.approx(2.0)
+    assert characterise.settling(timing, charges(characterise.HALF), 1.8) == characterise.HALF
+
+
+def test_energy_just_inside_and_just_past_its_agreement():
+    timing = probe((0.2, 0.05), (0.2, 0.05))
+    inside = charges(characterise.HALF, short=1 + characterise.ENERGY_AGREE * 0.99)
+    assert characterise.settling(timing, inside, 1.8) == pytest.approx(0.4)
+    past = charges(characterise.HALF, short=1 + characterise.ENERGY_AGREE * 1.01)
+    inside[1]["fall"] = past[1]["fall"]
+    assert characterise.settling(timing, inside, 1.8) == characterise.HALF
+
+
+def test_timing_past_half_a_period_fails():
+    half = characterise.HALF
     with pytest.raises(CharacteriseError, match="more than"):
-        characterise.settling(slowest_point(past, (0.1, 0.01)))
+        characterise.settling(probe((half - characterise.TAIL * 0.1 + 0.001, 0.1), (0.1, 0.01)), charges(0.0), 1.8)
+
+
+def ladder_text(edges=("rise", "fall"), count=None):
+    count = len(characterise.ladder()) if count is None else count
+    return "".join(f"ladder {edge} {index} " + " ".join(["-1.0e-14"] * count) + "\n"
+                   for index in range(2) for edge in edges)
+
+
+def test_ladders_are_read_by_point_and_edge():
+    found = characterise.read_ladders(ladder_text(), 2)
+    assert found[1]["fall"][-1] == pytest.approx(-1e-14) and len(found[0]["rise"]) == len(characterise.ladder())
+
+
+@pytest.mark.parametrize("text, match", [(ladder_text(count=3), "not one ladder"),
+                                         (ladder_text(edges=("rise",)), "no ladder of the fall"),
+                                         (ladder_text().replace("-1.0e-14", "x", 1), "cannot read"),
+                                         (ladder_text() + ladder_text(edges=("rise",)), "not one ladder")])
+def test_short_missing_garbled_or_repeated_ladders_fail(text, match):
+    with pytest.raises(CharacteriseError, match=match):
+        characterise.read_ladders(text, 2)
 
 
 def test_column_estimate_takes_the_input_edge_at_entry_and_the_load_at_exit():

@@ -28,7 +28,8 @@ def column(tplh, tphl, peaks=None, edges=None):
         kept = peak > 0.9
         result.append({"name": name, "peak": peak, "trough": 0.0,
                        "rise": up * 1e-12 if kept else None, "fall": down * 1e-12 if kept else None,
-                       "up": slope_up * 1e-12 if kept else None, "down": slope_down * 1e-12 if kept else None})
+                       "up": slope_up * 1e-12 if kept else None, "down": slope_down * 1e-12 if kept else None,
+                       "first": up * 1e-12 if kept else None})
     return result
 
 
@@ -105,6 +106,20 @@ def test_crossing_tap_without_its_crossing_fails():
     taps = column([100] * 8, [90] * 8)
     taps[4]["fall"] = None
     with pytest.raises(EdgeError, match="fall4"):
+        edges.figures(taps, 1.8)
+
+
+@pytest.mark.parametrize("offset, settled", [(-1e-12, True), (0.0, False), (1e-12, False)])
+def test_first_rise_must_come_before_the_period_that_is_read(offset, settled):
+    taps = column([100] * 8, [90] * 8)
+    taps[8]["first"] = edges.START + offset
+    if settled:
+        assert edges.figures(taps, 1.8)["lost_at"] == 0
+    else:
+        with pytest.raises(EdgeError, match="after the settling period"):
+            edges.figures(taps, 1.8)
+    taps[8]["first"] = None
+    with pytest.raises(EdgeError, match="first8"):
         edges.figures(taps, 1.8)
 
 

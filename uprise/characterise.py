@@ -33,13 +33,20 @@ START = 0.05                    # ns before A's first edge
 SETTLE = 0.5                    # ns after the slowest output edge
 REFERENCE = (0.04, 0.0025)      # point of the pin capacitance and the Verilog delays
 
-# Step (ps) and window (ns) of a tran. A cell's window follows from a first
-# session at the grid's slowest point, whose output edge bounds every other
-# point's: the slowest delay and TAIL of its output transitions. A column
-# settles within 1.15 times the delay that its cells add up to.
+# Step (ps) and window (ns) of a tran. A cell's timing settles within the
+# slowest grid point's delay and TAIL of its output transitions. Its energy is
+# what the supply gives up to HALF after the ramp, the time that an edge has
+# before the next one on the study bench, because stacked cells go on drawing
+# current long after X has settled, as their middle nodes recharge. A first
+# session runs the slowest and the least grid point to HALF and sets the
+# window: the first step of LADDER past the timing at which both points' energy
+# lies within ENERGY_AGREE of its value at HALF. A column settles within 1.15
+# times the delay that its cells add up to.
 STEP = {"cell": 2, "column": 10}
-PROBE_STEP = 5
-PROBE_WINDOW = 8.0
+PROBE_STEP = 10
+HALF = 4.9
+LADDER = 0.1
+ENERGY_AGREE = 0.005
 TAIL = 4
 MARGIN = 1.15
 
@@ -66,14 +73,42 @@ def window(kind, slew, estimate=None):
     return round(ramp + MARGIN * estimate + SETTLE, 3)
 
 
-def settling(result):
-    """Time after the ramp that a cell's slowest point needs: its delay and TAIL output transitions, ns."""
-    row = next(row for row in result["points"] if (row["slew"], row["load"]) == (SLEWS[-1], LOADS[-1]))
-    after = max(row[f"delay_{edge}"] + TAIL * row[f"transition_{edge}"] for edge in ("rise", "fall"))
-    if after > PROBE_WINDOW:
-        raise CharacteriseError(f"the slowest point needs {after:.3f} ns after its ramp, more than the "
-                                f"{PROBE_WINDOW} ns that its first session simulates")
-    return round(after, 3)
+PROBE_POINTS = ((SLEWS[-1], LOADS[-1]), (SLEWS[0], LOADS[0]))
+
+
+def ladder():
+    """Times after the ramp, ns, at which the first session reads the supply charge, ending at HALF."""
+    return [round(LADDER * step, 3) for step in range(1, round(HALF / LADDER) + 1)]
+
+
+def settling(result, charges, vdd):
+    """Time after the ramp that a cell's transients need, ns, from its first session.
+
+    result holds the figures of PROBE_POINTS over a window of HALF, and
+    charges the supply charge of each point and edge at every time of the ladder.
+    """
+    slowest = result["points"][0]
+    timing = max(slowest[f"delay_{edge}"] + TAIL * slowest[f"transition_{edge}"] for edge in ("rise", "fall"))
+    if timing > HALF:
+        raise CharacteriseError(f"the slowest point needs {timing:.3f} ns after its ramp, more than the "
+                                f"{HALF} ns that an edge has on the study bench")
+    leakage = {"rise": result["leakage_nw"]["high"] * 1e-9, "fall": result["leakage_nw"]["low"] * 1e-9}
+
+    def energy(point, edge, index):
+        """Energy of one edge up to a time of the ladder, pJ, as figures() takes it at the window's end."""
+        slew, load = PROBE_POINTS[point]
+        seconds = window("cell", slew, ladder()[index]) * 1e-9
+        supplied = -charges[point][edge][index] * vdd - leakage[edge] * seconds
+        return (supplied - (load * 1e-12 * vdd ** 2 if edge == "rise" else 0.0)) * 1e12
+
+    for index, after in enumerate(ladder()):
+        if after < timing:
+            continue
+        if all(abs(energy(point, edge, index) - energy(point, edge, -1))
+               <= ENERGY_AGREE * abs(energy(point, edge, -1))
+               for point in range(len(PROBE_POINTS)) for edge in ("rise", "fall")):
+            return after
+    return HALF
 
 
 # ============================================================================
@@ -83,8 +118,17 @@ def settling(result):
 EDGE_NAMES = {edge: tuple(f"{name}_{edge}" for name in ("delay", "slew", "charge", "input"))
               for edge in ("rise", "fall")}
 
-def deck(netlist, cell, corner, points, step, header=None):
+def ladder_lines(edge, index, slew):
+    """Supply charge at each time of the ladder after the ramp of a point, as one echo line per edge."""
+    lines = [f"meas tran q{step}_{edge} integ i(vvpwr) from={START:.4f}n to={START + window('cell', slew, after):.4f}n"
+             for step, after in enumerate(ladder())]
+    return lines + [f"echo ladder {edge} {index} " + " ".join(f"$&q{step}_{edge}" for step in range(len(ladder())))]
+
+
+def deck(netlist, cell, corner, points, step, header=None, ladders=False):
     """One session: two operating points for leakage, then two trans per grid point.
+
+    ladders adds the supply charge at every time of the ladder after each point's ramp.
 
     points is a list of (slew ns, load pF, window ns). Each edge starts
     from the rest state before it, because the middle node of an off stack
@@ -127,6 +171,7 @@ def deck(netlist, cell, corner, points, step, header=None):
             f"meas tran charge_rise integ i(vvpwr) from={START:.4f}n to={stop}",
             f"meas tran input_rise integ i(va) from={START:.4f}n to={stop}",
             f"echo rise {index} " + " ".join(f"$&{name}" for name in EDGE_NAMES["rise"]),
+            *(ladder_lines("rise", index, slew) if ladders else []),
             f"alter @va[pulse] = [ {edge(vdd, 0, slew)} ]",
             f"tran {step}p {stop}",
             f"meas tran delay_fall trig v(a) val={half_vdd:g} fall=1 targ v(x) val={half_vdd:g} fall=1",
@@ -134,6 +179,7 @@ def deck(netlist, cell, corner, points, step, header=None):
             f"meas tran charge_fall integ i(vvpwr) from={START:.4f}n to={stop}",
             f"meas tran input_fall integ i(va) from={START:.4f}n to={stop}",
             f"echo fall {index} " + " ".join(f"$&{name}" for name in EDGE_NAMES["fall"]),
+            *(ladder_lines("fall", index, slew) if ladders else []),
         ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -183,6 +229,28 @@ def read(text, count):
         raise CharacteriseError(f"ngspice printed {len(found)} grid points, not {count}")
     values["points"] = [found[index] for index in range(count)]
     return values
+
+
+def read_ladders(text, count):
+    """Supply charge of each point and edge at every time of the ladder: [point][edge][step]."""
+    size = len(ladder())
+    found = [{} for _ in range(count)]
+    for line in re.findall(r"^ladder .*$", text, re.M):
+        fields = line.split()
+        try:
+            edge, index = fields[1], int(fields[2])
+            charges = [spice.number(field) for field in fields[3:]]
+            point = found[index]
+        except (ValueError, IndexError):
+            raise CharacteriseError(f"cannot read ngspice line {line!r}") from None
+        if edge not in EDGE_NAMES or len(charges) != size or edge in point:
+            raise CharacteriseError(f"ngspice line {line!r} is not one ladder of {size} charges")
+        point[edge] = charges
+    for index, point in enumerate(found):
+        for edge in EDGE_NAMES:
+            if edge not in point:
+                raise CharacteriseError(f"ngspice printed no ladder of the {edge} of point {index}")
+    return found
 
 
 # ============================================================================
@@ -313,9 +381,10 @@ def characterise(netlist, cell, corner, out, kind="cell", estimate=None, row_add
         raise CharacteriseError(f"no netlist at {netlist}")
     vdd = spice.CORNERS[corner][2]
     if kind == "cell":
-        slowest = [(SLEWS[-1], LOADS[-1], window("cell", SLEWS[-1], PROBE_WINDOW))]
-        text = spice.run(Path(out) / "probe", deck(netlist, cell, corner, slowest, PROBE_STEP), CharacteriseError)
-        after = settling(figures(read(text, 1), slowest, vdd))
+        probe = [(slew, load, window("cell", slew, HALF)) for slew, load in PROBE_POINTS]
+        text = spice.run(Path(out) / "probe", deck(netlist, cell, corner, probe, PROBE_STEP, ladders=True),
+                         CharacteriseError)
+        after = settling(figures(read(text, len(probe)), probe, vdd), read_ladders(text, len(probe)), vdd)
         estimate = lambda slew, load: after
     points = grid(kind, estimate)
     text = spice.run(out, deck(netlist, cell, corner, points, STEP[kind]), CharacteriseError)

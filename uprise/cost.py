@@ -8,7 +8,9 @@ import os
 import queue
 import re
 import subprocess
+import sys
 import threading
+import tomllib
 from pathlib import Path
 
 from uprise import topologies
@@ -34,6 +36,15 @@ def cells():
     return names
 
 
+def entries(config, table):
+    """Names of the configuration's [[bench]] entries."""
+    try:
+        found = tomllib.loads(Path(config).read_text()).get(table, [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise CostError(f"cannot read {config}: {error}") from None
+    return [entry["name"] for entry in found]
+
+
 def one_cell_config(config, cell, out):
     """A copy of the configuration whose library lists one cell, so that a check judges that cell alone."""
     text = Path(config).read_text()
@@ -46,15 +57,17 @@ def one_cell_config(config, cell, out):
     return str(path)
 
 
-def jobs(config, checks, benches, faults, library, out):
-    """(check, item, configuration, signoff arguments) of every run."""
+def jobs(config, checks, benches, library, out):
+    """(check, item, configuration, signoff arguments) of every run.
+
+    The faults are left out, because signoff plants them all and runs the
+    clean checks again whenever the faults check runs alone.
+    """
     found = []
     for check in checks:
         found += [(check, cell, one_cell_config(config, cell, out), ["--only", check]) for cell in library]
     for bench in benches:
         found.append(("spec", bench, config, ["--only", "spec", f"--items={BENCH_ROWS.format(bench=bench)}"]))
-    for fault in faults:
-        found.append(("faults", fault, config, ["--only", "faults", f"--items={fault}"]))
     return found
 
 
@@ -63,6 +76,8 @@ def measure(job, core, out):
     check, item, config, arguments = job
     folder = out / check / item
     folder.parent.mkdir(parents=True, exist_ok=True)
+    report = folder / "report.json"
+    report.unlink(missing_ok=True)
     command = ["taskset", "-c", str(core), "/usr/bin/time", "-f", TIME, "signoff", "run", config, "-j", "1",
                "--out", str(folder), *arguments]
     done = subprocess.run(command, capture_output=True, text=True)
@@ -70,12 +85,38 @@ def measure(job, core, out):
     match = re.fullmatch(r"([\d.]+) ([\d.]+) ([\d.]+)", last)
     if not match:
         raise CostError(f"{check} of {item}: no time line from /usr/bin/time, stderr ends {last!r}")
-    report = folder / "report.json"
     if not report.is_file():
         raise CostError(f"{check} of {item}: signoff wrote no report")
-    status = json.loads(report.read_text())["checks"].get(check, {}).get("status", "none")
+    checks = json.loads(report.read_text()).get("checks", {})
+    if check not in checks:
+        raise CostError(f"{check} of {item}: signoff's report holds no {check}")
+    status = checks[check]["status"]
     return {"check": check, "item": item, "cpu_s": round(float(match.group(1)) + float(match.group(2)), 1),
             "wall_s": float(match.group(3)), "verdict": status}
+
+
+PROGRESS = re.compile(r"^characterise: \d+ of \d+ done, (\S+) at (\S+), (\d+) s$")
+
+
+def characterisation(core, out):
+    """Seconds of every characterisation session, the characteriser alone on one core with one worker."""
+    command = ["taskset", "-c", str(core), sys.executable, "-m", "uprise.characterise", "--workers", "1",
+               "--runs", str(out / "liberty" / "runs"), "--out", str(out / "liberty" / "lib")]
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode != 0:
+        raise CostError(f"the characteriser exited with status {done.returncode}: {done.stderr.strip()[-300:]}")
+    rows = {}
+    for line in done.stdout.splitlines():
+        if line.startswith("characterise:"):
+            match = PROGRESS.match(line)
+            if not match:
+                raise CostError(f"cannot read the characteriser's line {line!r}")
+            cell, corner, seconds = match.groups()
+            rows[cell] = rows.get(cell, 0) + int(seconds)
+    if not rows:
+        raise CostError("the characteriser printed no session")
+    return [{"check": "liberty", "item": cell, "cpu_s": float(seconds), "wall_s": float(seconds), "verdict": "pass"}
+            for cell, seconds in rows.items()]
 
 
 def main(argv=None):
@@ -83,8 +124,8 @@ def main(argv=None):
     parser.add_argument("--config", default="signoff/uprise.toml")
     parser.add_argument("--cores", default="0", help="cores to pin runs to, one run per core, such as 2-7")
     parser.add_argument("--checks", default=",".join(CELL_CHECKS))
-    parser.add_argument("--benches", default="")
-    parser.add_argument("--faults", default="")
+    parser.add_argument("--benches", help="benches with commas between them; default: every [[bench]]")
+    parser.add_argument("--liberty", action="store_true", help="also time the characteriser on the first core")
     parser.add_argument("--out", default="build/cost")
     args = parser.parse_args(argv)
 
@@ -93,7 +134,11 @@ def main(argv=None):
     split = lambda text: [name for name in text.split(",") if name]
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    todo = jobs(args.config, split(args.checks), split(args.benches), split(args.faults), cells(), out)
+    try:
+        benches = entries(args.config, "bench") if args.benches is None else split(args.benches)
+        todo = jobs(args.config, split(args.checks), benches, cells(), out)
+    except CostError as error:
+        raise SystemExit(f"cost: {error}") from None
 
     pending = queue.Queue()
     for job in todo:
@@ -116,7 +161,20 @@ def main(argv=None):
                 rows.append(row)
                 print(f"{row['check']:<9} {row['item']:<26} {row['cpu_s']:>8.1f} s  {row['verdict']}", flush=True)
 
-    threads = [threading.Thread(target=worker, args=(core,)) for core in cores]
+    def liberty(core):
+        try:
+            found = characterisation(core, out)
+        except CostError as error:
+            with lock:
+                errors.append(str(error))
+            return
+        with lock:
+            rows.extend(found)
+            print(f"liberty   {len(found)} cells, {sum(row['cpu_s'] for row in found):.0f} s", flush=True)
+        worker(core)
+
+    threads = [threading.Thread(target=liberty if args.liberty and index == 0 else worker, args=(core,))
+               for index, core in enumerate(cores)]
     for thread in threads:
         thread.start()
     for thread in threads:

@@ -78,6 +78,7 @@ def measures(probes, vdd, prefix="", stop=STOP):
             f"targ {node} val={high:g} rise={PERIODS}",
             f".meas tran {prefix}down{index}   trig {node} val={high:g} fall={PERIODS} "
             f"targ {node} val={low:g} fall={PERIODS}",
+            f".meas tran {prefix}first{index}  trig at=0 targ {node} val={half:g} rise=1",
         ]
 
     # second reading of one slice, by ngspice's own trigger and target
@@ -136,7 +137,7 @@ def taps(values, names, prefix=""):
             if f"{prefix}{key}{index}" not in values:
                 raise EdgeError(f"ngspice printed no {prefix}{key}{index} (tap {name})")
             tap[key] = values[f"{prefix}{key}{index}"]
-        for key in ("rise", "fall", "up", "down"):
+        for key in ("rise", "fall", "up", "down", "first"):
             tap[key] = values.get(f"{prefix}{key}{index}")
         result.append(tap)
     return result
@@ -160,9 +161,15 @@ def figures(column, vdd):
         if not crosses(tap, vdd):
             lost_at = index
             break
-        for key in ("rise", "fall", "up", "down"):
+        for key in ("rise", "fall", "up", "down", "first"):
             if tap[key] is None:
                 raise EdgeError(f"ngspice printed no {key}{index}, yet tap {tap['name']} crosses VDD/2")
+
+        # The first edge starts from the operating point, so it must be gone
+        # before the period that is read.
+        if tap["first"] >= START:
+            raise EdgeError(f"tap {tap['name']} first rises at {tap['first'] * 1e9:.3f} ns, after the "
+                            f"settling period ends at {START * 1e9:g} ns")
 
         # a fall before its own rise is a glitch, not a pulse
         if tap["fall"] <= tap["rise"]:

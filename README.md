@@ -65,7 +65,7 @@ listed below.
 |---|---|
 | `make mag`, `make schematics`, `make lef` | layout, schematic SPICE and LEF of every cell |
 | `make extract` | `signoff extract`: the RC netlists that characterisation and the benches simulate |
-| `make liberty` | Liberty at tt_025C_1v80 and ss_100C_1v60 for every cell, one ngspice session per cell and corner |
+| `make liberty` | Liberty at tt_025C_1v80 and ss_100C_1v60 for every cell, per cell and corner one ngspice session that sets the transients' window and one for the grid |
 | `make verilog` | Verilog with `specify` delays taken from the committed Liberty |
 | `make views`, `make install-views` | all of the above, and a copy of build/views into views/ for a commit |
 | `make datasheet` | doc/datasheet.rst from the committed Liberty |
@@ -74,11 +74,14 @@ listed below.
 | `make models` | ngspice's model check of every device size of the library and the study's kit cells at both corners, also run by `make check` |
 | `make kitref` | the kit's 14 hd delay cells, eight to a chain between two clkbuf_1, on the study bench at both corners (`signoff sim signoff/kitref.toml`) |
 | `make slices` | the own check of the narrowed pull-up fault: every slice of the std_1 column under 5 % at tt |
+| `make cost` | CPU seconds of every sign-off check per cell, of each study bench and of the characteriser, each run alone on one core (`CORES=2-5` runs four at once) |
 
-The Liberty, its characterisation and the datasheet are described in `doc/liberty.rst` and
-`doc/datasheet.rst`, the IRSIM table in `doc/irsim.rst`, the study bench and its figures for
-std_1, stk_1 and cap_1 in `doc/bench.rst`, and the kit's delay cells on the same bench in
-`doc/kitref.rst`. The study benches run in every `signoff run`, one [[bench]] per topology.
+The flow, its time per step and per cell on two cores and the cuts that keep CI inside its budget
+are described in `doc/flow.rst`. The Liberty, its characterisation and the datasheet are described
+in `doc/liberty.rst` and `doc/datasheet.rst`, the IRSIM table in `doc/irsim.rst`, the study bench
+and its figures for std_1, stk_1 and cap_1 in `doc/bench.rst`, and the kit's delay cells on the
+same bench in `doc/kitref.rst`. The study benches run in every `signoff run`, one [[bench]] per
+topology.
 
 ## Tools
 
