@@ -5,9 +5,9 @@ Uprise study bench
 1 Bench
 =======
 
-Each topology of the library has one signoff [[bench]] of its own, named after it (std_1, stk_1
-and cap_1), which runs ``python3 -m uprise.study.bench TOPOLOGY`` once per corner on the RC netlist of
-the topology's final column that signoff supplies as ``$SIGNOFF_NETLIST``. A failure in one
+Each topology of the library has one signoff [[bench]] of its own, named after it (std_1, stk_1,
+cap_1, std_2, stk_2 and cap_2), which runs ``python3 -m uprise.study.bench TOPOLOGY`` once per
+corner on the RC netlist of the topology's final column that signoff supplies as ``$SIGNOFF_NETLIST``. A failure in one
 column therefore voids no other column's figures. The bench refuses a netlist that holds no
 resistor, because the columns and the kit references are compared as RC extractions only (review
 finding R1).
@@ -17,7 +17,7 @@ and X, and places two copies of it on one clock. The first copy has bare taps. T
 the input of a sky130_fd_sc_hd__inv_1 (the kit's own netlist, on a supply of its own) and 1 fF on
 each of t1 to t7 (review finding S1). It runs at both corners, and its row is judged at tt only.
 A copy of one tap's load hangs on the clock itself, behind a 0 V source that reads the charge it
-takes over the rising half of the third period, and the same charge must come back over the
+takes over the rising half of the second period, and the same charge must come back over the
 falling half within 1 %, or the run fails. The conditions are given below.
 
 ==========================  ====================================================================
@@ -25,11 +25,18 @@ item                        value
 ==========================  ====================================================================
 clock at A                  10 ns period, 50 % duty, 100 ps linear ramps
 load on X                   5 fF
-simulation                  35 ns, 5 ps step, one ngspice thread in the bench's own folder
-edges read                  the third rising and falling edge of A, counted from time 0, at every
-                            tap, so the first two periods settle the column
+simulation                  25 ns, 5 ps step, KLU, one ngspice thread in the bench's own folder
+edges read                  the second rising and falling edge of A, counted from time 0, at every
+                            tap, so the first period settles the column
 crossings                   50 % of VDD for delays, 20 to 80 % for edges
 ==========================  ====================================================================
+
+From the second period on, every node has held its level for half a period before each of its
+edges, as in every later period, whereas the first edges start from the operating point. Reading
+the second period rather than the third moved the rise minus fall of uprise_col8_stk_1 at
+ss_100C_1v60, where the stacks' middle nodes remember most, by 0.0005 ps and its pulse change by
+0.004 ps, in two one-off runs on the extracted column of commit 90a2225, and it saved a quarter of
+the bench's time.
 
 2 Figures
 =========
@@ -48,12 +55,14 @@ tap_load             charge into the copy of a tap's load over the clock's rise,
 imbalance_per_ff     the inner slices' mean move of rise minus fall with the tap loads, in %
                      of the mean delay, over tap_load, %/fF
 tap_load_ratio       tap_load over the kit's Liberty capacitance of inv_1's A plus 1 fF
+x_slope              the slice's Liberty delay of X per fF of load over the grid's loads at
+                     0.08 ns in, mean of rise and fall, ps/fF
 pulse_change         high time at t8 less high time at t0, ps
 duty_change          100 x pulse_change / T, both in ps, percentage points
 identity_error       abs(pulse_change + 8 x rise_minus_fall), ps
 delay_per_um2        (tplh + tphl) / 2 over the slice's LEF area, ps/um2
 balance_area         imbalance times the slice's own area (own width x 3.40 um), % um2
-energy               the column's VPWR energy over the third period, less its leakage, less
+energy               the column's VPWR energy over the second period, less its leakage, less
                      the two buffers' rise and fall energy and the C V^2 of the loads they drive
                      (slice 1's A and the 5 fF on X), over eight, fJ
 energy_hand          the hand calculation of the same energy (section 4), fJ, printed with
@@ -67,8 +76,8 @@ The buffers' energy is read from the committed Liberty of the corner at the grid
 the bench (entry buffer at 80 ps and 2.5 fF, exit buffer at 40 ps and 5 fF). The leakage is
 taken at time 0, with A low. A pulse that vanishes gives lost_at and the per-slice delays up to
 it, and the bench still exits cleanly, so its rows fail as figures and nothing crashes (review
-finding R2). The own widths are 5.52 um (std_1), 6.90 um (stk_1) and 7.36 um (cap_1), from the
-frame chapter's budget.
+finding R2). The own widths are 5.52 um (std_1), 6.90 um (stk_1), 7.36 um (cap_1), 6.44 um
+(std_2) and 7.82 um (stk_2 and cap_2), from the frame chapter's budget.
 
 A topology whose worst slice reaches 5 % at tt_025C_1v80 fails its binding imbalance row, is
 named in the report's miss list and stands in ``signoff/pending`` with its figure. After three
