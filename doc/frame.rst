@@ -114,25 +114,30 @@ right end                              0.73    diff/tap.3 0.27, n tap 0.28, 0.18
 =====================================  ======  ==================================================
 
 The need of every cell of the plan follows from those terms. It is given in the next table, in
-microns, as drawn by ``uprise/layout`` for the rows of the topology table and as worked from
-the same terms for the rest. The own width is the first multiple of 0.46 um that
-holds the need.
+microns, as drawn by ``uprise/layout`` at commit 90a2225 for the cells of the library and as
+worked from the same terms for the rest. The own width is the first multiple of 0.46 um that
+holds the need. The trim combs of sections 13 and 14 run over the islands, and they widen only
+std_2 (from 5.78 um) and the buffers whose combs pass their last island.
 
-==========  ===============================================  =====  =========  ===============
-cell        chain                                            need   own width  drawn
-==========  ===============================================  =====  =========  ===============
-std_1       four islands                                     5.30   5.52       library
-stk_1       four stacked islands                             6.74   6.90       library
-cap_1       std_1 with cap units 1-2-1 on nodes 1 to 3       7.22   7.36       library
-std_2       std_1 with stage 4 of two fingers                5.78   5.98       not yet
-stk_2       stk_1 with stage 4 of two stacked fingers        7.58   7.82       trial
-cap_2       cap_1 with stage 4 of two fingers                7.70   7.82       trial
-hvt_1       as std_1                                         5.30   5.52       not yet
-lvt_1       as std_1                                         5.30   5.52       not yet
-clkbuf_1    two std_1 stages, one cap unit between them      3.70   4.14       library
-clkbuf_2    clkbuf_1 with stage 2 of two fingers             4.18   4.60       not yet
-endcap_1    four decap gates of 1.2 um per row, taps         7.82   7.82       library
-==========  ===============================================  =====  =========  ===============
+============  ===============================================  ====  =========  =======
+cell          chain                                            need  own width  drawn
+============  ===============================================  ====  =========  =======
+std_1         four islands                                     5.30  5.52       library
+stk_1         four stacked islands                             6.74  6.90       library
+cap_1         std_1 with cap units 1-2-1 on nodes 1 to 3       7.22  7.36       library
+std_2         std_1 with stage 4 of two fingers                6.07  6.44       library
+stk_2         stk_1 with stage 4 of two stacked fingers        7.58  7.82       library
+cap_2         cap_1 with stage 4 of two fingers                7.70  7.82       library
+hvt_1         as std_1                                         5.30  5.52       not yet
+lvt_1         as std_1                                         5.30  5.52       not yet
+clkbuf_1      std_1's stage 1 and stage 4, a comb between      4.47  4.60       library
+clkbuf_stk_1  stk_1's stage 1 and stage 4, a comb between      4.83  5.06       library
+clkbuf_cap_1  cap_1's stage 1, a cap unit and a comb, stage 4  3.70  4.14       library
+clkbuf_2      std_2's stage 1 and stage 4 of two fingers       3.70  4.14       library
+clkbuf_stk_2  stk_2's stage 1 and stage 4 of two fingers       4.78  5.06       library
+clkbuf_cap_2  cap_2's stage 1, a cap unit, stage 4             4.18  4.60       library
+endcap_1      four decap gates of 1.2 um per row, taps         7.82  7.82       library
+============  ===============================================  ====  =========  =======
 
 cap_2 sets the library width at W = 7.82 um, 0.12 um above its need. The end cap's decap is
 sized to fill the frame from the p tap to the n tap. The first budget of the
@@ -279,19 +284,17 @@ position  cell                  y (um)          junction above it
 The ports are A, VGND, VPWR and X. The taps t0 to t8 are labelled on the met2 track at the slice
 junctions (y = 6.80 + 3.40 k um), so slice k runs from t(k-1) to tk and the buffers stay out of
 every slice (review finding F5). The column draws its own rails and labels over the placed cells.
-Columns are built for std_1, stk_1 and cap_1.
+Columns are built for std_1, stk_1, cap_1, std_2, stk_2 and cap_2.
 
 8 Trials of the widest cells
 ============================
 
-uprise_dly4_stk_2 and uprise_dly4_cap_2, and a final column of each, are drawn from the topology
-table and checked by ``make trial``, which runs ``signoff run signoff/trial.toml --only
-drc,lvs``. The trial columns place uprise_clkbuf_1 where the plan puts uprise_clkbuf_2. At commit
-bde967b the trial also held uprise_dly4_cap_1 and bare columns of eight, and all six cells had
-no violation in the KLayout deck and in Magic's full rules and matched their schematics (20, 18
-and 16 devices per slice). uprise_dly4_cap_1 has since joined the library. The trial cells stay
-in ``signoff/pending`` until their own issues. The trial runs in every CI run, so a change to
-the frame that breaks them fails CI.
+uprise_dly4_stk_2 and uprise_dly4_cap_2, the widest cells, and a final column of each were first
+drawn as trials of the frame and checked by ``make trial`` (``signoff run signoff/trial.toml
+--only drc,lvs``). At commit bde967b the trial also held uprise_dly4_cap_1 and bare columns of
+eight, and all six cells had no violation in the KLayout deck and in Magic's full rules and
+matched their schematics (20, 18 and 16 devices per slice). Every one of them has since joined
+the library (section 14), and the trial and its configuration are gone.
 
 9 Both edges of A
 =================
@@ -436,8 +439,8 @@ caps       cap units on the stage's output, drawn in the next stage's island
 =========  ==============================================================================
 
 A row may also name trims, each a node, a count of VPWR fingers, a finger length and a side
-(section 13), and a slice names the buffer of its column (section 4). A slice that names none,
-such as the drive-2 trials, takes uprise_clkbuf_1.
+(section 13), and a slice names the buffer of its column (section 4). A slice that names none
+takes uprise_clkbuf_1.
 
 A slice has four stages and a buffer two, and the last stage of either takes no cap units. An
 end cap has no stages and instead gives its decap as a count of gates, their length and the
@@ -589,9 +592,99 @@ the worst slices reach 0.067 % (std_1), 0.079 % (stk_1) and 0.078 % (cap_1) (rev
 V8). With the kit's mismatch on, one slice's rise minus fall spreads by about 8 ps RMS at tt
 and 16 ps at ss (review finding V7), so every figure of this section is systematic.
 
-14 Open items
+14 Drive 2
+==========
+
+14.1 Sizes
+----------
+
+A drive-2 slice doubles stage 4 as two fingers, as the kit's drive-2 delay cells do. Node 3 then
+carries two input gates, and stage 4's own rise and fall slopes halve, so the alternating load
+sum that sets the drift from tt to ss is C1 - C2 + C3 - C4/2, about 1.5 input gates (review
+findings H2 and T3). Only capacitance on node 2, whose sign is negative, can cancel it at both
+corners, so the drive-2 combs sit on node 2, one on each side of its spine. A pfet width moves tt
+and ss in a fixed ratio of about 1.45 whichever stage it belongs to, while a comb moves ss far
+more than tt, so the comb sets ss and stage 3's pfet sets tt. The sweeps, made as those of
+section 13, gave the slopes below for std_2 (inner slices, ps).
+
+==========================================  =======  =======
+change                                      tt       ss
+==========================================  =======  =======
+node-2 comb of 4 fingers, 0.62 um           0.0      -3.0
+stage 3 pfet +0.21 um                       +8.7     +12.5
+stage 4 pfet -0.19 um                       +7.3     +10.3
+stage 2 pfet -0.14 um                       +6.5     +9.4
+stage 1 pfet +0.21 um                       +6.1     +9.1
+==========================================  =======  =======
+
+The chosen rows are given below. Each column stands between buffers of its own family
+(section 4): stage 1 of the slice, with its node-3 cap unit in cap_2's, and the slice's stage 4 of
+two fingers. The std_2 buffer's pfets are its exit and entry knobs.
+
+=========  ==========================  ========================  ==============================
+slice      pfet um, stages 1 to 4      node-2 combs, L 0.62 um   buffer (stage 1, stage 2 pfet)
+=========  ==========================  ========================  ==============================
+std_2      1.09, 1.09, 1.125, 1.09     3 left, 5 right           uprise_clkbuf_2: 1.04, 1.10
+stk_2      2 x 1.30, 1.30, 1.33, 1.30  4 left, 6 right           uprise_clkbuf_stk_2: 1.30, 1.30
+cap_2      1.09, 1.09, 1.11, 1.09      3 left, 5 right           uprise_clkbuf_cap_2: 1.09, 1.09
+=========  ==========================  ========================  ==============================
+
+14.2 Results
+------------
+
+Each drive-2 slice's rise minus fall along its final column is given below in ps, from ``signoff
+run signoff/uprise.toml --only spec`` at commit 90a2225.
+
+=====  ========  ========  ========  ========  ========  ========
+slice  std_2 tt  std_2 ss  stk_2 tt  stk_2 ss  cap_2 tt  cap_2 ss
+=====  ========  ========  ========  ========  ========  ========
+1      -0.183    +0.044    -3.711    +5.419    -0.152    -0.154
+2      -0.086    +0.029    -3.459    +4.966    +0.080    -0.259
+3      +0.028    +0.129    -3.575    +4.833    +0.464    +0.111
+4      +0.044    +0.131    -3.435    +5.118    -0.222    -0.600
+5      -0.071    +0.012    -3.508    +4.944    +0.199    -0.141
+6      -0.074    -0.026    -3.451    +5.040    -0.237    -0.613
+7      +0.064    +0.146    -3.562    +5.062    +0.172    -0.121
+8      +0.145    +0.277    -3.268    +5.242    +0.026    -0.368
+=====  ========  ========  ========  ========  ========  ========
+
+std_2 meets the 0.1 % budget at both corners (0.098 % and 0.097 %). stk_2 does not: cancelling its
+load sum needs about 1.65 times the largest pair of combs that fits on node 2 (4 and 6 fingers
+of 0.62 um, 10 in all), so stage 3's pfet was set to share the miss between the corners, 0.690 %
+at tt and 0.640 % at ss. cap_2 is at 0.180 % and 0.158 %, set by a scatter of its slices that
+alternates between odd and even slices (about 0.7 ps at tt), which no knob of the table moved.
+Both misses stand in ``signoff/pending``.
+
+14.3 Load
+---------
+
+Drive 2 earns its place by its load. The study bench prints the slope of X, the slice's Liberty
+delay per fF of load over the grid's loads at 0.08 ns in (mean of rise and fall), and the move of
+the inner slices' rise minus fall per fF hung on every tap, in % of the slice's delay. Goals in
+``signoff/uprise.toml`` hold each drive-2 figure to at most 0.6 of its drive-1 family's at each
+corner. The figures are given below, from the same run.
+
+======  ======  ============  ============  =====  =============  =============  =====
+family  corner  slope 1       slope 2       ratio  per fF 1       per fF 2       ratio
+                ps/fF         ps/fF                %/fF           %/fF
+======  ======  ============  ============  =====  =============  =============  =====
+std     tt      5.447         3.109         0.57   0.017          0.141          8.28
+std     ss      7.920         4.493         0.57   0.655          0.158          0.24
+stk     tt      10.119        5.923         0.59   0.123          0.007          0.05
+stk     ss      15.464        9.059         0.59   0.466          0.240          0.51
+cap     tt      5.736         3.256         0.57   0.248          0.113          0.46
+cap     ss      8.305         4.717         0.57   0.318          0.110          0.35
+======  ======  ============  ============  =====  =============  =============  =====
+
+Every slope ratio is under 0.6, and every per-fF ratio but std at tt. std_1 barely moves under tap
+loads at tt, because its P/N puts stage 4's rise and fall slopes together there, so its drive-2
+version, sized for balance, moves eight times as much at tt while moving a quarter as much at
+ss. The miss stands in ``signoff/pending``.
+
+15 Open items
 =============
 
-The trial cells, the drive-2 skew load and std_1's 0.05 % budget stand in ``signoff/pending``.
-The ranking key of the study no longer separates the trimmed topologies beyond the extraction's
-scatter, and its change waits for a review of its own (``plan:study:ranking_resolution``).
+The hvt and lvt slices, std_1's 0.05 % budget, the drive-2 balance of stk_2 and cap_2 and std's
+drive-2 load at tt stand in ``signoff/pending``. The ranking key of the study no longer separates
+the trimmed topologies beyond the extraction's scatter, and its change waits for a review of its
+own (``plan:study:ranking_resolution``).
