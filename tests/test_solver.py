@@ -20,7 +20,9 @@ def test_named_and_echoed_values_are_read():
     assert found["leakage_low"] == pytest.approx(1.23456e-12)
     assert found["rise 0 #0"] == pytest.approx(1.65264e-10)
     assert found["fall 0 #3"] == pytest.approx(-1.3e-15)
-    assert len(found) == 9
+    assert found["ladder rise 0 #1"] == pytest.approx(-1.1e-14)
+    assert found["i(vd0)"] == pytest.approx(-9.96349e-05)
+    assert len(found) == 12
 
 
 def test_equal_runs_differ_by_nothing():
@@ -39,13 +41,12 @@ def test_largest_difference_comes_first_either_way(order):
     assert rows[0][3] > solver.LIMIT > rows[1][3]
 
 
-def test_garbled_empty_or_repeated_output_fails():
+def test_garbled_or_empty_output_fails_and_a_repeated_name_is_counted():
     with pytest.raises(SolverError, match="cannot read"):
         read("garbled.out")
     with pytest.raises(SolverError, match="printed no value"):
         solver.values("Circuit: * nothing\n", "empty")
-    with pytest.raises(SolverError, match="twice"):
-        solver.values("delay = 1e-10\ndelay = 2e-10\n", "twice")
+    assert solver.values("delay = 1e-10\ndelay = 2e-10\n", "again") == {"delay": 1e-10, "delay #2": 2e-10}
 
 
 def test_runs_that_print_different_values_fail():

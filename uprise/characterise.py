@@ -428,38 +428,52 @@ def column_estimate(slice_result, buffer_result):
     return estimate
 
 
+def devices(topology):
+    """Transistors of a cell, which sets how long its sessions take."""
+    return sum(2 * stage.stack * stage.fingers + 2 * stage.caps for stage in topology.stages)
+
+
 def run_all(extracted, out, corners, workers):
-    """Cells first, then the columns, whose windows follow from their cells' delays."""
+    """Cells first, then the columns, whose windows follow from their cells' delays.
+
+    Each phase starts its longest sessions first (the cells with the most
+    transistors, the columns with the longest delay), so that no long session
+    is left to run alone at the end.
+    """
     extracted, out = Path(extracted), Path(out)
     library = topologies.built()
-    cells = [t for t in library if t.kind in ("slice", "buffer")]
+    cells = sorted((t for t in library if t.kind in ("slice", "buffer")), key=lambda t: -devices(t))
     ends = [t for t in library if t.kind == "endcap"]
     results = {}
     progress = spice.Progress("characterise", len(corners) * (len(cells) + len(ends) + len(topologies.slices(library))))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         jobs = {}
-        for corner in corners:
-            for topology in cells:
+        for topology in cells:
+            for corner in corners:
                 jobs[(topology.cell, corner)] = pool.submit(
                     progress.timed, characterise, topology.cell, corner,
                     extracted / f"{topology.cell}.spice", topology.cell, corner, out / corner / topology.cell)
-            for topology in ends:
+        for topology in ends:
+            for corner in corners:
                 jobs[(topology.cell, corner)] = pool.submit(
                     progress.timed, endcap_leakage, topology.cell, corner,
                     extracted / f"{topology.cell}.spice", topology.cell, corner, out / corner / topology.cell)
         collect(jobs, results)
 
-        jobs = {}
+        columns = []
         for corner in corners:
             for topology in topologies.slices(library):
                 buffer = topologies.column_buffer(topology).cell
                 estimate = column_estimate(results[(topology.cell, corner)], results[(buffer, corner)])
                 slice_a = sum(pin_capacitance(results[(topology.cell, corner)])) / 2
-                jobs[(topology.column, corner)] = pool.submit(
-                    progress.timed, characterise, topology.column, corner,
-                    extracted / f"{topology.column}.spice", topology.column, corner,
-                    out / corner / topology.column, "column", estimate,
-                    entry_row(results[(buffer, corner)], slice_a))
+                columns.append((estimate(SLEWS[-1], LOADS[-1]), topology, corner, estimate,
+                                entry_row(results[(buffer, corner)], slice_a)))
+        jobs = {}
+        for _, topology, corner, estimate, row_added in sorted(columns, key=lambda column: -column[0]):
+            jobs[(topology.column, corner)] = pool.submit(
+                progress.timed, characterise, topology.column, corner,
+                extracted / f"{topology.column}.spice", topology.column, corner,
+                out / corner / topology.column, "column", estimate, row_added)
         collect(jobs, results)
     return results
 

@@ -14,8 +14,8 @@ LIMIT = 0.001           # relative, delays and slews alike
 SPARSE = ".sparse"      # suffix of the folder that reruns a deck without KLU
 KLU = "option klu"
 
-NAMED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
-ECHOED = re.compile(r"^(rise|fall) (\d+) (.*)$")
+NAMED = re.compile(r"^\s*([A-Za-z_][\w().]*)\s*=\s*(\S+)")
+ECHOED = re.compile(r"^((?:ladder )?(?:rise|fall)) (\d+) (.*)$")
 
 
 class SolverError(RuntimeError):
@@ -33,17 +33,18 @@ def number(text, where):
 
 
 def values(text, where):
-    """Every value that a deck printed: name = number lines and the characteriser's rise and fall lines."""
-    found = {}
+    """Every value that a deck printed: name = number lines and the characteriser's edge and ladder lines."""
+    found, seen = {}, {}
     for line in text.splitlines():
         named, echoed = NAMED.match(line), ECHOED.match(line)
         if echoed:
             for index, field in enumerate(echoed.group(3).split()):
                 found[f"{echoed.group(1)} {echoed.group(2)} #{index}"] = number(field, where)
         elif named and re.match(r"^[-+0-9.]", named.group(2)):
-            key = named.group(1).lower()
-            if key in found:
-                raise SolverError(f"{where} prints {key} twice")
+            # a name comes again in each analysis of the session
+            name = named.group(1).lower()
+            seen[name] = seen.get(name, 0) + 1
+            key = name if seen[name] == 1 else f"{name} #{seen[name]}"
             found[key] = number(named.group(2), where)
     if not found:
         raise SolverError(f"{where} printed no value")
