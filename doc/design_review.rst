@@ -365,7 +365,7 @@ the table below, and every finding was taken into the cells before they were com
        ``make junctions``.
 
 1.7 Review of the first release
-------------------------------
+-------------------------------
 
 The first release was reviewed once as a whole. The reviewer read ``signoff/``, ``.ci/run`` and
 ``signoff/pending``, ran CI on a clean clone pinned to two cores (22.5 min, six faults caught)
@@ -602,26 +602,26 @@ bare copy. Its findings are given in the table below, with what was done about e
 
 The plan is changed as follows.
 
-==  ===========================================================================================
-id  change
-==  ===========================================================================================
-C1  W = 7.82 um, x_nw = 3.13 um, x_io = 0.78 um and w_io = 0.28 um, with gate contacts in lanes
-C2  every topology also has a tap-loaded run and a binding row imbalance_loaded at tt
-C3  balanced topologies rank first by imbalance x own area, delay per um2 stays on frame area
-C4  out_of_reach is a reason in a pending row, and such a row blocks a release
-C5  a column's ports are A, VGND, VPWR and X, and t0 to t8 are labelled at slice junctions
-C6  gates in y and strips in x, one island per stage, W = 7.82 um, x_io = 0.825 um, replacing C1
-C7  clkbuf_1 of two std_1 stages with one cap unit between them, an end cap of taps and decap
-    with the I/O track passed through and no dummy poly, a cap unit of one 0.15 um gate, and
-    the twelve-position final column; stk_1's slices 1 and 8 are reported apart
-C8  balance at every corner: a linear trim and P/N chosen together from both corners, the tap-
-    loaded bench at ss as a reported figure, and an own check of every model bin
-C9  the trim is a met1 comb on one inner node against fingers hung from the VPWR strap; each
-    slice family has a buffer that copies its stage 1 and its node-3 load, with the stage 2 pfet
-    as the entry knob (uprise_clkbuf_1 for std_1 and the kit chains, uprise_clkbuf_stk_1 and
-    uprise_clkbuf_cap_1)
-C10 the study bench reads A's second edges after one settling period, and every tap's first rise
-    must come before them; own decks solve with KLU and write the models' section out; a cell's
-    transients last for its timing and for its energy to settle within 0.5 % of its value at
-    4.9 ns after the ramp; the logic fault is judged on the cut cell
-==  ===========================================================================================
+===  ===========================================================================================
+id   change
+===  ===========================================================================================
+C1   W = 7.82 um, x_nw = 3.13 um, x_io = 0.78 um and w_io = 0.28 um, with gate contacts in lanes
+C2   every topology also has a tap-loaded run and a binding row imbalance_loaded at tt
+C3   balanced topologies rank first by imbalance x own area, delay per um2 stays on frame area
+C4   out_of_reach is a reason in a pending row, and such a row blocks a release
+C5   a column's ports are A, VGND, VPWR and X, and t0 to t8 are labelled at slice junctions
+C6   gates in y and strips in x, one island per stage, W = 7.82 um, x_io = 0.825 um, replacing C1
+C7   clkbuf_1 of two std_1 stages with one cap unit between them, an end cap of taps and decap
+     with the I/O track passed through and no dummy poly, a cap unit of one 0.15 um gate, and
+     the twelve-position final column; stk_1's slices 1 and 8 are reported apart
+C8   balance at every corner: a linear trim and P/N chosen together from both corners, the tap-
+     loaded bench at ss as a reported figure, and an own check of every model bin
+C9   the trim is a met1 comb on one inner node against fingers hung from the VPWR strap; each
+     slice family has a buffer that copies its stage 1 and its node-3 load, with the stage 2 pfet
+     as the entry knob (uprise_clkbuf_1 for std_1 and the kit chains, uprise_clkbuf_stk_1 and
+     uprise_clkbuf_cap_1)
+C10  the study bench reads A's second edges after one settling period, and every tap's first rise
+     must come before them; own decks solve with KLU and write the models' section out; a cell's
+     transients last for its timing and for its energy to settle within 0.5 % of its value at
+     4.9 ns after the ramp; the logic fault is judged on the cut cell
+===  ===========================================================================================

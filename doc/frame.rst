@@ -154,13 +154,13 @@ comb, section 13), and its stage 2 is the slice's stage 4 with its pfet width as
 because the buffer's stage 1 is driven by the bench's 100 ps ramp and not by a slice's node 2. The
 buffers are listed below.
 
-===================  ======================  =============================  ==============
-buffer               stage 1 (nfet/pfet um)  node 1                         stage 2 pfet
-===================  ======================  =============================  ==============
-uprise_clkbuf_1      0.42/1.22, as std_1     comb of 4 fingers, 0.45 right  1.235
-uprise_clkbuf_stk_1  2 x 0.42/2 x 1.26       comb of 4 fingers, 0.62 right  2 x 1.27
-uprise_clkbuf_cap_1  0.42/1.09, as cap_1     cap unit, comb of 1, 0.40 right 1.085
-===================  ======================  =============================  ==============
+===================  ======================  ===============================  ==============
+buffer               stage 1 (nfet/pfet um)  node 1                           stage 2 pfet
+===================  ======================  ===============================  ==============
+uprise_clkbuf_1      0.42/1.22, as std_1     comb of 4 fingers, 0.45 right    1.235
+uprise_clkbuf_stk_1  2 x 0.42/2 x 1.26       comb of 4 fingers, 0.62 right    2 x 1.27
+uprise_clkbuf_cap_1  0.42/1.09, as cap_1     cap unit, comb of 1, 0.40 right  1.085
+===================  ======================  ===============================  ==============
 
 The buffers' two jobs are given below from ``make junctions`` at commit dff9af6. The entry ratio
 is the 20 to 80 % transition at t0 over the mean at t1 to t7, and the exit load is the A pin
@@ -513,8 +513,8 @@ slice      pfet um   trims (fingers, L um, side)             buffer stage 2 pfet
 =========  ========  ======================================  ==========================
 std_1      1.22      node 3: 4, 0.57, left                   1.235 (1.23 to 1.24 run)
 stk_1      2 x 1.26  node 3: 4, 0.62, left                   2 x 1.27 (1.265, 1.275 run)
-cap_1      1.09      node 1: 4, 0.50, right; node 3: 1, 0.40  1.085 (1.08, 1.09 run)
-                     left
+cap_1      1.09      node 1: 4, 0.50, right; node 3: 1,      1.085 (1.08, 1.09 run)
+                     0.40, left
 =========  ========  ======================================  ==========================
 
 The buffer widths one grid step either side give, as the worst slice at tt and ss in the sweep:
@@ -549,17 +549,17 @@ does not print and which comes from the study bench's deck on the same extracted
 ``make study`` at commit dff9af6. Loaded is the worst slice with a
 sky130_fd_sc_hd__inv_1 input and 1 fF on t1 to t7, and the loaded run at ss is new in this change.
 
-=========  ======  ===============  ===============  ==============  ===========  =============
-topology   corner  worst % before   worst % after    loaded % after  delay ps     energy fJ
-                                                                     before/after before/after
-=========  ======  ===============  ===============  ==============  ===========  =============
-std_1      tt      0.234            0.054            0.172           161.8/178.1  55.3/64.2
-std_1      ss      0.918            0.045            1.936           247.0/272.1  44.6/51.6
-stk_1      tt      1.083            0.079            0.799           466.8/497.5  94.5/97.8
-stk_1      ss      0.868            0.074            1.341           736.6/784.5  75.3/77.8
-cap_1      tt      0.091            0.064            0.661           236.5/254.5  80.6/86.8
-cap_1      ss      0.601            0.057            0.902           356.9/384.0  64.2/69.1
-=========  ======  ===============  ===============  ==============  ===========  =============
+=========  ======  ===============  ===============  ==============  ============  =============
+topology   corner  worst % before   worst % after    loaded % after  delay ps      energy fJ
+                                                                     before/after  before/after
+=========  ======  ===============  ===============  ==============  ============  =============
+std_1      tt      0.234            0.054            0.172           161.8/178.1   55.3/64.2
+std_1      ss      0.918            0.045            1.936           247.0/272.1   44.6/51.6
+stk_1      tt      1.083            0.079            0.799           466.8/497.5   94.5/97.8
+stk_1      ss      0.868            0.074            1.341           736.6/784.5   75.3/77.8
+cap_1      tt      0.091            0.064            0.661           236.5/254.5   80.6/86.8
+cap_1      ss      0.601            0.057            0.902           356.9/384.0   64.2/69.1
+=========  ======  ===============  ===============  ==============  ============  =============
 
 Every topology's worst slice is under 0.1 % at both corners, and the worst slice of each column
 is within 0.05 points of its inner slices' imbalance at both corners. std_1, the best, misses its

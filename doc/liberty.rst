@@ -13,7 +13,7 @@ the sessions. A session first finds the leakage at two operating points (A low, 
 runs two transients per grid point, so the models are loaded once per session. The models are
 written into each deck as the statements of the combined library's ``.lib`` section, because
 ngspice loads them about 6 s faster that way than through ``.lib``, and every session solves with
-KLU (section 6). The Liberty goes to ``views/lib/uprise__CORNER.lib``, one library per corner.
+KLU (Uprise flow, section 5). The Liberty goes to ``views/lib/uprise__CORNER.lib``, one library per corner.
 
 A cell's transients last for the input ramp and a time after it that a first session of the cell
 sets. That session runs the slowest grid point (0.64 ns, 0.02 pF) and the least one (0.02 ns,
