@@ -125,7 +125,7 @@ def main(argv=None):
     parser.add_argument("--cores", default="0", help="cores to pin runs to, one run per core, such as 2-7")
     parser.add_argument("--checks", default=",".join(CELL_CHECKS))
     parser.add_argument("--benches", help="benches with commas between them; default: every [[bench]]")
-    parser.add_argument("--liberty", action="store_true", help="also time the characteriser on the first core")
+    parser.add_argument("--liberty", action="store_true", help="also time the characteriser, with one worker")
     parser.add_argument("--out", default="build/cost")
     args = parser.parse_args(argv)
 
@@ -141,6 +141,8 @@ def main(argv=None):
         raise SystemExit(f"cost: {error}") from None
 
     pending = queue.Queue()
+    if args.liberty:
+        pending.put(("liberty", "every cell", None, None))
     for job in todo:
         pending.put(job)
     rows, errors, lock = [], [], threading.Lock()
@@ -152,29 +154,17 @@ def main(argv=None):
             except queue.Empty:
                 return
             try:
-                row = measure(job, core, out)
+                found = characterisation(core, out) if job[0] == "liberty" else [measure(job, core, out)]
             except CostError as error:
                 with lock:
                     errors.append(str(error))
                 continue
             with lock:
-                rows.append(row)
-                print(f"{row['check']:<9} {row['item']:<26} {row['cpu_s']:>8.1f} s  {row['verdict']}", flush=True)
+                rows.extend(found)
+                for row in found:
+                    print(f"{row['check']:<9} {row['item']:<26} {row['cpu_s']:>8.1f} s  {row['verdict']}", flush=True)
 
-    def liberty(core):
-        try:
-            found = characterisation(core, out)
-        except CostError as error:
-            with lock:
-                errors.append(str(error))
-            return
-        with lock:
-            rows.extend(found)
-            print(f"liberty   {len(found)} cells, {sum(row['cpu_s'] for row in found):.0f} s", flush=True)
-        worker(core)
-
-    threads = [threading.Thread(target=liberty if args.liberty and index == 0 else worker, args=(core,))
-               for index, core in enumerate(cores)]
+    threads = [threading.Thread(target=worker, args=(core,)) for core in cores]
     for thread in threads:
         thread.start()
     for thread in threads:
