@@ -103,3 +103,9 @@ def test_characterisation_garbled_empty_or_failed_fails(tmp_path, monkeypatch, p
                         subprocess.CompletedProcess(command, status, printed, "boom"))
     with pytest.raises(CostError, match=match):
         cost.characterisation(0, tmp_path)
+
+
+def test_missing_tool_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path / "nothing"))
+    with pytest.raises(CostError, match="not on PATH"):
+        cost.measure(("drc", "a", "x.toml", ["--only", "drc"]), 0, tmp_path)

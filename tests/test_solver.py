@@ -64,3 +64,11 @@ def test_folder_without_klu_or_deck_fails(tmp_path):
     with pytest.raises(SolverError, match="does not select KLU"):
         solver.rerun(tmp_path)
 
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    for name, text in (("deck.sp", "* deck\n.end\n"), (".spiceinit", "option klu\n"), ("ngspice.log", "")):
+        (tmp_path / name).write_text(text)
+    monkeypatch.setenv("PATH", str(tmp_path / "nothing"))
+    with pytest.raises(SolverError, match="ngspice is not on PATH"):
+        solver.rerun(tmp_path)

@@ -80,7 +80,10 @@ def measure(job, core, out):
     report.unlink(missing_ok=True)
     command = ["taskset", "-c", str(core), "/usr/bin/time", "-f", TIME, "signoff", "run", config, "-j", "1",
                "--out", str(folder), *arguments]
-    done = subprocess.run(command, capture_output=True, text=True)
+    try:
+        done = subprocess.run(command, capture_output=True, text=True)
+    except FileNotFoundError as error:
+        raise CostError(f"{check} of {item}: {error.filename} is not on PATH") from None
     last = done.stderr.strip().splitlines()[-1] if done.stderr.strip() else ""
     match = re.fullmatch(r"([\d.]+) ([\d.]+) ([\d.]+)", last)
     if not match:

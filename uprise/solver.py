@@ -79,7 +79,11 @@ def rerun(folder):
     (copy / ".spiceinit").write_text("".join(line + "\n" for line in init.splitlines() if line != KLU))
     start = time.monotonic()
     with open(copy / "ngspice.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=copy, stdout=log, stderr=subprocess.DEVNULL).returncode
+        try:
+            status = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=copy, stdout=log,
+                                    stderr=subprocess.DEVNULL).returncode
+        except FileNotFoundError:
+            raise SolverError("ngspice is not on PATH") from None
     if status != 0:
         raise SolverError(f"ngspice exited with status {status} in {copy}")
     return (folder / "ngspice.log").read_text(), (copy / "ngspice.log").read_text(), time.monotonic() - start
