@@ -92,14 +92,12 @@ def settling(result, charges, vdd):
     if timing > HALF:
         raise CharacteriseError(f"the slowest point needs {timing:.3f} ns after its ramp, more than the "
                                 f"{HALF} ns that an edge has on the study bench")
-    leakage = {"rise": result["leakage_nw"]["high"] * 1e-9, "fall": result["leakage_nw"]["low"] * 1e-9}
+    leakage = {"rise": result["leakage_nw"]["high"] * 1e-9 / vdd, "fall": result["leakage_nw"]["low"] * 1e-9 / vdd}
 
     def energy(point, edge, index):
-        """Energy of one edge up to a time of the ladder, pJ, as figures() takes it at the window's end."""
         slew, load = PROBE_POINTS[point]
-        seconds = window("cell", slew, ladder()[index]) * 1e-9
-        supplied = -charges[point][edge][index] * vdd - leakage[edge] * seconds
-        return (supplied - (load * 1e-12 * vdd ** 2 if edge == "rise" else 0.0)) * 1e12
+        return edge_energy(edge, charges[point][edge][index], leakage[edge], window("cell", slew, ladder()[index]),
+                           load, vdd)
 
     for index, after in enumerate(ladder()):
         if after < timing:
@@ -257,6 +255,12 @@ def read_ladders(text, count):
 # Figures
 # ============================================================================
 
+def edge_energy(edge, charge, leakage, length, load, vdd):
+    """pJ that VPWR gives over an edge's window of length ns, less leakage (A) over it and the rising load's C V^2."""
+    supplied = -charge * vdd - leakage * vdd * length * 1e-9
+    return (supplied - (load * 1e-12 * vdd ** 2 if edge == "rise" else 0.0)) * 1e12
+
+
 def figures(values, points, vdd):
     """Liberty units: ns, pF, pJ and nW.
 
@@ -281,11 +285,8 @@ def figures(values, points, vdd):
             row[f"transition_{edge}"] = transition * 1e9
 
         # A high over the rising window, low over the falling one
-        seconds = length * 1e-9
-        supplied_rise = -point["charge_rise"] * vdd - leakage["high"] * vdd * seconds
-        supplied_fall = -point["charge_fall"] * vdd - leakage["low"] * vdd * seconds
-        row["energy_rise"] = (supplied_rise - load * 1e-12 * vdd ** 2) * 1e12
-        row["energy_fall"] = supplied_fall * 1e12
+        row["energy_rise"] = edge_energy("rise", point["charge_rise"], leakage["high"], length, load, vdd)
+        row["energy_fall"] = edge_energy("fall", point["charge_fall"], leakage["low"], length, load, vdd)
         row["input_rise"] = -point["input_rise"] / vdd * 1e12
         row["input_fall"] = point["input_fall"] / vdd * 1e12
         result["points"].append(row)
