@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG  := signoff/uprise.toml
 CELLS    = $(shell $(PY) -c "from uprise.layout.__main__ import names; print(' '.join(names()))")
 
-.PHONY: all venv mag schematics lef verilog liberty views install-views extract datasheet slices models kitref irsim junctions cost study signoff check test pending clean
+.PHONY: all venv mag schematics lef verilog liberty views install-views extract trial datasheet slices models kitref irsim junctions flavours cost study signoff check test pending clean
 
 all: views signoff
 
@@ -65,6 +65,15 @@ install-views: views
 extract: mag schematics
 	signoff extract $(CONFIG)
 
+# Abutment trial of the flavours' implants, drawn beside the library's .mag. It
+# runs in a copy that may hold no venv, and needs none.
+trial:
+	python3 -m uprise.layout --out build/mag
+	python3 -m uprise.layout --set trial --out build/mag
+	set -o pipefail; signoff run signoff/trial.toml --only drc 2>&1 | tee build/trial.txt
+	@tail -n 1 build/trial.txt | grep -q -E '^SIGNOFF PARTIAL' && ! grep -q -E '^FAIL' build/trial.txt \
+	    || { echo "the abutment trial did not pass drc"; exit 1; }
+
 # Datasheet from the committed Liberty; RUN names the command and commit that made it
 datasheet: venv
 	$(PY) -m uprise.datasheet --lib views/lib --out doc/datasheet.rst \
@@ -97,6 +106,11 @@ irsim: venv
 junctions: extract
 	$(PY) -m uprise.study.junctions --extracted build/extracted --out build/junctions
 
+# b - a per fF of each device mix at both corners, on the drawn final columns
+# and on chains of schematic devices with the pfet_01v8_lvt probe among them
+flavours: extract
+	$(PY) -m uprise.study.flavours --extracted build/extracted --out build/flavours
+
 # CPU seconds of every sign-off check per cell, of each study bench and of
 # the characteriser, each run alone on one core. CORES gives the cores, one run
 # on each, such as CORES=2-5.
@@ -112,12 +126,13 @@ cost: extract
 # holds changes that are not committed.
 RUN_ID = $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- || echo ' with uncommitted changes')
 
-study: views kitref $(VENV)/.study
+study: views kitref flavours $(VENV)/.study
 	mkdir -p build
 	set -o pipefail; signoff run $(CONFIG) --only spec 2>&1 | tee build/study.txt
 	$(PY) -m uprise.study.report --plots \
 	    --run "\`\`signoff run signoff/uprise.toml --only spec\`\` at commit $(RUN_ID)" \
-	    --kit-run "\`\`make kitref\`\` at commit $(RUN_ID)"
+	    --kit-run "\`\`make kitref\`\` at commit $(RUN_ID)" \
+	    --flavours-run "\`\`make flavours\`\` at commit $(RUN_ID)"
 	@echo "the report is doc/study.rst, with doc/study_balance_density.svg, doc/study_imbalance.svg and doc/study_delay_area.svg"
 
 # ============================================================================
@@ -143,6 +158,7 @@ check:
 	@$(call timed,views,$(MAKE) --no-print-directory mag schematics lef verilog)
 	@$(call timed,liberty,$(MAKE) --no-print-directory liberty)
 	@$(call timed,models,$(MAKE) --no-print-directory models)
+	@$(call timed,trial,$(MAKE) --no-print-directory trial)
 	@mkdir -p build
 	@$(call timed,signoff,set -o pipefail; signoff run $(CONFIG) 2>&1 | tee build/signoff.txt)
 	@tail -n 1 build/signoff.txt | grep -q -E '^SIGNOFF (PASS|OPEN)' || { echo "sign-off did not end in PASS or OPEN"; exit 1; }

@@ -42,10 +42,18 @@ p tap                              0.13      diff/tap.11, to the well band of th
 p diffusion, n tap                 0.18      diff/tap.8 and diff/tap.10, the band ends there
 poly, poly contact, li1, inner m1  0.12      half of poly.2, li.3 and m1.2
 n-well band                        1.27      nwell.2a, from the bottom edge
+lvtn from the bottom edge          0.16      lvtn.9 with hvtp's 0.22, lvtn.2 with its own top
+lvtn from the top edge             0.22      lvtn.9 and lvtn.2, as above
+hvtp from either edge              0.22      lvtn.9 and hvtp.2, as above
 =================================  ========  =================================================
 
 A pfet gate's poly end cap (poly.8, 0.13 um) must also stay 0.12 um from the top edge, so p
-diffusion ends at least 0.25 um below it.
+diffusion ends at least 0.25 um below it. Magic grows the lvtn and hvtp implants 0.18 um around
+each device of their flavour when it writes GDS, so the generator holds that grown extent to the
+implant keep-outs. An lvt nfet strip, which starts 0.34 um up, puts its lvtn exactly 0.16 um from
+the bottom edge. The hvtp top keep-out of 0.22 um stops an hvt pfet strip at 1.53 um, 0.15 um
+short of the 1.68 um of a plain one, so an hvt slice can sit below an lvt slice (the flavour
+chapter gives the abutment trial).
 
 2 Rows in y
 ===========

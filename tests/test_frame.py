@@ -311,3 +311,66 @@ def test_final_column_stacks_twelve_cells_with_taps_at_the_slice_junctions(name)
 def test_column_of_a_buffer_is_refused():
     with pytest.raises(LayoutError, match="holds delay slices"):
         column.col8(topologies.get("clkbuf_1"))
+
+
+# ============================================================================
+# Device flavours
+# ============================================================================
+
+IMPLANT_SPACE = 0.38    # lvtn.2, hvtp.2 and lvtn.9
+
+
+def test_implant_keepouts_add_up_to_the_spacing_across_every_junction():
+    keepout = frame.KEEPOUT
+    for below, above in (("hvtp", "lvtn"), ("lvtn", "hvtp"), ("lvtn", "lvtn"), ("hvtp", "hvtp")):
+        assert keepout[below][1] + keepout[above][0] >= IMPLANT_SPACE - 1e-9
+    assert math.isclose(frame.Y_NDIFF - frame.IMPLANT_GROW, keepout["lvtn"][0])
+
+
+@pytest.mark.parametrize("layer", sorted(frame.IMPLANT_OF))
+def test_implant_keepout_line_is_accepted_and_just_inside_refused(layer):
+    bottom, top = frame.KEEPOUT[frame.IMPLANT_OF[layer]]
+    grow = frame.IMPLANT_GROW
+    low, high = round(bottom + grow, 3), round(H - top - grow, 3)
+    pieces.check_frame(cell_with(layer, 2.0, low, 2.15, high))
+    with pytest.raises(LayoutError, match="keep-outs"):
+        pieces.check_frame(cell_with(layer, 2.0, round(low - 0.005, 3), 2.15, high))
+    with pytest.raises(LayoutError, match="keep-outs"):
+        pieces.check_frame(cell_with(layer, 2.0, low, 2.15, round(high + 0.005, 3)))
+
+
+@pytest.mark.parametrize("name, layer, other", [("hvt_1", "pfethvt", "nfetlvt"), ("lvt_1", "nfetlvt", "pfethvt")])
+def test_each_gate_of_a_flavour_is_drawn_as_its_type(name, layer, other):
+    cell = chain.generate(topologies.get(name))
+    gates = cell.shapes(layer)
+    assert len(gates) == 4 and not cell.shapes(other) and not cell.shapes("pfetlvt")
+    for x0, y0, x1, y1 in gates:
+        assert math.isclose(x1 - x0, frame.GATE_L)
+    assert not chain.generate(topologies.get("std_1")).shapes(layer)
+
+
+def test_hvt_pfet_past_its_strip_is_refused():
+    row = topologies.get("hvt_1")
+    tall = dataclasses.replace(row, stages=tuple(dataclasses.replace(s, wp=1.535) for s in row.stages))
+    with pytest.raises(LayoutError, match="hvtp"):
+        chain.generate(tall)
+    chain.generate(dataclasses.replace(row, stages=tuple(dataclasses.replace(s, wp=1.53) for s in row.stages)))
+
+
+@pytest.mark.parametrize("name", ["hvt_1", "lvt_1"])
+def test_flavour_buffer_shares_the_devices_and_input_of_its_slice(name):
+    row = topologies.get(name)
+    buffer = topologies.column_buffer(row)
+    assert (buffer.nfet, buffer.pfet) == (row.nfet, row.pfet)
+    for own, copied in zip(buffer.stages, (row.stages[0], row.stages[3])):
+        assert (own.wn, own.l, own.stack, own.fingers) == (copied.wn, copied.l, copied.stack, copied.fingers)
+        assert abs(own.wp / copied.wp - 1) <= 0.1
+
+
+def test_abutment_stack_meets_every_ordered_pair_of_flavours():
+    names = column.STACKS["uprise_trial_flavours"]
+    flavours = ("std_1", "hvt_1", "lvt_1")
+    assert column.pairs(names) >= {(below, above) for below in flavours for above in flavours}
+    cell = column.stack("uprise_trial_flavours", names)
+    assert [use.cell for use in cell.uses][1:-1] == [topologies.get(name).cell for name in names]
+    assert {use.cell for use in (cell.uses[0], cell.uses[-1])} == {"uprise_endcap_1"}

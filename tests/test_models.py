@@ -83,9 +83,11 @@ def test_garbled_size_fails(text):
 
 def test_library_sizes_from_the_committed_schematics():
     found = models.schematic_devices(ROOT / models.SCHEMATICS)
-    pfets = {1.04, 1.085, 1.09, 1.10, 1.11, 1.125, 1.22, 1.235, 1.26, 1.27, 1.30, 1.33}
+    pfets = {1.04, 1.085, 1.09, 1.10, 1.11, 1.125, 1.20, 1.205, 1.22, 1.235, 1.26, 1.27, 1.30, 1.33}
     assert set(found) == ({("sky130_fd_pr__nfet_01v8", 0.42, 0.15, 1), ("sky130_fd_pr__nfet_01v8", 0.42, 1.2, 1),
-                           ("sky130_fd_pr__pfet_01v8", 1.255, 1.2, 1)}
+                           ("sky130_fd_pr__pfet_01v8", 1.255, 1.2, 1), ("sky130_fd_pr__nfet_01v8_lvt", 0.42, 0.15, 1),
+                           ("sky130_fd_pr__pfet_01v8_hvt", 1.30, 0.15, 1), ("sky130_fd_pr__pfet_01v8_hvt", 1.31, 0.15, 1),
+                           ("sky130_fd_pr__pfet_01v8_hvt", 1.38, 0.15, 1)}
                           | {("sky130_fd_pr__pfet_01v8", width, 0.15, 1) for width in pfets})
     assert found[("sky130_fd_pr__pfet_01v8", 1.27, 0.15, 1)] == {"uprise_clkbuf_stk_1": ["xmp2a", "xmp2b"]}
 

@@ -203,13 +203,13 @@ def test_kit_rows_with_validity_read_back(tmp_path):
 def test_report_lists_every_kit_row_that_is_not_valid():
     cell = "sky130_fd_sc_hd__dlygate4sd3_1"
     kit = {(cell, TT): kit_row(cell, TT, 610.0), (cell, SS): kit_row(cell, SS, 610.0, False)}
-    text = report.write([], kit, "the run", "the kit run")
+    text = report.write([], kit, "the run", "the kit run", flavour_summary(), "the flavour run")
     section = text.split("Kit rows that are not valid")[1].split("Plots")[0]
     assert "ss_100C_1v60  dlygate4sd3_1 binned" in section and "ss_100C_1v60  dlygate4sd3_1         not valid" in section
     assert REASON in " ".join(section.split())
     assert TT not in section
     kit[(cell, SS)] = kit_row(cell, SS, 610.0)
-    text = report.write([], kit, "the run", "the kit run")
+    text = report.write([], kit, "the run", "the kit run", flavour_summary(), "the flavour run")
     assert "Every kit row of the kit run passed ngspice's model check." in text
 
 
@@ -223,7 +223,7 @@ def test_tap_loads_are_reported_at_both_corners():
              "corners": {TT: figures, SS: figures},
              "slices": {TT: {k: 0.045 for k in range(1, 9)}, SS: {k: 0.055 for k in range(1, 9)}},
              "loaded": {TT: 0.148, SS: 1.910}, "per_ff": {TT: 0.033, SS: 0.617}}
-    text = report.write([entry], kit, "the run", "the kit run")
+    text = report.write([entry], kit, "the run", "the kit run", flavour_summary(), "the flavour run")
     section = text.split("Tap loads")[1].split("Figures at")[0]
     assert "std_1     0.045      0.148        0.0330       0.055      1.910        0.6170" in section
 
@@ -268,3 +268,40 @@ def test_nearest_kit_cell_of_the_same_drive():
     assert report.nearest(kit, 250.0, 2).endswith("4s25_2")
     with pytest.raises(ReportError, match="of drive 3"):
         report.nearest(kit, 192.0, 3)
+
+
+# ============================================================================
+# Device flavours
+# ============================================================================
+
+def flavour_summary():
+    def corners(tt, ss, loaded=True):
+        rows = {TT: {"per_ff": tt, "leakage_nw": 0.02}, SS: {"per_ff": ss, "leakage_nw": 0.05}}
+        if loaded:
+            rows[SS].update({"predicted": 1.25, "loaded": 1.40})
+        return rows
+
+    return {"extracted": {"rows": {"std": corners(0.05, 2.4), "hvt": corners(0.10, 1.9)},
+                          "drift": {"std": {"percent_per_ff": 0.75}, "hvt": {"percent_per_ff": 0.55}},
+                          "steadiest": "hvt"},
+            "schematic": {"rows": {"plvt": corners(0.2, 1.2, False)},
+                          "drift": {"plvt": {"percent_per_ff": 0.4}}, "steadiest": "plvt"},
+            "leakage_liberty_nw": {"std": 0.051, "hvt": 0.0042}}
+
+
+def test_flavour_section_gives_each_mix_and_the_steadiest():
+    text = report.write([], {}, "the run", "the kit run", flavour_summary(), "the flavour run")
+    section = text.split("Device flavours")[1].split("Kit rows")[0]
+    assert "extracted  hvt   +0.100          +1.900          +0.5500     +1.25            +1.40         0.05" in section
+    assert "schematic  plvt  +0.200          +1.200          +0.4000     -                -             0.05" in section
+    assert "for hvt among the drawn columns and for plvt among the schematic chains" in " ".join(section.split())
+    assert "0.0042 nW (hvt)" in section
+
+
+def test_missing_or_short_flavour_run_fails():
+    with pytest.raises(ReportError, match="no flavour run"):
+        report.write([], {}, "the run", "the kit run")
+    summary = flavour_summary()
+    del summary["extracted"]["rows"]["hvt"][SS]["predicted"]
+    with pytest.raises(ReportError, match="lacks"):
+        report.write([], {}, "the run", "the kit run", summary, "the flavour run")

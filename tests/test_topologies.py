@@ -62,6 +62,12 @@ def test_rows_of_the_table():
     for name in ("std_1", "stk_1", "cap_1"):
         stage = topologies.get(name).stages[0]
         assert topologies.PN_FIRST_PASS - 0.01 <= stage.wp / stage.wn <= topologies.PN_LARGEST
+    low, high = topologies.PN_FLAVOUR_BAND
+    for name in ("hvt_1", "lvt_1"):
+        row = topologies.get(name)
+        first = topologies.PN_FIRST_PASS_OF[(row.nfet, row.pfet)]
+        for stage in row.stages:
+            assert first * low <= stage.wp / stage.wn <= first * high
     assert [(trim.node, trim.side) for trim in std.trims] == [(3, "left")]
     assert [stage.fingers for stage in topologies.get("std_2").stages] == [1, 1, 1, 2]
     caps = [stage.caps for stage in topologies.get("cap_1").stages]

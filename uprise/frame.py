@@ -61,6 +61,14 @@ KEEPOUT = {
     "polycont": (0.12, 0.12),
     "locali": (0.12, 0.12),
     "metal1": (0.12, 0.12),
+    # Threshold implants that Magic grows around the devices of a flavour.
+    # hvtp's top and lvtn's bottom keep-outs add up to lvtn.9 (0.38 um), where
+    # an hvt slice sits below an lvt one, and each layer's two keep-outs add
+    # up to its own spacing (lvtn.2, hvtp.2: 0.38 um) where a slice abuts one
+    # of its own flavour. The lvt nfet strip starts 0.34 um up, so its implant
+    # takes 0.16 um, and the hvt pfet strip gives up 0.15 um of its top.
+    "lvtn": (0.16, 0.22),
+    "hvtp": (0.22, 0.22),
 }
 
 # Layers that may reach a y edge, where in x, and which edges
@@ -70,6 +78,13 @@ EDGE_LAYERS = {
     "pwell": [(0.0, WIDTH, "bottom")],
     "metal2": [(X_IO - W_IO / 2, X_IO + W_IO / 2, "both")],
 }
+
+# Magic type of each device flavour that is not composed from poly over
+# diffusion, and the implant that Magic's GDS output grows around it (the
+# kit's LVTN and HVTP layers, grown by 0.18 um; lvtn.4b, hvtp.3)
+DEVICE_TYPE = {"nfet_01v8_lvt": "nfetlvt", "pfet_01v8_hvt": "pfethvt", "pfet_01v8_lvt": "pfetlvt"}
+IMPLANT_OF = {"nfetlvt": "lvtn", "pfetlvt": "lvtn", "pfethvt": "hvtp"}
+IMPLANT_GROW = 0.18
 
 # Least distance of the n-well band from the bottom edge (nwell.2a)
 NWELL_FROM_BOTTOM = 1.27

@@ -11,7 +11,8 @@ TIMESTAMP = 0           # fixed, so rebuilt files compare equal
 # Magic's own order of the types that the generators draw
 LAYER_ORDER = [
     "nwell", "pwell", "nmos", "pmos", "ndiff", "pdiff", "psubdiff", "nsubdiff",
-    "ndiffc", "pdiffc", "psubdiffcont", "nsubdiffcont", "poly", "polycont",
+    "ndiffc", "pdiffc", "psubdiffcont", "nsubdiffcont", "poly",
+    "nfetlvt", "pfethvt", "pfetlvt", "polycont",
     "locali", "viali", "metal1", "via1", "metal2",
 ]
 

@@ -17,6 +17,7 @@ DEVICES = {
     "nfet_01v8_lvt": sky.primitives.NMOS_1p8V_LOW,
     "pfet_01v8": sky.primitives.PMOS_1p8V_STD,
     "pfet_01v8_hvt": sky.primitives.PMOS_1p8V_HIGH,
+    "pfet_01v8_lvt": sky.primitives.PMOS_1p8V_LOW,
 }
 
 

@@ -148,6 +148,14 @@ def chain(name, wn, wp, stack=1, drive=1, caps=(0, 0, 0, 0), **more):
 # pfet_01v8 and 3775 ohm for nfet_01v8 in ngspice, so each stage's edges match.
 PN_FIRST_PASS = 2.6
 
+# The same ratio for each device flavour, from VDD/Idsat at W = 1, L = 0.15,
+# tt 25 C: pfet_01v8_hvt 13460 ohm over nfet_01v8, and pfet_01v8 over
+# nfet_01v8_lvt 3305 ohm.
+PN_FIRST_PASS_OF = {("nfet_01v8", "pfet_01v8"): PN_FIRST_PASS,
+                    ("nfet_01v8", "pfet_01v8_hvt"): 3.57,
+                    ("nfet_01v8_lvt", "pfet_01v8"): 2.98}
+PN_FLAVOUR_BAND = (0.8, 1.2)    # P/N of a flavour slice over its first pass
+
 # A stacked pfet pair loses more drive than a stacked nfet pair, so the
 # stacked chains take P/N 3.1, the largest the sizing may pick.
 PN_LARGEST = 3.1
@@ -163,6 +171,11 @@ CAPS_121 = (1, 2, 1, 0)
 # buffers copy the slice's stage 1 (so the exit buffer loads slice 8 like a
 # slice's A) and its stage 4 with the node-3 load; the entry edge is set by the
 # buffer's stage 2 pfet.
+#
+# hvt_1 and lvt_1 carry std_1's comb, which holds their inner slices near
+# balance over a wide range of P/N, so their P/N splits the tap-loaded
+# imbalance between tt and ss instead, and lvt_1's stage 3 pfet trims tt. Each
+# buffer's stage 1 pfet is the exit knob and its stage 2 pfet the entry knob.
 TABLE = {
     "std_1": chain("std_1", 0.42, 1.22, trims=(Trim(3, 4, 0.57, "left"),), buffer="clkbuf_1"),
     "stk_1": chain("stk_1", 0.42, 1.26, stack=2, trims=(Trim(3, 4, 0.62, "left"),), buffer="clkbuf_stk_1"),
@@ -174,6 +187,10 @@ TABLE = {
                    trims=(Trim(2, 4, 0.62, "left"), Trim(2, 6, 0.62, "right")), buffer="clkbuf_stk_2"),
     "cap_2": chain("cap_2", 0.42, (1.09, 1.09, 1.11, 1.09), drive=2, caps=CAPS_121,
                    trims=(Trim(2, 3, 0.62, "left"), Trim(2, 5, 0.62, "right")), buffer="clkbuf_cap_2"),
+    "hvt_1": chain("hvt_1", 0.42, 1.30, pfet="pfet_01v8_hvt", trims=(Trim(3, 4, 0.57, "left"),),
+                   buffer="clkbuf_hvt_1"),
+    "lvt_1": chain("lvt_1", 0.42, (1.20, 1.20, 1.205, 1.20), nfet="nfet_01v8_lvt",
+                   trims=(Trim(3, 4, 0.57, "left"),), buffer="clkbuf_lvt_1"),
     "clkbuf_1": Topology("clkbuf_1", "buffer", (Stage(0.42, 1.22), Stage(0.42, 1.235)),
                          trims=(Trim(1, 4, 0.45, "right"),)),
     "clkbuf_stk_1": Topology("clkbuf_stk_1", "buffer", (Stage(0.42, 1.26, stack=2), Stage(0.42, 1.27, stack=2)),
@@ -184,6 +201,10 @@ TABLE = {
     "clkbuf_stk_2": Topology("clkbuf_stk_2", "buffer",
                              (Stage(0.42, 1.30, stack=2), Stage(0.42, 1.30, stack=2, fingers=2))),
     "clkbuf_cap_2": Topology("clkbuf_cap_2", "buffer", (Stage(0.42, 1.09, caps=1), Stage(0.42, 1.09, fingers=2))),
+    "clkbuf_hvt_1": Topology("clkbuf_hvt_1", "buffer", (Stage(0.42, 1.38), Stage(0.42, 1.31)),
+                             pfet="pfet_01v8_hvt", trims=(Trim(1, 4, 0.45, "right"),)),
+    "clkbuf_lvt_1": Topology("clkbuf_lvt_1", "buffer", (Stage(0.42, 1.22), Stage(0.42, 1.22)),
+                             nfet="nfet_01v8_lvt", trims=(Trim(1, 4, 0.45, "right"),)),
     # Four long gates per row fill the end cap from the p tap to the n tap.
     "endcap_1": Topology("endcap_1", "endcap", decap=Decap(gates=4, l=1.2, wn=0.42, wp=1.255)),
 }
@@ -191,7 +212,7 @@ ENDCAP_1 = TABLE["endcap_1"]
 
 # Cells of the library, and cells drawn only as trials of the frame
 LIBRARY = ("endcap_1", "clkbuf_1", "clkbuf_stk_1", "clkbuf_cap_1", "clkbuf_2", "clkbuf_stk_2", "clkbuf_cap_2",
-           "std_1", "stk_1", "cap_1", "std_2", "stk_2", "cap_2")
+           "clkbuf_hvt_1", "clkbuf_lvt_1", "std_1", "stk_1", "cap_1", "std_2", "stk_2", "cap_2", "hvt_1", "lvt_1")
 TRIAL = ()
 
 # Each column stands between an entry and an exit buffer, closed by an end cap at both ends.

@@ -21,9 +21,15 @@ def names(selection=None):
         yield cell.name
 
 
+def stacks():
+    """The abutment stacks; they place the library's .mag from the same folder."""
+    for name, names in column.STACKS.items():
+        yield name, column.stack(name, names).text()
+
+
 def main(argv=None):
     views.write("python -m uprise.layout", "build/mag", ".mag",
-                lambda selection: ((cell.name, cell.text()) for cell in cells(selection)), argv)
+                lambda selection: ((cell.name, cell.text()) for cell in cells(selection)), argv, stacks)
 
 
 if __name__ == "__main__":

@@ -110,7 +110,7 @@ def draw_comb(cell, comb):
 # Drawing
 # ============================================================================
 
-def draw_island(cell, island):
+def draw_island(cell, island, topology):
     n_rows = pieces.rows(frame.Y_NDIFF, island.wn)
     p_rows = pieces.rows(frame.Y_PDIFF, island.wp)
     n_top = snap(frame.Y_NDIFF + island.wn)
@@ -150,6 +150,11 @@ def draw_island(cell, island):
     gates = [(x, size) for (kind, size), x in zip(island.items, island.xs) if kind == "G"]
     for x, length in gates:
         cell.rect("poly", x, snap(frame.Y_NDIFF - r.POLY_END), snap(x + length), snap(p_top + r.POLY_END))
+    # a flavour other than the plain devices is drawn as its own Magic type over each gate
+    for kind, y0, y1 in ((topology.nfet, frame.Y_NDIFF, n_top), (topology.pfet, frame.Y_PDIFF, p_top)):
+        device = frame.DEVICE_TYPE.get(kind)
+        for x, length in gates if device else ():
+            cell.rect(device, x, y0, snap(x + length), y1)
     x_end = snap(gates[-1][0] + gates[-1][1])
     cell.rect("poly", snap(island.pad - r.PC_POLY), snap(frame.Y_GATE - HALF - r.PC_POLY_END),
               x_end, snap(frame.Y_GATE + HALF + r.PC_POLY_END))
@@ -171,7 +176,7 @@ def generate(topology):
         raise LayoutError(f"{cell.name}: the first gate contact is not on the I/O track")
 
     for island in chain:
-        draw_island(cell, island)
+        draw_island(cell, island, topology)
     for source, target in zip(chain, chain[1:]):
         link(cell, source, target)
     found = combs(topology, chain)

@@ -25,6 +25,36 @@ def tap_heights():
     return {f"t{k}": snap((k + 2) * frame.HEIGHT) for k in range(SLICES + 1)}
 
 
+# Abutment trial of the flavours: slices stacked so that every ordered pair of
+# std_1, hvt_1 and lvt_1 meets once, each flavour above itself too, between
+# end caps. It is drawn for drc only and is not a library cell.
+STACKS = {
+    "uprise_trial_flavours": ("std_1", "std_1", "hvt_1", "hvt_1", "lvt_1", "lvt_1",
+                              "std_1", "lvt_1", "hvt_1", "std_1"),
+}
+
+
+def pairs(names):
+    """Ordered pairs (below, above) that a stack of slices abuts."""
+    return set(zip(names, names[1:]))
+
+
+def stack(name, names):
+    """Slices of the table from the bottom up, between end caps, with the rails drawn through."""
+    end = topologies.get(topologies.COLUMN_END).cell
+    cells = [end] + [topologies.get(slice_name).cell for slice_name in names] + [end]
+    cell = MagCell(name)
+    for k, used in enumerate(cells):
+        cell.use(used, f"x{k}", 0, snap(k * frame.HEIGHT))
+    total = snap(len(cells) * frame.HEIGHT)
+    cell.rect("metal1", 0, 0, frame.RAIL, total)
+    cell.rect("metal1", frame.WIDTH - frame.RAIL, 0, frame.WIDTH, total)
+    cell.label("metal1", 0, 0, frame.RAIL, total, "VGND", port=2)
+    cell.label("metal1", frame.WIDTH - frame.RAIL, 0, frame.WIDTH, total, "VPWR", port=3)
+    cell.properties["FIXED_BBOX"] = f"0 0 {round(frame.WIDTH * 200)} {round(total * 200)}"
+    return cell
+
+
 def col8(topology):
     width = frame.WIDTH
     placed = positions(topology)

@@ -90,7 +90,20 @@ def check_frame(cell):
             if y0 < bottom - EPS or y1 > H - top + EPS:
                 raise LayoutError(f"{cell.name}: {layer} {box} is within {bottom if y0 < bottom - EPS else top} "
                                   "um of a y edge")
+    check_implants(cell)
     return cell
+
+
+def check_implants(cell):
+    """The implant that Magic grows around each device of a flavour keeps its y keep-outs."""
+    grow = frame.IMPLANT_GROW
+    for layer, implant in frame.IMPLANT_OF.items():
+        bottom, top = frame.KEEPOUT[implant]
+        for box in cell.shapes(layer):
+            y0, y1 = box[1] - grow, box[3] + grow
+            if y0 < bottom - EPS or y1 > H - top + EPS:
+                raise LayoutError(f"{cell.name}: the {implant} that Magic grows around {layer} {box} runs from "
+                                  f"{y0:.3f} to {y1:.3f} um, inside its keep-outs of {bottom} and {top} um")
 
 
 def edge_band(layer, x0, x1, side):

@@ -108,11 +108,15 @@ def inverter():
     return match.group(0) + "\n"
 
 
-def deck(dut, vdd, header=None, copies=("u", "l"), high=PERIOD / 2 - edges.RAMP, ramp=edges.RAMP, stop=STOP):
+def deck(dut, vdd, header=None, copies=("u", "l"), high=PERIOD / 2 - edges.RAMP, ramp=edges.RAMP, stop=STOP,
+         ideal=None):
     """Copies of the column on one clock: bare taps (u) and taps each loaded by an inv_1 input and 1 fF (l).
 
-    high is the time that A stays high between its ramps, 4.9 ns for the 50 % clock.
+    A copy c has an ideal capacitor of ideal F on t1 to t7 instead. high is the
+    time that A stays high between its ramps, 4.9 ns for the 50 % clock.
     """
+    if ("c" in copies) != (ideal is not None):
+        raise BenchError("the copy with ideal tap capacitors, and only it, takes a capacitance")
     lines = [
         "* study bench, bare and tap-loaded columns",
         *spice.model_lines(BenchError, header),
@@ -129,6 +133,9 @@ def deck(dut, vdd, header=None, copies=("u", "l"), high=PERIOD / 2 - edges.RAMP,
         lines += [f"x{copy} a vgnd vpwr_{copy} {copy}_x {taps} dut", f"cload_{copy} {copy}_x 0 {edges.LOAD:g}"]
     for tap in TAPS[1:-1] if "l" in copies else ():
         lines += [f"xinv_{tap} l_{tap} vgnd vgnd vpwr_i vpwr_i inv_{tap} {INVERTER}", f"ctap_{tap} l_{tap} 0 {TAP_LOAD:g}"]
+    if "c" in copies:
+        lines.append(f"vvpwr_c vpwr_c 0 {vdd:g}")
+        lines += [f"cideal_{tap} c_{tap} 0 {ideal:g}" for tap in TAPS[1:-1]]
     if "l" in copies:
         lines += ["* a copy of one tap's load on the clock itself, whose edges fall at known times",
                   "vload_meter a load_meter 0",

@@ -20,12 +20,26 @@ class IrsimError(RuntimeError):
 # Kit parameter files
 # ============================================================================
 
-NFET    = "sky130_fd_pr__nfet_01v8"
-PFET    = "sky130_fd_pr__pfet_01v8"
-DEVICES = {"n": NFET, "p": PFET}
-WIDTH   = 1.0           # um
-LENGTH  = 0.15          # um
-SEED    = "sky130A_tt_nom_n40.prm"
+@dataclass(frozen=True)
+class Device:
+    model: str
+    polarity: str       # n or p
+    width: float        # um
+    length: float       # um
+
+
+# The kit gives the flavoured pfets at their own lengths, not at 0.15 um, and
+# pfet_01v8_lvt has no model below 0.35 um. Each device is read and measured
+# at the size given here, and a file that gives another size fails.
+DEVICES = {
+    "n":     Device("sky130_fd_pr__nfet_01v8",     "n", 1.0, 0.15),
+    "p":     Device("sky130_fd_pr__pfet_01v8",     "p", 1.0, 0.15),
+    "n_lvt": Device("sky130_fd_pr__nfet_01v8_lvt", "n", 1.0, 0.15),
+    "p_hvt": Device("sky130_fd_pr__pfet_01v8_hvt", "p", 1.0, 0.45),
+    "p_lvt": Device("sky130_fd_pr__pfet_01v8_lvt", "p", 1.0, 0.35),
+}
+MODELS = {device.model: key for key, device in DEVICES.items()}
+SEED   = "sky130A_tt_nom_n40.prm"
 
 # The files name their supply only as low, nom or high. The kit's generator
 # ran its 1.8 V devices at these voltages.
@@ -50,7 +64,7 @@ def conditions(name):
 
 
 def read(path):
-    """Static resistance in ohm of each device at 1.0 x 0.15 um, keyed n and p."""
+    """Static resistance in ohm of each device at its own size, keyed as DEVICES."""
     path = Path(path)
     if not path.is_file():
         raise IrsimError(f"no IRSIM parameter file at {path}")
@@ -63,25 +77,28 @@ def read(path):
         where = f"{path.name} line {index}: {line.strip()!r}"
         if len(fields) != 6:
             raise IrsimError(f"cannot read {where}, not resistance <device> <kind> <w> <l> <ohm>")
-        device, kind = fields[1:3]
+        model, kind = fields[1:3]
         try:
             width, length, ohm = (spice.number(field) for field in fields[3:])
         except ValueError:
             raise IrsimError(f"cannot read a number in {where}") from None
-        if kind != "static" or device not in DEVICES.values():
+        if kind != "static" or model not in MODELS:
             continue
-        if device in found:
-            raise IrsimError(f"{path.name} gives {device} a second static resistance at line {index}")
-        if not (math.isclose(width, WIDTH) and math.isclose(length, LENGTH)):
-            raise IrsimError(f"{where} is for W = {width:g}, L = {length:g} um, not {WIDTH:g} x {LENGTH:g} um")
+        key = MODELS[model]
+        device = DEVICES[key]
+        if key in found:
+            raise IrsimError(f"{path.name} gives {model} a second static resistance at line {index}")
+        if not (math.isclose(width, device.width) and math.isclose(length, device.length)):
+            raise IrsimError(f"{where} is for W = {width:g}, L = {length:g} um, "
+                             f"not {device.width:g} x {device.length:g} um")
         if ohm <= 0:
             raise IrsimError(f"{where} gives a resistance that is not positive")
-        found[device] = ohm
+        found[key] = ohm
 
-    for device in DEVICES.values():
-        if device not in found:
-            raise IrsimError(f"{path.name} has no 'resistance {device} static' line")
-    return {key: found[device] for key, device in DEVICES.items()}
+    for key, device in DEVICES.items():
+        if key not in found:
+            raise IrsimError(f"{path.name} has no 'resistance {device.model} static' line")
+    return {key: found[key] for key in DEVICES}
 
 
 def nearest(folder, process, temp, vdd):
@@ -143,46 +160,60 @@ STEPS = 100             # points of the drain sweep
 AGREE = 1e-3            # operating point against the sweep's last point
 ENDS  = 1e-6            # V, sweep end against VDD
 
-PRINTED = ("idn_op", "idp_op", "idn_dc", "vds_n", "idp_dc", "vsd_p")
+
+def printed_names(key):
+    """Operating-point current, sweep-end current and sweep-end drain voltage of a device."""
+    drain = "vds" if DEVICES[key].polarity == "n" else "vsd"
+    return f"id{key}_op", f"id{key}_dc", f"{drain}_{key}"
+
+
+PRINTED = tuple(name for key in DEVICES for name in printed_names(key))
 
 
 def deck(corner):
     vdd, step = corner.vdd, corner.vdd / STEPS
     last = "[length({0}) - 1]"
-    return "\n".join([
-        f"* VDD/Idsat of nfet_01v8 and pfet_01v8, W = {WIDTH:g} um, L = {LENGTH:g} um, {corner.name}",
+    lines = [
+        f"* VDD/Idsat of the 1.8 V fets at their IRSIM sizes, {corner.name}",
         *spice.model_lines(IrsimError, corner=(corner.process, corner.temp)),
         "",
-        f"vdn  dn 0 {vdd:g}",
-        f"vgn  gn 0 {vdd:g}",
-        "vdp  dp 0 0",
-        "vgp  gp 0 0",
-        f"vsp  sp 0 {vdd:g}",
-        f"xn   dn gn 0  0  {NFET} w={WIDTH:g} l={LENGTH:g}",
-        f"xp   dp gp sp sp {PFET} w={WIDTH:g} l={LENGTH:g}",
-        "",
-        ".control",
-        "op",
-        "let idn_op = -i(vdn)",
-        "let idp_op = i(vdp)",
-        "print idn_op",
-        "print idp_op",
-        "",
-        "* second reading, at the end of each drain sweep",
-        f"dc vdn 0 {vdd:g} {step:g}",
-        "let idn_dc = -i(vdn)" + last.format("i(vdn)"),
-        "let vds_n = v(dn)" + last.format("v(dn)"),
-        "print idn_dc",
-        "print vds_n",
-        f"dc vdp {vdd:g} 0 {-step:g}",
-        "let idp_dc = i(vdp)" + last.format("i(vdp)"),
-        f"let vsd_p = {vdd:g} - v(dp)" + last.format("v(dp)"),
-        "print idp_dc",
-        "print vsd_p",
-        ".endc",
-        ".end",
-        "",
-    ])
+        f"{'vgn':<8} gn 0 {vdd:g}",
+        f"{'vgp':<8} gp 0 0",
+        f"{'vsp':<8} sp 0 {vdd:g}",
+    ]
+
+    # devices
+    for key, device in DEVICES.items():
+        size = f"w={device.width:g} l={device.length:g}"
+        if device.polarity == "n":
+            lines += [f"{'vd' + key:<8} {'d' + key:<6} 0 {vdd:g}",
+                      f"{'x' + key:<8} {'d' + key:<6} gn 0  0  {device.model} {size}"]
+        else:
+            lines += [f"{'vd' + key:<8} {'d' + key:<6} 0 0",
+                      f"{'x' + key:<8} {'d' + key:<6} gp sp sp {device.model} {size}"]
+
+    # operating point
+    lines += ["", ".control", "op"]
+    for key, device in DEVICES.items():
+        operating = printed_names(key)[0]
+        sign = "-" if device.polarity == "n" else ""
+        lines += [f"let {operating} = {sign}i(vd{key})", f"print {operating}"]
+
+    # sweeps
+    lines += ["", "* second reading, at the end of each drain sweep"]
+    for key, device in DEVICES.items():
+        _, sweep, drain = printed_names(key)
+        current, voltage = f"i(vd{key})", f"v(d{key})"
+        if device.polarity == "n":
+            lines += [f"dc vd{key} 0 {vdd:g} {step:g}",
+                      f"let {sweep} = -{current}" + last.format(current),
+                      f"let {drain} = {voltage}" + last.format(voltage)]
+        else:
+            lines += [f"dc vd{key} {vdd:g} 0 {-step:g}",
+                      f"let {sweep} = {current}" + last.format(current),
+                      f"let {drain} = {vdd:g} - {voltage}" + last.format(voltage)]
+        lines += [f"print {sweep}", f"print {drain}"]
+    return "\n".join([*lines, ".endc", ".end", ""])
 
 
 def read_output(text):
@@ -198,13 +229,15 @@ def agree(device, operating, sweep):
 
 
 def figures(values, vdd):
-    """VDD/Idsat in ohm, keyed n and p, after both readings agree."""
-    for name in ("vds_n", "vsd_p"):
-        if abs(values[name] - vdd) > ENDS:
-            raise IrsimError(f"the drain sweep ends at {name} = {values[name]:.6g} V, not at VDD = {vdd:g} V")
-    agree(NFET, values["idn_op"], values["idn_dc"])
-    agree(PFET, values["idp_op"], values["idp_dc"])
-    return {"n": vdd / values["idn_op"], "p": vdd / values["idp_op"]}
+    """VDD/Idsat in ohm, keyed as DEVICES, after both readings agree."""
+    for key in DEVICES:
+        drain = printed_names(key)[2]
+        if abs(values[drain] - vdd) > ENDS:
+            raise IrsimError(f"the drain sweep ends at {drain} = {values[drain]:.6g} V, not at VDD = {vdd:g} V")
+    for key, device in DEVICES.items():
+        operating, sweep, _ = printed_names(key)
+        agree(device.model, values[operating], values[sweep])
+    return {key: vdd / values[printed_names(key)[0]] for key in DEVICES}
 
 
 def measure(corner, out):
@@ -217,15 +250,18 @@ def measure(corner, out):
 # ============================================================================
 
 def row(corner, irsim, measured):
-    """One line of the table, with P/N as R_p over R_n. The ratios are reported, never checked."""
-    return {
-        "corner": corner.name, "role": corner.role, "prm": corner.prm,
-        "irsim_n": irsim["n"], "irsim_p": irsim["p"], "irsim_pn": irsim["p"] / irsim["n"],
-        "spice_n": measured["n"], "spice_p": measured["p"], "spice_pn": measured["p"] / measured["n"],
-    }
+    """One corner of the table, with P/N as R_p over R_n. The ratios are reported, never checked."""
+    line = {"corner": corner.name, "role": corner.role, "prm": corner.prm}
+    for key in DEVICES:
+        line[f"irsim_{key}"] = irsim[key]
+        line[f"spice_{key}"] = measured[key]
+    line["irsim_pn"] = irsim["p"] / irsim["n"]
+    line["spice_pn"] = measured["p"] / measured["n"]
+    return line
 
 
 def report(rows):
+    # plain devices and their P/N
     lines = [f"{'':<14} {'':<6} {'':<24} {'IRSIM static':^24} {'ngspice VDD/Idsat':^24}",
              f"{'corner':<14} {'role':<6} {'IRSIM file':<24} {'R_n ohm':>8} {'R_p ohm':>8} {'P/N':>6} "
              f"{'R_n ohm':>8} {'R_p ohm':>8} {'P/N':>6}"]
@@ -233,6 +269,16 @@ def report(rows):
         lines.append(f"{item['corner']:<14} {item['role']:<6} {item['prm']:<24} "
                      f"{item['irsim_n']:>8.1f} {item['irsim_p']:>8.1f} {item['irsim_pn']:>6.3f} "
                      f"{item['spice_n']:>8.1f} {item['spice_p']:>8.1f} {item['spice_pn']:>6.3f}")
+
+    # every device at its own size
+    lines += ["", f"{'corner':<14} {'role':<6} {'device':<28} {'W x L um':<11} {'IRSIM ohm':>9} "
+                  f"{'ngspice ohm':>11} {'ngspice/IRSIM':>13}"]
+    for item in rows:
+        for key, device in DEVICES.items():
+            size = f"{device.width:g} x {device.length:g}"
+            irsim, measured = item[f"irsim_{key}"], item[f"spice_{key}"]
+            lines.append(f"{item['corner']:<14} {item['role']:<6} {device.model:<28} {size:<11} "
+                         f"{irsim:>9.1f} {measured:>11.1f} {measured / irsim:>13.3f}")
     return "\n".join(lines)
 
 

@@ -29,9 +29,12 @@ The library cells built so far are listed below. The rest of the plan stands in
 | uprise_dly4_std_2 | std slice with stage 4 of two fingers, X = A | nfet_01v8 0.42/0.15, pfet_01v8 1.09/0.15 (1.125 in stage 3); trim combs on both sides of node 2 | 7.82 x 3.40 |
 | uprise_dly4_stk_2 | stk slice with stage 4 of two fingers, X = A | nfet_01v8 2 x 0.42/0.15, pfet_01v8 2 x 1.30/0.15 (1.33 in stage 3); trim combs on both sides of node 2 | 7.82 x 3.40 |
 | uprise_dly4_cap_2 | cap slice with stage 4 of two fingers, X = A | as cap_1, pfet 1.11/0.15 in stage 3; trim combs on both sides of node 2 | 7.82 x 3.40 |
+| uprise_dly4_hvt_1 | std slice with high-threshold pull-ups, X = A | per stage nfet_01v8 0.42/0.15, pfet_01v8_hvt 1.50/0.15; std_1's trim comb on node 3 | 7.82 x 3.40 |
+| uprise_dly4_lvt_1 | std slice with low-threshold pull-downs, X = A | per stage nfet_01v8_lvt 0.42/0.15, pfet_01v8 1.50/0.15; std_1's trim comb on node 3 | 7.82 x 3.40 |
+| uprise_clkbuf_hvt_1, _lvt_1 | two-stage clock buffers of the flavour columns, X = A | the slice's devices and stage 1, a trim comb, pfet 1.53/0.15 in stage 2 | 7.82 x 3.40 |
 | uprise_clkbuf_2, _stk_2, _cap_2 | two-stage clock buffers of the drive-2 columns, X = A | the slice's stage 1 and its stage 4 of two fingers | 7.82 x 3.40 |
 | uprise_endcap_1 | no logic: taps, decap, the I/O track passed through | nfet_01v8 4 x 0.42/1.2 on VPWR, pfet_01v8 4 x 1.255/1.2 on VGND | 7.82 x 3.40 |
-| uprise_col8_std_1, _stk_1, _cap_1, _std_2, _stk_2, _cap_2 | end cap, the family's buffer, eight slices, the same buffer, end cap; taps t0 to t8 labelled | the above | 7.82 x 40.80 |
+| uprise_col8_std_1, _stk_1, _cap_1, _std_2, _stk_2, _cap_2, _hvt_1, _lvt_1 | end cap, the family's buffer, eight slices, the same buffer, end cap; taps t0 to t8 labelled | the above | 7.82 x 40.80 |
 
 A trim comb is met1 on one inner node facing met1 fingers hung from the VPWR strap. It is a
 linear capacitor, which LVS sees as wiring only, and it is sized with P/N from sweeps of each
@@ -48,7 +51,7 @@ Two commands do all the set-up on a fresh machine and run the work.
 
 | command | does |
 |---|---|
-| `make study` | the main job: builds the venv and every view, runs the kit's chains (`make kitref`) and the study benches (`signoff run signoff/uprise.toml --only spec`), then writes the report `doc/study.rst` with its plots `doc/study_balance_density.svg`, `doc/study_imbalance.svg` and `doc/study_delay_area.svg` |
+| `make study` | the main job: builds the venv and every view, runs the kit's chains (`make kitref`), the flavour benches (`make flavours`) and the study benches (`signoff run signoff/uprise.toml --only spec`), then writes the report `doc/study.rst` with its plots `doc/study_balance_density.svg`, `doc/study_imbalance.svg` and `doc/study_delay_area.svg` |
 | `make check` | the tests: pytest, a rebuild of every view, the whole sign-off run, then prints `signoff/pending` |
 
 `make study` prints the sign-off run's table of figures and ends by naming the report. The report
@@ -73,14 +76,16 @@ listed below.
 | `make irsim` | the kit's IRSIM seed resistances beside ngspice VDD/Idsat |
 | `make models` | ngspice's model check of every device size of the library and the study's kit cells at both corners, also run by `make check` |
 | `make kitref` | the kit's 14 hd delay cells, eight to a chain between two clkbuf_1, on the study bench at both corners (`signoff sim signoff/kitref.toml`) |
+| `make trial` | the abutment trial: std_1, hvt_1 and lvt_1 slices stacked so that every ordered pair meets, through `signoff run signoff/trial.toml --only drc`, also run by `make check` |
+| `make flavours` | b - a per fF of each device mix at both corners, on the drawn columns and on schematic chains with the pfet_01v8_lvt probe, also run by `make study` |
 | `make slices` | the own check of the narrowed pull-up fault: every slice of the std_1 column under 5 % at tt |
 | `make cost` | CPU seconds of every sign-off check per cell, of each study bench and of the characteriser, each run alone on one core (`CORES=2-5` runs four at once) |
 
 The flow, its time per step and per cell on two cores and the cuts that keep CI inside its budget
 are described in `doc/flow.rst`. The Liberty, its characterisation and the datasheet are described
 in `doc/liberty.rst` and `doc/datasheet.rst`, the IRSIM table in `doc/irsim.rst`, the study bench
-and its figures for std_1, stk_1 and cap_1 in `doc/bench.rst`, and the kit's delay cells on the
-same bench in `doc/kitref.rst`. The study benches run in every `signoff run`, one [[bench]] per
+and its figures for std_1, stk_1 and cap_1 in `doc/bench.rst`, the device flavours in
+`doc/flavours.rst`, and the kit's delay cells on the same bench in `doc/kitref.rst`. The study benches run in every `signoff run`, one [[bench]] per
 topology.
 
 ## Tools
