@@ -52,8 +52,8 @@ diffusion ends at least 0.25 um below it. Magic grows the lvtn and hvtp implants
 each device of their flavour when it writes GDS, so the generator holds that grown extent to the
 implant keep-outs. An lvt nfet strip, which starts 0.34 um up, puts its lvtn exactly 0.16 um from
 the bottom edge. The hvtp top keep-out of 0.22 um stops an hvt pfet strip at 1.53 um, 0.15 um
-short of the 1.68 um of a plain one, so an hvt slice can sit below an lvt slice (the flavour
-chapter gives the abutment trial).
+short of the 1.68 um of a plain one, so an hvt slice can sit below an lvt slice. The abutment trial is
+given in the chapter Device flavours.
 
 2 Rows in y
 ===========
@@ -122,8 +122,8 @@ right end                              0.73    diff/tap.3 0.27, n tap 0.28, 0.18
 =====================================  ======  ==================================================
 
 The need of every cell of the plan follows from those terms. It is given in the next table, in
-microns, as drawn by ``uprise/layout`` at commit 90a2225 for the cells of the library and as
-worked from the same terms for the rest. The own width is the first multiple of 0.46 um that
+microns, as drawn by ``uprise/layout`` at commit 90a2225 for the cells of the library (at commit
+9764a5d for the flavour cells). The own width is the first multiple of 0.46 um that
 holds the need. The trim combs of sections 13 and 14 run over the islands, and they widen only
 std_2 (from 5.78 um) and the buffers whose combs pass their last island.
 
@@ -136,14 +136,16 @@ cap_1         std_1 with cap units 1-2-1 on nodes 1 to 3       7.22  7.36       
 std_2         std_1 with stage 4 of two fingers                6.07  6.44       library
 stk_2         stk_1 with stage 4 of two stacked fingers        7.58  7.82       library
 cap_2         cap_1 with stage 4 of two fingers                7.70  7.82       library
-hvt_1         as std_1                                         5.30  5.52       not yet
-lvt_1         as std_1                                         5.30  5.52       not yet
+hvt_1         as std_1, pfet_01v8_hvt pull-ups                 5.30  5.52       library
+lvt_1         as std_1, nfet_01v8_lvt pull-downs               5.30  5.52       library
 clkbuf_1      std_1's stage 1 and stage 4, a comb between      4.47  4.60       library
 clkbuf_stk_1  stk_1's stage 1 and stage 4, a comb between      4.83  5.06       library
 clkbuf_cap_1  cap_1's stage 1, a cap unit and a comb, stage 4  3.70  4.14       library
 clkbuf_2      std_2's stage 1 and stage 4 of two fingers       3.70  4.14       library
 clkbuf_stk_2  stk_2's stage 1 and stage 4 of two fingers       4.78  5.06       library
 clkbuf_cap_2  cap_2's stage 1, a cap unit, stage 4             4.18  4.60       library
+clkbuf_hvt_1  hvt_1's stage 1 and stage 4, a comb between      4.47  4.60       library
+clkbuf_lvt_1  lvt_1's stage 1 and stage 4, a comb between      4.47  4.60       library
 endcap_1      four decap gates of 1.2 um per row, taps         7.82  7.82       library
 ============  ===============================================  ====  =========  =======
 
@@ -689,10 +691,17 @@ loads at tt, because its P/N puts stage 4's rise and fall slopes together there,
 version, sized for balance, moves eight times as much at tt while moving a quarter as much at
 ss. The miss stands in ``signoff/pending``.
 
-15 Open items
+15 Device flavours
+==================
+
+hvt_1 and lvt_1 are std_1 chains of pfet_01v8_hvt pull-ups and of nfet_01v8_lvt pull-downs. Their
+implant keep-outs are given in section 1, and their sizes, balance, abutment trial and the
+drift of their b - a from tt to ss in the chapter Device flavours.
+
+16 Open items
 =============
 
-The hvt and lvt slices, std_1's 0.05 % budget, the drive-2 balance of stk_2 and cap_2 and std's
-drive-2 load at tt stand in ``signoff/pending``. The ranking key of the study no longer separates
-the trimmed topologies beyond the extraction's scatter, and its change waits for a review of its
-own (``plan:study:ranking_resolution``).
+std_1's 0.05 % budget, the drive-2 balance of stk_2 and cap_2 and std's drive-2 load at tt
+stand in ``signoff/pending``. The ranking key of the study no longer separates the trimmed
+topologies beyond the extraction's scatter, and its change waits for a review of its own
+(``plan:study:ranking_resolution``).

@@ -80,7 +80,7 @@ file is from the corner.
 3 Results
 =========
 
-The figures below come from ``make irsim`` at commit IRSIMRUN, which runs
+The figures below come from ``make irsim`` at commit 9764a5d, which runs
 ``python -m uprise.study.irsim --out build/irsim``. The IRSIM columns are the kit's static
 resistances and the ngspice columns are VDD/Idsat, all in ohm. The next table gives the plain
 devices at 1.0 x 0.15 um. P/N is R_p over R_n.

@@ -29,9 +29,9 @@ The library cells built so far are listed below. The rest of the plan stands in
 | uprise_dly4_std_2 | std slice with stage 4 of two fingers, X = A | nfet_01v8 0.42/0.15, pfet_01v8 1.09/0.15 (1.125 in stage 3); trim combs on both sides of node 2 | 7.82 x 3.40 |
 | uprise_dly4_stk_2 | stk slice with stage 4 of two fingers, X = A | nfet_01v8 2 x 0.42/0.15, pfet_01v8 2 x 1.30/0.15 (1.33 in stage 3); trim combs on both sides of node 2 | 7.82 x 3.40 |
 | uprise_dly4_cap_2 | cap slice with stage 4 of two fingers, X = A | as cap_1, pfet 1.11/0.15 in stage 3; trim combs on both sides of node 2 | 7.82 x 3.40 |
-| uprise_dly4_hvt_1 | std slice with high-threshold pull-ups, X = A | per stage nfet_01v8 0.42/0.15, pfet_01v8_hvt 1.50/0.15; std_1's trim comb on node 3 | 7.82 x 3.40 |
-| uprise_dly4_lvt_1 | std slice with low-threshold pull-downs, X = A | per stage nfet_01v8_lvt 0.42/0.15, pfet_01v8 1.50/0.15; std_1's trim comb on node 3 | 7.82 x 3.40 |
-| uprise_clkbuf_hvt_1, _lvt_1 | two-stage clock buffers of the flavour columns, X = A | the slice's devices and stage 1, a trim comb, pfet 1.53/0.15 in stage 2 | 7.82 x 3.40 |
+| uprise_dly4_hvt_1 | std slice with high-threshold pull-ups, X = A | per stage nfet_01v8 0.42/0.15, pfet_01v8_hvt 1.30/0.15; std_1's trim comb on node 3 | 7.82 x 3.40 |
+| uprise_dly4_lvt_1 | std slice with low-threshold pull-downs, X = A | per stage nfet_01v8_lvt 0.42/0.15, pfet_01v8 1.20/0.15 (1.205 in stage 3); std_1's trim comb on node 3 | 7.82 x 3.40 |
+| uprise_clkbuf_hvt_1, _lvt_1 | two-stage clock buffers of the flavour columns, X = A | the slice's devices, a trim comb; pfets 1.38 and 1.31 (hvt), 1.22 and 1.22 (lvt) | 7.82 x 3.40 |
 | uprise_clkbuf_2, _stk_2, _cap_2 | two-stage clock buffers of the drive-2 columns, X = A | the slice's stage 1 and its stage 4 of two fingers | 7.82 x 3.40 |
 | uprise_endcap_1 | no logic: taps, decap, the I/O track passed through | nfet_01v8 4 x 0.42/1.2 on VPWR, pfet_01v8 4 x 1.255/1.2 on VGND | 7.82 x 3.40 |
 | uprise_col8_std_1, _stk_1, _cap_1, _std_2, _stk_2, _cap_2, _hvt_1, _lvt_1 | end cap, the family's buffer, eight slices, the same buffer, end cap; taps t0 to t8 labelled | the above | 7.82 x 40.80 |
