@@ -16,6 +16,7 @@ pytest   every test of ``tests/``
 views    ``make mag schematics lef verilog``
 liberty  ``signoff extract`` of every cell, then the characteriser at both corners
 models   ngspice's model check of every device size of the library and the kit's study cells
+trial    ``make trial``, the drc of the abutment stack of the flavours
 signoff  ``signoff run signoff/uprise.toml``, every check and every fault, then the pending list
 =======  ==========================================================================================
 
@@ -36,28 +37,34 @@ the model check in each of its sessions.
 CI must end within 60 minutes, and it is held under 50 minutes on a machine of two cores. The
 steps of a clean-clone run pinned to two cores (``HOME=$(mktemp -d) CI=true taskset -c 0,1 bash
 .ci/run``) are given below in seconds. The first column is the run of commit 90a2225 before the
-cuts of section 4, and the second is the run of commit 63f3c6f after them, on a machine whose
-other six cores were idle. Both runs held 19 cells and six faults, caught every fault and ended
-``SIGNOFF OPEN``. The checks of the signoff step run side by side, so their times overlap.
+cuts of section 4, and the second is the run of commit 63f3c6f after them, both with 19 cells and
+six faults. The third is the run of commit 9764a5d, with the flavour cells, 25 cells and seven
+faults. The last two ran on an eight-core machine whose other cores were idle. Every run caught
+every fault and ended ``SIGNOFF OPEN``. The checks of the signoff step run side by side, so their
+times overlap.
 
-==================  =======  =======
-step                90a2225  63f3c6f
-==================  =======  =======
-venv                52       66
-pytest              72       39
-views               4        5
-liberty             1216     489
-models              18       2
-signoff             3233     1300
-  drc               195      113
-  spec              2098     682
-  logic             2159     729
-  arcs              2670     1209
-  faults            561      89
-whole run           4595     1901
-==================  =======  =======
+==================  =======  =======  =======
+step                90a2225  63f3c6f  9764a5d
+==================  =======  =======  =======
+venv                52       66       61
+pytest              72       39       41
+views               4        5        5
+liberty             1216     489      339
+models              18       2        2
+trial                                 8
+signoff             3233     1300     1025
+  drc               195      113      64
+  spec              2098     682      550
+  logic             2159     729      609
+  arcs              2670     1209     931
+  faults            561      89       93
+whole run           4595     1901     1481
+==================  =======  =======  =======
 
-The run of commit 63f3c6f took 31.7 minutes and 3593 s of CPU, 94 % of the two cores.
+The run of commit 63f3c6f took 31.7 minutes and 3593 s of CPU, 94 % of the two cores. The run of
+commit 9764a5d took 24.7 minutes. It holds six cells more and still ran 15 to 45 % faster in
+every long step. Nothing in the change makes a cell cheaper, so the machine differed between the
+two sessions, and the two columns compare only within that spread.
 
 3 CPU per check and cell
 ========================
@@ -178,16 +185,9 @@ floor, under a limit of 1 pW, so the difference is noise and not a change of the
 6 Budget of the later cells
 ===========================
 
-The plan has 27 cells once the hvt and lvt slices, their columns and buffers, uprise_div2_1 and
-uprise_cmux_1 are built. At the measured use of 94 % of two cores, 60 minutes give about 6770 s
-of CPU and 50 minutes about 5640 s. The run of commit 63f3c6f used 3593 s, of which about 110 s
-went to the steps before liberty, so the eight cells to come may use about 3170 s together under
-60 minutes and about 2040 s under 50 minutes.
-
-From section 3, a slice or a buffer costs 56 to 116 s, and a column with its study bench 270 to
-890 s. The hvt and lvt slices are drawn as std_1, so with their columns, benches and buffers they
-are expected to cost about 400 s each, 800 s for both. That leaves about 1200 s of CPU for each of
-uprise_div2_1 and uprise_cmux_1 under 60 minutes, and about 600 s under 50 minutes, for all their
-checks, their characterisation and their study benches. A sequential cell's arcs check searches
-its constraints at two corners, so the issue that builds each must measure its cost with ``make
-cost`` and report its two-core run.
+The plan has 27 cells once uprise_div2_1 and uprise_cmux_1 are built. The run of commit 9764a5d
+took 1481 s on two cores with 25 cells, so about 1500 s of wall time remain under 50 minutes and
+about 2100 s under 60 minutes, for all the checks, characterisation and study benches of the two
+sequential cells and their faults. A sequential cell's arcs check searches its constraints at two
+corners, so the issue that builds each must measure its cost with ``make cost`` and report its
+two-core run.

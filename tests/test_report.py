@@ -2,12 +2,16 @@
 # test_report.py : worst-corner picker, ranking and report inputs
 # ----------------------------------------------------------------------------
 import json
+import tomllib
 from pathlib import Path
 
 import pytest
 
+from uprise import topologies
 from uprise.study import report
 from uprise.study.report import ReportError
+
+ROOT = Path(__file__).parent.parent
 
 CASES = Path(__file__).parent / "cases" / "report"
 TT, SS = "tt_025C_1v80", "ss_100C_1v60"
@@ -305,3 +309,14 @@ def test_missing_or_short_flavour_run_fails():
     del summary["extracted"]["rows"]["hvt"][SS]["predicted"]
     with pytest.raises(ReportError, match="lacks"):
         report.write([], {}, "the run", "the kit run", summary, "the flavour run")
+
+
+def test_every_built_slice_has_the_rows_that_the_report_reads():
+    config = tomllib.loads((ROOT / "signoff" / "uprise.toml").read_text())
+    rows = {(row["name"], tuple(row.get("corners", ()))) for row in config["spec"]}
+    for topology in topologies.slices(topologies.built()):
+        name = topology.name
+        assert (f"{name}_imbalance_loaded_reported", ()) in rows
+        for corner in ("tt_025C_1v80", "ss_100C_1v60"):
+            for row in ("imbalance_per_ff", "x_slope"):
+                assert (f"{name}_{row}_{corner[:2]}", (corner,)) in rows, f"{name}_{row}_{corner[:2]}"
