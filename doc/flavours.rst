@@ -60,7 +60,7 @@ slice gives up that 0.15 um of strip, and its sizes stay well under it.
 hvt, lvt, lvt, std, lvt, hvt, std, so that every ordered pair of the three meets once, each
 flavour above itself too. It runs ``signoff run signoff/trial.toml --only drc`` on that stack,
 which is not a library cell, and ``make check`` runs it. The stack had no violation in the kit's
-KLayout deck or in Magic's full rules at commit 9764a5d. The fault ``hvtp_past_keepout`` cuts the
+KLayout deck or in Magic's full rules in the CI run of commit 9764a5d. The fault ``hvtp_past_keepout`` cuts the
 hvtp keep-out to 0.07 um and widens hvt_1's pfets to 1.68 um, and the trial then fails lvtn.9
 where hvt_1 sits below lvt_1.
 
@@ -110,7 +110,7 @@ lvt_1 stage 3 pfet  1.20 to 1.205 um             inner slices +0.18 / +0.24 ps
 =========
 
 Each slice's rise minus fall along its final column is given below in ps, from ``signoff run
-signoff/uprise.toml --only spec`` at commit 9764a5d (``make study``), bare taps.
+signoff/uprise.toml --only spec`` at commit 317c0d2 (``make study``), bare taps.
 
 =====  ========  ========  ========  ========
 slice  hvt_1 tt  hvt_1 ss  lvt_1 tt  lvt_1 ss
@@ -153,7 +153,7 @@ run the extracted final columns. The schematic rows run chains of eight slices o
 devices between a driving and a loading slice with no wiring, which lets the one-off probe of
 pfet_01v8_lvt pull-ups (plvt) stand beside them. pfet_01v8_lvt has no model under L = 0.35 um,
 so the probe's pfets are 1.38/0.35 um, the VDD/Idsat of std_1's pull-up at tt. The figures below
-come from ``make flavours`` at commit 9764a5d. Drift is the change from tt to ss in % of the
+come from ``make flavours`` at commit 317c0d2, in ``make study``. Drift is the change from tt to ss in % of the
 delay per fF.
 
 =========  ====  ============  ============  ============  ============  ==========
@@ -206,7 +206,8 @@ between the corners.
 =========
 
 Leakage at ss_100C_1v60 from the Liberty of commit 9764a5d is 5.686 nW for std_1, 0.013 nW for
-hvt_1 and 5.697 nW for lvt_1, per slice. The schematic chains of ``make flavours`` give 5.70,
+hvt_1 and 5.697 nW for lvt_1, per slice. The schematic chains of the same run of ``make flavours``
+give 5.70,
 0.023, 5.71 and 50.6 nW (plvt) per slice with A low. The off pfet_01v8 sets the leakage of std
 and lvt alike, and pfet_01v8_hvt cuts it by a factor of about 400. The plvt probe leaks nine
 times as much as std.
