@@ -17,12 +17,11 @@ class FlavourError(RuntimeError):
     pass
 
 
-TRIMMED = 0.01
-
-
 # ============================================================================
 # Device mixes
 # ============================================================================
+
+TRIMMED = 0.01          # a stage's pfet may differ from stage 1's by a trim this large
 
 @dataclass(frozen=True)
 class Mix:
@@ -37,7 +36,7 @@ class Mix:
 
 
 def drawn(name, topology):
-    """The mix of a library slice, from its first stage; a stage's pfet may differ by a trim of 1 %."""
+    """The mix of a library slice, from its first stage."""
     row = topologies.get(topology)
     stage = row.stages[0]
     if any((s.wn, s.l, s.stack, s.fingers, s.caps) != (stage.wn, stage.l, 1, 1, 0)
@@ -60,8 +59,8 @@ def mixes():
 # Benches
 # ============================================================================
 
-IDEAL = 2e-15           # F on each of t1 to t7 in the c copy
-INNER = slice(1, column.SLICES - 1)     # slices 2 to 7, both of whose taps are loaded
+IDEAL    = 2e-15        # F on each of t1 to t7 in the c copy
+INNER    = slice(1, column.SLICES - 1)  # slices 2 to 7, both of whose taps are loaded
 JUNCTION = 0.29         # um of diffusion beyond the gate, as in the library's schematics
 SETTLE   = 30           # passes of a slice's own output edge back to its input
 AGREE    = (0.7, 1.4)   # measured b - a over the Liberty's, which a factor of 2 or a swapped sense leaves
