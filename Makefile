@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG  := signoff/uprise.toml
 CELLS    = $(shell $(PY) -c "from uprise.layout.__main__ import names; print(' '.join(names()))")
 
-.PHONY: all venv mag schematics lef verilog liberty views install-views extract trial datasheet slices models kitref irsim junctions flavours cost study signoff check test pending clean
+.PHONY: all venv mag schematics lef verilog liberty views install-views extract trial datasheet slices models kitref irsim junctions flavours montecarlo montecarlo-check cost study signoff check test pending clean
 
 all: views signoff
 
@@ -111,6 +111,14 @@ junctions: extract
 flavours: extract
 	$(PY) -m uprise.study.flavours --extracted build/extracted --out build/flavours
 
+# Mismatch of every final column at ss, 50 samples each, and its chapter. CI
+# runs the smallest sample count for std_1 alone, which leaves the chapter be.
+montecarlo: mag
+	$(PY) -m uprise.study.montecarlo --run "\`\`make montecarlo\`\` at commit $(RUN_ID)"
+
+montecarlo-check: mag
+	$(PY) -m uprise.study.montecarlo --topologies std_1 --samples 2 --out build/montecarlo-check
+
 # CPU seconds of every sign-off check per cell, of each study bench and of
 # the characteriser, each run alone on one core. CORES gives the cores, one run
 # on each, such as CORES=2-5.
@@ -159,6 +167,7 @@ check:
 	@$(call timed,liberty,$(MAKE) --no-print-directory liberty)
 	@$(call timed,models,$(MAKE) --no-print-directory models)
 	@$(call timed,trial,$(MAKE) --no-print-directory trial)
+	@$(call timed,montecarlo,$(MAKE) --no-print-directory montecarlo-check)
 	@mkdir -p build
 	@$(call timed,signoff,set -o pipefail; signoff run $(CONFIG) 2>&1 | tee build/signoff.txt)
 	@tail -n 1 build/signoff.txt | grep -q -E '^SIGNOFF (PASS|OPEN)' || { echo "sign-off did not end in PASS or OPEN"; exit 1; }
