@@ -250,3 +250,26 @@ In the clean-clone CI run of commit 36bf65d both entries caught the fault. The s
 std_1_imbalance at 9.21 % against 5 %, and the own check printed ``slices at or over 5 %: 4`` and
 exited non-zero, with slice 4 at 186.6 ps rising and 170.1 ps falling against 178.2 ps both ways
 for slice 3. The falling delay also dropped, because the narrower drain loads node 2 less.
+
+7 Mismatch draws
+================
+
+``make montecarlo`` runs the bare copy of this bench under the kit's mismatch models at
+ss_100C_1v60, through ``signoff sim signoff/montecarlo.toml``, whose header switches mismatch on
+(MC_MM_SWITCH = 1) and fixes the draw with ``.option seed``. The kit draws the mismatch of each
+device instance on its own. A one-off run before that command was written checked this on
+std_1's extracted final column under signoff's header for sample 2. With four copies of the column
+in one deck the first two copies gave the slices' rise minus fall below, in ps.
+
+=====  =======  =======  =======  =======  =======  =======  =======  =======
+copy   slice 1  slice 2  slice 3  slice 4  slice 5  slice 6  slice 7  slice 8
+=====  =======  =======  =======  =======  =======  =======  =======  =======
+1      +10.72   +10.32   +11.81   +19.14   +0.34    -8.58    -14.06   -12.36
+2      -11.25   -5.01    +19.50   +1.43    +18.66   +32.13   +26.86   -16.46
+=====  =======  =======  =======  =======  =======  =======  =======  =======
+
+Every slice of a column and every copy of a slice drew its own mismatch, and the first copy alone
+in a deck gave the same figures, so a draw does not depend on what else the deck holds. The run
+of one copy took 11.2 s and that of four copies 64.9 s on one core, so the mismatch bench holds
+one column per run rather than several (review finding M1 had proposed several columns per
+deck to share the loading of the models, which now takes under a second).

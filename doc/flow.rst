@@ -8,17 +8,18 @@ Uprise flow
 CI runs ``bash .ci/run`` on a clean clone. It checks the tools and calls ``make check``, whose
 steps are given below in the order that they run. Each step prints its own wall time.
 
-=======  ==========================================================================================
-step     runs
-=======  ==========================================================================================
-venv     the virtual environment with the project and its test packages
-pytest   every test of ``tests/``
-views    ``make mag schematics lef verilog``
-liberty  ``signoff extract`` of every cell, then the characteriser at both corners
-models   ngspice's model check of every device size of the library and the kit's study cells
-trial    ``make trial``, the drc of the abutment stack of the flavours
-signoff  ``signoff run signoff/uprise.toml``, every check and every fault, then the pending list
-=======  ==========================================================================================
+==========  =======================================================================================
+step        runs
+==========  =======================================================================================
+venv        the virtual environment with the project and its test packages
+pytest      every test of ``tests/``
+views       ``make mag schematics lef verilog``
+liberty     ``signoff extract`` of every cell, then the characteriser at both corners
+models      ngspice's model check of every device size of the library and the kit's study cells
+trial       ``make trial``, the drc of the abutment stack of the flavours
+montecarlo  ``make montecarlo-check``, two mismatch samples of std_1's final column at ss
+signoff     ``signoff run signoff/uprise.toml``, every check and every fault, then the pending list
+==========  =======================================================================================
 
 Every own ngspice run has one thread and a folder of its own, and a pool of ``nproc`` workers takes
 the runs. The characteriser starts each of its two phases (cells, then columns) with its longest

@@ -109,7 +109,7 @@ def inverter():
 
 
 def deck(dut, vdd, header=None, copies=("u", "l"), high=PERIOD / 2 - edges.RAMP, ramp=edges.RAMP, stop=STOP,
-         ideal=None):
+         ideal=None, step=STEP):
     """Copies of the column on one clock: bare taps (u) and taps each loaded by an inv_1 input and 1 fF (l).
 
     A copy c has an ideal capacitor of ideal F on t1 to t7 instead. high is the
@@ -141,7 +141,7 @@ def deck(dut, vdd, header=None, copies=("u", "l"), high=PERIOD / 2 - edges.RAMP,
                   "vload_meter a load_meter 0",
                   f"xinv_meter load_meter vgnd vgnd vpwr_i vpwr_i inv_meter {INVERTER}",
                   f"ctap_meter load_meter 0 {TAP_LOAD:g}"]
-    lines += ["", f".tran {STEP:g} {stop:g} 0 {STEP:g}"]
+    lines += ["", f".tran {STEP:g} {stop:g} 0 {step:g}"]
     for copy in copies:
         probes = ["v(a)"] + [f"v({copy}_{tap})" for tap in TAPS] + [f"v({copy}_x)"]
         lines += edges.measures(probes[1:-1], vdd, prefix=f"{copy}_", stop=stop)

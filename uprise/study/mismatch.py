@@ -11,6 +11,11 @@ from uprise.study import bench, edges
 
 OUTPUT = "mismatch.json"
 
+# The study bench holds its step to 5 ps. In a one-off run of one stk_1
+# sample a 20 ps limit moved no slice's rise minus fall by more than 0.13 ps,
+# under 1 % of the spread that a sample measures, and ran three times faster.
+STEP = 20e-12
+
 
 def sample(netlist, name, vdd, header, out):
     """The bare copy of a topology's final column over two periods, under the header's draw."""
@@ -21,8 +26,8 @@ def sample(netlist, name, vdd, header, out):
     bench.require_resistors(text)
     topology = bench.topology_of(name)
     dut = bench.with_taps(text, topology.column, "dut")
-    values = spice.read_measurements(spice.run(out, bench.deck(dut, vdd, header, ("u",)), bench.BenchError),
-                                     bench.BenchError)
+    text = bench.deck(dut, vdd, header, ("u",), step=STEP)
+    values = spice.read_measurements(spice.run(out, text, bench.BenchError), bench.BenchError)
     try:
         found = edges.figures(edges.taps(values, bench.TAPS, "u_"), vdd)
     except edges.EdgeError as error:

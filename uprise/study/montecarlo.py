@@ -9,6 +9,7 @@ import math
 import os
 import subprocess
 import textwrap
+import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -159,15 +160,17 @@ def section(number, title):
     return [heading, "=" * len(heading), ""]
 
 
-def document(results, run):
+def document(results, run, elapsed, workers):
     title = "Mismatch at ss"
     count = next(iter(results.values()))["samples"]
     lines = [HEADER, "", "=" * len(title), title, "=" * len(title), ""]
     lines += paragraph(
         f"Each topology's final column, RC-extracted, was run {count} times at {CORNER} with the kit's "
         f"mismatch models on, one draw per device instance and a fixed seed per sample, in {run}. The bench "
-        f"is the study bench's bare copy over two periods, read in the second. The figures of each "
-        f"topology come from its own samples, with n - 1 in every sigma.")
+        f"is the study bench's bare copy over two periods, read in the second, one column to a run. The "
+        f"draws of two instances of a slice differ (Uprise study bench, section 7). The figures of each "
+        f"topology come from its own samples, with n - 1 in every sigma. The run took {elapsed / 60:.1f} "
+        f"minutes on {workers} cores.")
     lines += section(1, "Duty loss")
     lines += paragraph(
         "The systematic part of the duty loss of eight slices is 8 times the mean rise minus fall of a slice, "
@@ -251,6 +254,7 @@ def main(argv=None):
     if full and not args.run:
         parser.error("a full run writes the chapter, so --run must name it")
 
+    start = time.monotonic()
     try:
         results = run(args.topologies, args.samples, args.out, max(1, args.workers), args.lib)
         if full:
@@ -263,7 +267,8 @@ def main(argv=None):
         print(f"{name}: {fig['samples']} samples, slice {fig['mean']:+.3f} ps +- {fig['sigma']:.2f} ps, "
               f"pulse sigma {fig['pulse_sigma']:.2f} ps, ratio {fig['ratio']:.3f}")
     if full:
-        Path("doc/montecarlo.rst").write_text(document(results, args.run))
+        elapsed = time.monotonic() - start
+        Path("doc/montecarlo.rst").write_text(document(results, args.run, elapsed, max(1, args.workers)))
         Path(TABLE).write_text(summary_table(results, args.run))
         print(f"wrote doc/montecarlo.rst and {TABLE}")
     else:

@@ -78,6 +78,7 @@ listed below.
 | `make kitref` | the kit's 14 hd delay cells, eight to a chain between two clkbuf_1, on the study bench at both corners (`signoff sim signoff/kitref.toml`) |
 | `make trial` | the abutment trial: std_1, hvt_1 and lvt_1 slices stacked so that every ordered pair meets, through `signoff run signoff/trial.toml --only drc`, also run by `make check` |
 | `make flavours` | b - a per fF of each device mix at both corners, on the drawn columns and on schematic chains with the pfet_01v8_lvt probe, also run by `make study` |
+| `make montecarlo` | 50 mismatch samples of every final column at ss_100C_1v60 (`signoff sim signoff/montecarlo.toml`), the duty loss split into its systematic and random parts, written to `doc/montecarlo.rst` and `doc/montecarlo.csv`, which the study report reads; CI runs two samples of std_1 (`make montecarlo-check`) |
 | `make slices` | the own check of the narrowed pull-up fault: every slice of the std_1 column under 5 % at tt |
 | `make cost` | CPU seconds of every sign-off check per cell, of each study bench and of the characteriser, each run alone on one core (`CORES=2-5` runs four at once) |
 
@@ -85,7 +86,8 @@ The flow, its time per step and per cell on two cores and the cuts that keep CI 
 are described in `doc/flow.rst`. The Liberty, its characterisation and the datasheet are described
 in `doc/liberty.rst` and `doc/datasheet.rst`, the IRSIM table in `doc/irsim.rst`, the study bench
 and its figures for std_1, stk_1 and cap_1 in `doc/bench.rst`, the device flavours in
-`doc/flavours.rst`, and the kit's delay cells on the same bench in `doc/kitref.rst`. The study benches run in every `signoff run`, one [[bench]] per
+`doc/flavours.rst`, the mismatch run in `doc/montecarlo.rst`, and the kit's delay cells on the
+same bench in `doc/kitref.rst`. The study benches run in every `signoff run`, one [[bench]] per
 topology.
 
 ## Tools
