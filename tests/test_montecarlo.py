@@ -39,6 +39,7 @@ def test_statistics_worked_by_hand():
     assert found["random"] == pytest.approx(math.sqrt(8) * math.sqrt(2))
     # pulse changes of -(-6) = 6 and -10 ps: sigma 16 / sqrt(2)
     assert found["pulse_sigma"] == pytest.approx(16 / math.sqrt(2))
+    assert found["systematic_error"] == pytest.approx(16 / math.sqrt(2) / math.sqrt(2))
     assert found["ratio"] == pytest.approx((16 / math.sqrt(2)) / (math.sqrt(8) * math.sqrt(2)))
     # the worst slice is slice 1: 2 + 3 sqrt(2) ps over 100 ps
     assert found["worst_3sigma"] == pytest.approx(2 + 3 * math.sqrt(2))

@@ -26,8 +26,8 @@ def sample(netlist, name, vdd, header, out):
     bench.require_resistors(text)
     topology = bench.topology_of(name)
     dut = bench.with_taps(text, topology.column, "dut")
-    text = bench.deck(dut, vdd, header, ("u",), step=STEP)
-    values = spice.read_measurements(spice.run(out, text, bench.BenchError), bench.BenchError)
+    deck = bench.deck(dut, vdd, header, ("u",), step=STEP)
+    values = spice.read_measurements(spice.run(out, deck, bench.BenchError), bench.BenchError)
     try:
         found = edges.figures(edges.taps(values, bench.TAPS, "u_"), vdd)
     except edges.EdgeError as error:

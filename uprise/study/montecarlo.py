@@ -126,6 +126,7 @@ def statistics(samples):
         "sigma": slice_sigma,
         "pulse_sigma": pulse_sigma,
         "systematic": count * slice_mean,
+        "systematic_error": pulse_sigma / math.sqrt(len(samples)),
         "random": math.sqrt(count) * slice_sigma,
         "worst_3sigma": max(abs(m) + 3 * s for m, s in zip(means, sigmas)) / delay * 100,
         "ratio": pulse_sigma / (math.sqrt(count) * slice_sigma) if slice_sigma else math.inf,
@@ -177,12 +178,14 @@ def document(results, run, elapsed, workers):
         "and the random part sqrt(8) times its sigma, pooled over the eight slices. The ratio sets the "
         "sigma of the pulse change that the column measures beside sqrt(8) times the slice sigma, and is held "
         f"to {RATIO[0]:g} to {RATIO[1]:g}. The worst slice is the largest abs(mean) + 3 sigma over the eight, in "
-        "% of the mean slice delay. Times are in ps.")
+        "% of the mean slice delay. Times are in ps. The systematic part is known only to its standard error, "
+        "the pulse sigma over the square root of the sample count, given beside it.")
     rows = [[name, f"{fig['delay']:.1f}", f"{fig['mean']:+.3f}", f"{fig['sigma']:.2f}", f"{fig['pulse_sigma']:.2f}",
-             f"{fig['systematic']:+.2f}", f"{fig['random']:.2f}", f"{fig['worst_3sigma']:.2f}", f"{fig['ratio']:.3f}"]
+             f"{fig['systematic']:+.2f}", f"{fig['systematic_error']:.2f}", f"{fig['random']:.2f}",
+             f"{fig['worst_3sigma']:.2f}", f"{fig['ratio']:.3f}"]
             for name, fig in results.items()]
-    lines += table(["topology", "delay", "mean", "sigma", "pulse sigma", "systematic", "random", "worst 3s %",
-                    "ratio"], rows)
+    lines += table(["topology", "delay", "mean", "sigma", "pulse sigma", "systematic", "error", "random",
+                    "worst 3s %", "ratio"], rows)
     lines += section(2, "Slices")
     lines += paragraph("The mean and sigma of each slice's rise minus fall along the column are given below "
                        "in ps, slice 1 next to the entry buffer.")
