@@ -1,6 +1,8 @@
 # ----------------------------------------------------------------------------
 # test_decap.py : end cap decap and leakage bench
 # ----------------------------------------------------------------------------
+import os
+import re
 from pathlib import Path
 
 import pytest
@@ -71,3 +73,13 @@ def test_deck_holds_the_rails_and_one_ac_point():
     assert "vvpwr vpwr 0 dc 1.6 ac 1" in text
     assert "xdut  vgnd vpwr uprise_endcap_1" in text
     assert "ac lin 1 1e+06 1e+06" in text
+
+
+def test_oxide_thickness_of_every_library_device_from_the_kit_models():
+    devices = {kind for topology in topologies.built() for kind in (topology.nfet, topology.pfet)}
+    assert devices <= set(decap.TOXE)
+    root = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_pr/spice"
+    for device, toxe in decap.TOXE.items():
+        text = (root / f"sky130_fd_pr__{device}__tt.pm3.spice").read_text()
+        found = re.search(r"toxe\s*=\s*\{?\s*(\d[\d.]*e-\d+)", text)
+        assert found and float(found.group(1)) == pytest.approx(toxe, rel=1e-6), device

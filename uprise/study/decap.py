@@ -18,8 +18,9 @@ class DecapError(RuntimeError):
 
 EPSILON_OX = 3.9 * 8.854e-12            # F/m
 
-# Electrical oxide thickness (toxe) of the kit's nfet_01v8 and pfet_01v8 models
-TOXE = {"nfet_01v8": 4.148e-9, "pfet_01v8": 4.23e-9}
+# Electrical oxide thickness (toxe) of the kit's models; each flavour has the
+# same oxide as its plain device
+TOXE = {"nfet_01v8": 4.148e-9, "pfet_01v8": 4.23e-9, "nfet_01v8_lvt": 4.148e-9, "pfet_01v8_hvt": 4.23e-9}
 
 
 def hand_ff(topology):
