@@ -192,6 +192,19 @@ uprise_col8_cap_1  ss_100C_1v60  0.916     0.903     2.558    0.999  1.004   1.0
 Every exit load is within 0.7 % of a slice's A. The entry edges are within 10 %, and the stage 2
 pfet then sets slice 1's balance, which the edge's 20 to 80 % time alone does not.
 
+The flavour columns are given below in the same way, from ``make junctions`` at commit ce2f3bf.
+Their buffers' stage 1 pfets were set for slice 8's balance (the chapter Device flavours, section
+3), so their exit loads stand 3.8 % (hvt_1) and 1.6 % (lvt_1) above a slice's A.
+
+=================  ============  ========  ========  =======  =====  ======  ======
+column             corner        entry up  entry dn  A fF     load   t8 up   t8 dn
+=================  ============  ========  ========  =======  =====  ======  ======
+uprise_col8_hvt_1  tt_025C_1v80  0.965     0.960     2.710    1.038  1.014   1.012
+uprise_col8_hvt_1  ss_100C_1v60  0.968     0.957     2.662    1.038  1.014   1.013
+uprise_col8_lvt_1  tt_025C_1v80  0.959     0.970     2.630    1.016  0.995   1.001
+uprise_col8_lvt_1  ss_100C_1v60  0.960     0.966     2.599    1.016  0.999   1.002
+=================  ============  ========  ========  =======  =====  ======  ======
+
 uprise_clkbuf_1 serves the std_1 column and the kit's reference chains. A buffer's comb runs to
 the right of its spine, because the spine sits 0.85 um from the VGND rail's spacing and a comb of
 four fingers does not fit to its left (review finding V11). Each stage 2 pfet was run one grid
