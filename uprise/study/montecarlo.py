@@ -8,7 +8,6 @@ import json
 import math
 import os
 import subprocess
-import textwrap
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -16,6 +15,7 @@ from pathlib import Path
 from uprise import liberty, spice, topologies
 from uprise.layout import column
 from uprise.study import mismatch
+from uprise.study.report import paragraph, section, table
 
 
 class MonteCarloError(RuntimeError):
@@ -143,23 +143,6 @@ def check_ratio(name, figures):
 # ============================================================================
 # Report
 # ============================================================================
-
-def paragraph(text):
-    return textwrap.fill(text, width=100).splitlines() + [""]
-
-
-def table(header, rows):
-    widths = [max(len(str(cell)) for cell in column_) for column_ in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    text = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
-    text += ["  ".join(str(cell).ljust(width) for cell, width in zip(line, widths)).rstrip() for line in rows]
-    return text + [rule, ""]
-
-
-def section(number, title):
-    heading = f"{number} {title}"
-    return [heading, "=" * len(heading), ""]
-
 
 def document(results, run, elapsed, workers):
     title = "Mismatch at ss"
