@@ -40,32 +40,34 @@ steps of a clean-clone run pinned to two cores (``HOME=$(mktemp -d) CI=true task
 .ci/run``) are given below in seconds. The first column is the run of commit 90a2225 before the
 cuts of section 4, and the second is the run of commit 63f3c6f after them, both with 19 cells and
 six faults. The third is the run of commit 9764a5d, with the flavour cells, 25 cells and seven
-faults. The last two ran on an eight-core machine whose other cores were idle. Every run caught
-every fault and ended ``SIGNOFF OPEN``. The checks of the signoff step run side by side, so their
-times overlap.
+faults, and the fourth the run of commit b8d6ca1, which adds the mismatch step. The last three ran
+on an eight-core machine whose other cores were idle. Every run caught every fault and ended
+``SIGNOFF OPEN``. The checks of the signoff step run side by side, so their times overlap.
 
-==================  =======  =======  =======
-step                90a2225  63f3c6f  9764a5d
-==================  =======  =======  =======
-venv                52       66       61
-pytest              72       39       41
-views               4        5        5
-liberty             1216     489      339
-models              18       2        2
-trial                                 8
-signoff             3233     1300     1025
-  drc               195      113      64
-  spec              2098     682      550
-  logic             2159     729      609
-  arcs              2670     1209     931
-  faults            561      89       93
-whole run           4595     1901     1481
-==================  =======  =======  =======
+==================  =======  =======  =======  =======
+step                90a2225  63f3c6f  9764a5d  b8d6ca1
+==================  =======  =======  =======  =======
+venv                52       66       61       58
+pytest              72       39       41       39
+views               4        5        5        4
+liberty             1216     489      339      333
+models              18       2        2        1
+trial                                 8        8
+montecarlo                                     11
+signoff             3233     1300     1025     950
+  drc               195      113      64       64
+  spec              2098     682      550      438
+  logic             2159     729      609      485
+  arcs              2670     1209     931      834
+  faults            561      89       93       113
+whole run           4595     1901     1481     1404
+==================  =======  =======  =======  =======
 
 The run of commit 63f3c6f took 31.7 minutes and 3593 s of CPU, 94 % of the two cores. The run of
-commit 9764a5d took 24.7 minutes. It holds six cells more and still ran 15 to 45 % faster in
-every long step. Nothing in the change makes a cell cheaper, so the machine differed between the
-two sessions, and the two columns compare only within that spread.
+commit b8d6ca1 took 23.4 minutes and 2628 s of CPU, also 94 % of them. It holds six cells more
+and still took less time in every long step and less CPU in all. Nothing in the change makes a
+cell cheaper, so the machine ran faster in this session, and the columns compare only within that
+spread.
 
 3 CPU per check and cell
 ========================
@@ -186,9 +188,9 @@ floor, under a limit of 1 pW, so the difference is noise and not a change of the
 6 Budget of the later cells
 ===========================
 
-The plan has 27 cells once uprise_div2_1 and uprise_cmux_1 are built. The run of commit 9764a5d
-took 1481 s on two cores with 25 cells, so about 1500 s of wall time remain under 50 minutes and
-about 2100 s under 60 minutes, for all the checks, characterisation and study benches of the two
+The plan has 27 cells once uprise_div2_1 and uprise_cmux_1 are built. The run of commit b8d6ca1
+took 1404 s on two cores with 25 cells, so about 1600 s of wall time remain under 50 minutes and
+about 2200 s under 60 minutes, for all the checks, characterisation and study benches of the two
 sequential cells and their faults. A sequential cell's arcs check searches its constraints at two
 corners, so the issue that builds each must measure its cost with ``make cost`` and report its
 two-core run.
