@@ -83,6 +83,15 @@ def model_lines(error, header=None, corner=TYPICAL):
     return [*section(process, error), f".temp {temp}"]
 
 
+def header_file(out, corner, error):
+    """The kit's combined models at a corner, written as a header file into out."""
+    process, temp, _ = CORNERS[corner]
+    path = Path(out) / f"{corner}.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join([f"* {corner}", *model_lines(error, corner=(process, temp))]) + "\n")
+    return path
+
+
 def run(out, text, error):
     """Writes deck.sp into out and runs ngspice -b there, stdout and stderr kept apart."""
     out = Path(out)

@@ -105,11 +105,8 @@ def extracted_column(mix, folder):
 
 
 def simulate(dut, corner, copies, out):
-    process, temp, vdd = spice.CORNERS[corner]
-    out = Path(out)
-    out.mkdir(parents=True, exist_ok=True)
-    header = out / "models.spice"
-    header.write_text("\n".join(spice.model_lines(FlavourError, corner=(process, temp))) + "\n")
+    vdd = spice.CORNERS[corner][2]
+    header = spice.header_file(out, corner, FlavourError)
     text = bench.deck(dut, vdd, header, copies, ideal=IDEAL if "c" in copies else None)
     return spice.read_measurements(spice.run(out, text, FlavourError), FlavourError), vdd
 

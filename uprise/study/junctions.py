@@ -19,12 +19,7 @@ class JunctionError(RuntimeError):
 
 
 def header(out, corner):
-    """The kit's combined models at the corner, as a header file of the run."""
-    process, temp, _ = CORNERS[corner]
-    path = Path(out) / f"{corner}.spice"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join([f"* {corner}", *spice.model_lines(JunctionError, corner=(process, temp))]) + "\n")
-    return path
+    return spice.header_file(out, corner, JunctionError)
 
 
 def jobs(extracted, out, corners):
