@@ -283,6 +283,9 @@ def test_tap_load_and_imbalance_per_ff():
     assert result["imbalance_loaded"] == pytest.approx(6.6 / 163.3 * 100)
     # slices 2 to 7 move by -6.6 ps in all, 1.1 ps on average, on a 160 ps slice
     assert result["imbalance_per_ff"] == pytest.approx(1.1 / 160 * 100 / 3.4)
+    # the loaded inner slices: rise minus fall -6.6 / 6 ps, delay 160 + 3.3 / 6 ps
+    assert result["rise_minus_fall_loaded"] == pytest.approx(-1.1)
+    assert result["delay_loaded"] == pytest.approx(160.55)
 
 
 @pytest.mark.parametrize("sign", [1, -1])

@@ -227,7 +227,9 @@ def tap_load(values, vdd, bare, loaded):
     taken over the clock's rising half period over VDD. The same charge must
     come back over the falling half, or a window has cut an edge. The move is
     the inner slices' mean change of rise minus fall, whose input and output
-    taps are both loaded, in percent of the bare copy's mean delay.
+    taps are both loaded, in percent of the bare copy's mean delay. The
+    loaded copy's rise minus fall and delay are the means of the same inner
+    slices, as a slice of a tapped line sees them.
     """
     for name in ("load_up", "load_down"):
         if name not in values:
@@ -239,8 +241,11 @@ def tap_load(values, vdd, bare, loaded):
     inner = range(1, len(bare["slices"]) - 1)
     moves = [loaded["slices"][k]["diff"] - bare["slices"][k]["diff"] for k in inner]
     mean_delay = (bare["tplh"] + bare["tphl"]) / 2
+    rows = [loaded["slices"][k] for k in inner]
     return {"imbalance_loaded": loaded["imbalance"], "tap_load": rise,
-            "imbalance_per_ff": abs(sum(moves) / len(moves)) / mean_delay * 100 / rise}
+            "imbalance_per_ff": abs(sum(moves) / len(moves)) / mean_delay * 100 / rise,
+            "rise_minus_fall_loaded": sum(row["diff"] for row in rows) / len(rows),
+            "delay_loaded": sum(row["tplh"] + row["tphl"] for row in rows) / (2 * len(rows))}
 
 
 def kit_pin_capacitance(corner, cell=INVERTER, pin="A"):
