@@ -111,13 +111,17 @@ junctions: extract
 flavours: extract
 	$(PY) -m uprise.study.flavours --extracted build/extracted --out build/flavours
 
-# Mismatch of every final column at ss, 50 samples each, and its chapter. CI
-# runs the smallest sample count for std_1 alone, which leaves the chapter be.
-montecarlo: mag
+# Mismatch at ss of every final column and of the nearest kit cells, 50
+# samples each, with the device table and the device-shift second reading of
+# std_1, and its chapter. CI runs the smallest sample count for std_1 alone,
+# which leaves the chapter be, and holds the committed std_1 samples against
+# the committed second reading.
+montecarlo: mag extract
 	$(PY) -m uprise.study.montecarlo --run "\`\`make montecarlo\`\` at commit $(RUN_ID)"
 
 montecarlo-check: mag
-	$(PY) -m uprise.study.montecarlo --topologies std_1 --samples 2 --out build/montecarlo-check
+	$(PY) -m uprise.study.montecarlo --names std_1 --samples 2 --out build/montecarlo-check
+	$(PY) -m uprise.study.montecarlo --recheck
 
 # CPU seconds of every sign-off check per cell, of each study bench and of
 # the characteriser, each run alone on one core. CORES gives the cores, one run

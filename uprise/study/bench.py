@@ -355,6 +355,21 @@ def topology_of(name):
     return topology
 
 
+def under_test(name, text):
+    """The dut subckt of a topology's final column, or of a kit cell's chain with its clock buffers."""
+    require_resistors(text)
+    if not name.startswith(KIT_PREFIX):
+        return with_taps(text, topology_of(name).column, "dut")
+    buffer = topologies.get(topologies.COLUMN_BUFFER).cell
+    if not re.search(rf"^\.subckt\s+{buffer}\b", text, re.M | re.I):
+        extracted = Path(BUFFER_NETLIST.format(cell=buffer))
+        if not extracted.is_file():
+            raise BenchError(f"no {buffer} in the netlist and none at {extracted}; run make extract")
+        require_resistors(extracted.read_text())
+        text += "\n" + extracted.read_text()
+    return text + "\n" + kit_chain(text, name, buffer, "dut")
+
+
 def measure(name, netlist, vdd, corner, out, header=None, lib=None, stop=STOP, loaded=True):
     """A topology's final column, or a chain of eight kit cells between two clock buffers.
 
@@ -366,18 +381,8 @@ def measure(name, netlist, vdd, corner, out, header=None, lib=None, stop=STOP, l
     if not netlist.is_file():
         raise BenchError(f"no netlist at {netlist}")
     text = netlist.read_text()
-    require_resistors(text)
+    dut = under_test(name, text)
     buffer = topologies.column_buffer(topology).cell if topology else topologies.get(topologies.COLUMN_BUFFER).cell
-    if kit:
-        if not re.search(rf"^\.subckt\s+{buffer}\b", text, re.M | re.I):
-            extracted = Path(BUFFER_NETLIST.format(cell=buffer))
-            if not extracted.is_file():
-                raise BenchError(f"no {buffer} in the netlist and none at {extracted}; run make extract")
-            text += "\n" + extracted.read_text()
-            require_resistors(extracted.read_text())
-        dut = text + "\n" + kit_chain(text, name, buffer, "dut")
-    else:
-        dut = with_taps(text, topology.column, "dut")
     if lib is None or not Path(lib).is_file():
         raise BenchError(f"no Liberty at {lib}")
     library = liberty.read(Path(lib).read_text())

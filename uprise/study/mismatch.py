@@ -10,6 +10,7 @@ from uprise import spice
 from uprise.study import bench, edges
 
 OUTPUT = "mismatch.json"
+FULL   = 50             # samples of each column in a full run
 
 # The study bench holds its step to 5 ps. In a one-off run of one stk_1
 # sample a 20 ps limit moved no slice's rise minus fall by more than 0.13 ps,
@@ -18,14 +19,11 @@ STEP = 20e-12
 
 
 def sample(netlist, name, vdd, header, out):
-    """The bare copy of a topology's final column over two periods, under the header's draw."""
+    """The bare copy of a final column or kit chain over two periods, under the header's draw."""
     netlist = Path(netlist)
     if not netlist.is_file():
         raise bench.BenchError(f"no netlist at {netlist}")
-    text = netlist.read_text()
-    bench.require_resistors(text)
-    topology = bench.topology_of(name)
-    dut = bench.with_taps(text, topology.column, "dut")
+    dut = bench.under_test(name, netlist.read_text())
     deck = bench.deck(dut, vdd, header, ("u",), step=STEP)
     values = spice.read_measurements(spice.run(out, deck, bench.BenchError), bench.BenchError)
     try:
@@ -41,7 +39,7 @@ def sample(netlist, name, vdd, header, out):
 def main(argv=None):
     environment = os.environ
     parser = argparse.ArgumentParser(prog="python -m uprise.study.mismatch")
-    parser.add_argument("topology")
+    parser.add_argument("topology", help="a slice of the table, such as std_1, or a kit cell by full name")
     parser.add_argument("--netlist", default=environment.get("SIGNOFF_NETLIST"))
     parser.add_argument("--header", default=environment.get("SIGNOFF_HEADER"))
     parser.add_argument("--vdd", type=float, default=environment.get("SIGNOFF_VDD"))

@@ -16,7 +16,7 @@ from matplotlib.lines import Line2D  # noqa: E402
 from matplotlib.transforms import blended_transform_factory  # noqa: E402
 
 from uprise import frame, spice  # noqa: E402
-from uprise.study.bench import LIMIT  # noqa: E402
+from uprise.study.bench import KIT_PREFIX, LIMIT  # noqa: E402
 from uprise.study.labels import PlacementError, place  # noqa: E402
 from uprise.study.readings import ReportError, number, short  # noqa: E402
 
@@ -312,14 +312,58 @@ def delay_area_figure(entries, kit):
     return figure
 
 
+def duty_loss_figure(ranked, palette):
+    """The duty loss of a 1 ns line at ss against its area, tap-loaded (filled) and bare (open).
+
+    palette gives the colours of the other plots, a kit cell by its full name.
+    """
+    figure, axes = new_figure(6.4, 4.8)
+    colour = {row["name"]: palette[row["name"] if row["kind"] == "topology" else KIT_PREFIX + row["name"]]
+              for row in ranked}
+    marks = []
+    for row in ranked:
+        name, shape = row["name"], "s" if row["kind"] == "topology" else "o"
+        size, weight = (SLICE_SIZE, "bold") if row["kind"] == "topology" else (KIT_SIZE, "normal")
+        loss = number(row["loss"], f"{name} duty loss")
+        bare = number(row["bare_loss"], f"{name} bare duty loss")
+        area = positive(number(row["line_area"], f"{name} line area"), f"the line area of {name}")
+        bare_area = area * row["delay"] / row["bare_delay"]
+        loaded = Mark(area, loss, name, size, weight, ink(colour[name]))
+        unloaded = Mark(bare_area, bare, None, size)
+        dot(axes, loaded, colour[name], True, shape)
+        dot(axes, unloaded, colour[name], False, shape)
+        marks += [loaded, unloaded]
+
+    xs, ys = [mark.x for mark in marks], [mark.y for mark in marks]
+    axes.set_xlim(0, max(xs) * 1.15)
+    axes.set_ylim(0, max(ys) * 1.15)
+    axes.set_xlabel("area of a 1 ns line, N x frame (LEF) area (um2)")
+    axes.set_ylabel(f"duty loss N abs(m) + 3 sqrt(N) s at {SS} (ps)")
+    handles = [
+        Line2D([], [], linestyle="none", marker="s", markersize=SLICE_SIZE, color="0.2", label="Uprise slice"),
+        Line2D([], [], linestyle="none", marker="o", markersize=KIT_SIZE, color="0.2", label="kit hd cell"),
+        Line2D([], [], linestyle="none", marker="o", markersize=KIT_SIZE, color="0.2", label="tap-loaded (filled)"),
+        Line2D([], [], linestyle="none", marker="o", markersize=KIT_SIZE, color="0.2", markerfacecolor="white",
+               markeredgewidth=EDGE, label="bare (open)"),
+    ]
+    axes.legend(handles=handles, fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1.0), borderaxespad=0)
+    figure.tight_layout()
+    draw_labels(figure, axes, marks)
+    return figure
+
+
 def save(figure, path):
     figure.savefig(path, metadata=METADATA)
 
 
-def draw(entries, kit, folder):
+def draw(entries, kit, folder, ranked=None):
+    """The study's plots; the duty loss only where the mismatch run ranks."""
     folder = Path(folder)
     paths = [folder / "study_imbalance.svg", folder / "study_delay_area.svg", folder / "study_balance_density.svg"]
     imbalance(entries, paths[0])
     save(delay_area_figure(entries, kit), paths[1])
     save(balance_density_figure(entries, kit), paths[2])
+    if ranked:
+        paths.append(folder / "study_duty_loss.svg")
+        save(duty_loss_figure(ranked, colours(entries, kit)), paths[-1])
     return paths

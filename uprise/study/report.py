@@ -7,6 +7,7 @@ from pathlib import Path
 
 from uprise import frame, spice, topologies
 from uprise.study.bench import LIMIT, SLOPE_SLEW, own_width
+from uprise.study import ranking as keyed
 from uprise.study.readings import (ReportError, load_json, number, read_bench, read_kitref,
                                    read_mismatch, read_values, short)
 from uprise.layout import column
@@ -163,10 +164,18 @@ def collect(folder, kit):
     entries = []
     for topology in topologies.slices(topologies.built()):
         name = topology.name
-        entry = {"name": name, "own_area": own_width(topology) * frame.HEIGHT, "corners": {}, "slices": {}}
+        entry = {"name": name, "cell": topology.cell, "own_area": own_width(topology) * frame.HEIGHT,
+                 "corners": {}, "slices": {}}
         for corner in spice.CORNERS:
             entry["corners"][corner] = topology_figures(values, name, corner)
-            entry["slices"][corner] = slice_imbalances(read_bench(folder, name, corner))
+            figures = read_bench(folder, name, corner)
+            entry["slices"][corner] = slice_imbalances(figures)
+            if corner == keyed.CORNER:
+                for key in ("delay_loaded", "rise_minus_fall_loaded"):
+                    if key not in figures:
+                        raise ReportError(f"the {name} bench gives no {key} at {corner}; run the study benches again")
+                entry["loaded_ss"] = {"delay": figures["delay_loaded"],
+                                      "rise_minus_fall": figures["rise_minus_fall_loaded"]}
         for key in ("imbalance", "imbalance_loaded", "balance_area", "balanced"):
             if (f"{name}_{key}", tt) not in values:
                 raise ReportError(f"no figure {name}_{key} at {tt}")
@@ -250,31 +259,87 @@ def flavour_lines(summary, run):
 
 
 def mismatch_lines(entries, mismatch):
-    """Each topology's spread under the kit's mismatch models, beside its systematic imbalance."""
-    if mismatch is None:
-        raise ReportError("no mismatch table; run make montecarlo")
-    run, found = mismatch
-    missing = [entry["name"] for entry in entries if entry["name"] not in found]
-    if missing:
-        raise ReportError(f"the mismatch table has no figures of {', '.join(missing)}")
-    lines = paragraph(f"Each topology's final column is given below under the kit's mismatch models at ss_100C_1v60, "
-                      f"from {run} (the chapter Mismatch at ss). Sigma is the per-slice sigma of rise minus fall, "
-                      f"and the parts of the duty loss over eight slices are 8 times the mean (systematic) and "
-                      f"sqrt(8) times sigma (random). Worst 3 sigma is the largest abs(mean) + 3 sigma of a slice "
-                      f"in % of its delay, beside the worst slice without mismatch at ss from the study bench.")
+    """Each topology's and kit cell's spread under the kit's mismatch models, a topology beside its bare imbalance."""
+    run, found, reason = mismatch
+    lines = paragraph(f"Each topology's final column and each kit chain of the mismatch run is given below under the "
+                      f"kit's mismatch models at ss_100C_1v60, from {run} (the chapter Mismatch at ss). Sigma is "
+                      f"the per-slice sigma of rise minus fall, and the parts of the duty loss over eight slices are "
+                      f"8 times the mean (systematic) and sqrt(8) times sigma (random). Worst 3 sigma is the largest "
+                      f"abs(mean) + 3 sigma of a slice in % of its delay, beside a topology's worst slice without "
+                      f"mismatch at ss from the study bench.")
+    if reason:
+        lines += paragraph(f"That run is not complete: {reason}")
     rows = []
-    for entry in entries:
-        figures = found[entry["name"]]
-        bare = max(entry["slices"]["ss_100C_1v60"].values())
-        rows.append([entry["name"], f"{figures['samples']:.0f}", f"{figures['sigma']:.2f}",
+    bare = {entry["name"]: max(entry["slices"]["ss_100C_1v60"].values()) for entry in entries}
+    for name, figures in found.items():
+        rows.append([name, figures["kind"], f"{figures['samples']:.0f}", f"{figures['sigma']:.2f}",
                      f"{figures['systematic']:+.2f}", f"{figures['random']:.2f}", f"{figures['worst_3sigma']:.2f}",
-                     f"{bare:.3f}"])
-    lines += table(["topology", "samples", "sigma ps", "systematic ps", "random ps", "worst 3 sigma %",
+                     f"{bare[name]:.3f}" if name in bare else "-"])
+    absent = [entry["name"] for entry in entries if entry["name"] not in found]
+    lines += table(["column", "kind", "samples", "sigma ps", "systematic ps", "random ps", "worst 3 sigma %",
                     "no mismatch %"], rows)
+    if absent:
+        lines += paragraph(f"The run gives no figures of {', '.join(absent)}.")
     return lines
 
 
-def write(entries, kit, run, kit_run, flavours=None, flavours_run=None, mismatch=None):
+def key_ranking(rows, run, kit_run, mismatch_run):
+    """Every topology and the nearest kit cells by the duty loss of a 1 ns line at ss times the root of its area."""
+    line = f"{keyed.LINE / 1000:g} ns"
+    lines = section(1, "Ranking")
+    lines += paragraph(
+        f"Each topology and the nearest kit cell of each are ranked below by the duty loss of a {line} tapped "
+        f"line at {keyed.CORNER} times the square root of the line's area, least first. A line of slices of "
+        f"delay d holds N = {line} / d of them and loses N abs(m) + 3 sqrt(N) s of its pulse, where m is the "
+        f"rise minus fall of an inner slice with an inv_1 input and 1 fF on every tap, and s the per-slice "
+        f"sigma under mismatch. The area is the frame (LEF) area, with a topology's own area beside it, and the "
+        f"line covers N times it. The key from the bare copy (d and m unloaded) is given beside the ranked one. "
+        f"d and m come from {run} and {kit_run}, s from {mismatch_run}. Times are in ps and areas in um2.")
+    table_rows = [[rank, row["name"], row["kind"], f"{row['delay']:.1f}", f"{row['mean']:+.2f}", f"{row['sigma']:.2f}",
+                   f"{row['count']:.2f}", f"{row['loss']:.1f}", f"{row['area']:.2f}", f"{row['own_area']:.2f}",
+                   f"{row['key']:.0f}", f"{row['bare_mean']:+.2f}", f"{row['bare_loss']:.1f}", f"{row['bare_key']:.0f}"]
+                  for rank, row in enumerate(rows, 1)]
+    lines += table(["rank", "cell", "kind", "d", "m", "s", "N", "loss", "LEF um2", "own um2", "key ps um",
+                    "m bare", "loss bare", "key bare"], table_rows)
+    first = rows[0]
+    lines += paragraph(
+        f"For {first['name']}, N = {keyed.LINE:g} / {first['delay']:.1f} = {first['count']:.3f}, the loss is "
+        f"{first['count']:.3f} x {abs(first['mean']):.2f} + 3 x sqrt({first['count']:.3f}) x {first['sigma']:.2f} = "
+        f"{first['loss']:.1f} ps, and the key is {first['loss']:.1f} x sqrt({first['count']:.3f} x "
+        f"{first['area']:.2f}) = {first['key']:.0f} ps um.")
+    return lines
+
+
+def old_ranking(entries, run, kit_run, mismatch_run, problems):
+    """The ranking by balance area, for a report that has no complete mismatch run to rank from."""
+    lines = section(1, "Ranking without mismatch")
+    lines += paragraph(f"No complete mismatch run stands, because in {mismatch_run} " + "; ".join(problems) + ". "
+                       f"The topologies are therefore ranked below from {run} as before mismatch was measured, "
+                       f"balanced ones first, each group by balance area (imbalance times own area), least first. "
+                       f"The nearest kit cell comes from {kit_run}.")
+    rows = []
+    for rank, entry in enumerate(ranking(entries), 1):
+        rows.append([rank, entry["name"], "yes" if entry["balanced"] else "no", f"{entry['imbalance']:.3f}",
+                     f"{entry['imbalance_loaded']:.3f}", f"{entry['own_area']:.2f}", f"{entry['balance_area']:.2f}",
+                     short(entry["nearest"])])
+    lines += table(["rank", "topology", "balanced", "imbalance %", "loaded %", "own um2", "balance % um2",
+                    "nearest kit cell"], rows)
+    return lines
+
+
+def nearest_cells(entries):
+    """The nearest kit cell of each topology by short name, each once."""
+    return [short(cell) for cell in dict.fromkeys(entry["nearest"] for entry in entries)]
+
+
+def ranked_rows(entries, kit, mismatch):
+    """The key's ranking, or None where the mismatch run cannot rank."""
+    if keyed.missing(mismatch, [entry["name"] for entry in entries], nearest_cells(entries)):
+        return None
+    return keyed.rows(entries, kit, mismatch)
+
+
+def write(entries, kit, run, kit_run, flavours, flavours_run, mismatch, ranked):
     title = "Uprise study"
     lines = [HEADER, "", "=" * len(title), title, "=" * len(title), ""]
     lines += paragraph(
@@ -283,17 +348,11 @@ def write(entries, kit, run, kit_run, flavours=None, flavours_run=None, mismatch
         f"cells measured the same way. The topology figures come from {run}, and the kit figures "
         f"from {kit_run}. A slice balances when its imbalance is under {LIMIT:g} % at tt_025C_1v80.")
 
-    lines += section(1, "Ranking")
-    lines += paragraph(f"The topologies are ranked below from {run}, balanced ones first, each group "
-                       "by balance area (imbalance times own area), least first. The nearest kit cell "
-                       f"comes from {kit_run}.")
-    rows = []
-    for rank, entry in enumerate(ranking(entries), 1):
-        rows.append([rank, entry["name"], "yes" if entry["balanced"] else "no", f"{entry['imbalance']:.3f}",
-                     f"{entry['imbalance_loaded']:.3f}", f"{entry['own_area']:.2f}", f"{entry['balance_area']:.2f}",
-                     short(entry["nearest"])])
-    lines += table(["rank", "topology", "balanced", "imbalance %", "loaded %", "own um2", "balance % um2",
-                    "nearest kit cell"], rows)
+    problems = keyed.missing(mismatch, [entry["name"] for entry in entries], nearest_cells(entries))
+    if problems:
+        lines += old_ranking(entries, run, kit_run, mismatch[0], problems)
+    else:
+        lines += key_ranking(ranked, run, kit_run, mismatch[0])
 
     lines += section(2, "Misses")
     missed = [entry for entry in entries
@@ -392,8 +451,14 @@ def write(entries, kit, run, kit_run, flavours=None, flavours_run=None, mismatch
                        "topology and kit cell at both corners, the imbalance of every slice along each "
                        "column at both corners, and the mean delay against area of every topology and "
                        "kit cell at tt_025C_1v80 are drawn by ``uprise/study/plots.py`` from the same runs.")
+    if ranked:
+        lines += paragraph(f"The duty loss of a {keyed.LINE / 1000:g} ns tapped line at {keyed.CORNER} against the "
+                           f"line's area, for every topology and ranked kit cell, is drawn from the ranking's "
+                           f"figures, tap-loaded (filled) and bare (open).")
     lines += [".. image:: study_balance_density.svg", "", ".. image:: study_imbalance.svg", "",
               ".. image:: study_delay_area.svg", ""]
+    if ranked:
+        lines += [".. image:: study_duty_loss.svg", ""]
     return "\n".join(lines)
 
 
@@ -414,8 +479,9 @@ def main(argv=None):
         kit = read_kitref(args.kitref)
         entries = collect(args.signoff, kit)
         flavours = load_json(args.flavours, "no flavour run at {path}; run make flavours")
-        mismatch = read_mismatch(args.mismatch, [entry["name"] for entry in entries])
-        text = write(entries, kit, args.run, args.kit_run, flavours, args.flavours_run, mismatch)
+        mismatch = read_mismatch(args.mismatch)
+        ranked = ranked_rows(entries, kit, mismatch)
+        text = write(entries, kit, args.run, args.kit_run, flavours, args.flavours_run, mismatch, ranked)
     except ReportError as error:
         raise SystemExit(f"report: {error}") from None
     Path(args.out).write_text(text)
@@ -423,7 +489,7 @@ def main(argv=None):
     if args.plots:
         from uprise.study import plots
         try:
-            paths = plots.draw(entries, kit, Path(args.out).parent)
+            paths = plots.draw(entries, kit, Path(args.out).parent, ranked)
         except ReportError as error:
             raise SystemExit(f"report: {error}") from None
         for path in paths:
