@@ -145,7 +145,7 @@ study: views kitref flavours $(VENV)/.study
 	    --run "\`\`signoff run signoff/uprise.toml --only spec\`\` at commit $(RUN_ID)" \
 	    --kit-run "\`\`make kitref\`\` at commit $(RUN_ID)" \
 	    --flavours-run "\`\`make flavours\`\` at commit $(RUN_ID)"
-	@echo "the report is doc/study.rst, with doc/study_balance_density.svg, doc/study_imbalance.svg and doc/study_delay_area.svg"
+	@echo "the report is doc/study.rst, with doc/study_balance_density.svg, doc/study_imbalance.svg, doc/study_delay_area.svg and doc/study_duty_loss.svg"
 
 # ============================================================================
 # Sign-off and tests

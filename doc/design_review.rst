@@ -597,6 +597,75 @@ bare copy. Its findings are given in the table below, with what was done about e
      - ``test_first_rise_must_come_before_the_period_that_is_read`` in ``tests/test_edges.py``;
        the study benches in each ``signoff run`` and ``make kitref``.
 
+1.10 Plan findings on the mismatch ranking
+------------------------------------------
+
+The plan's own review of its mismatch ranking raised the findings below (M1, M3, M4, M6 and M8 of
+its fourth turn), which the mismatch ranking was built to. They are carried here with what covers
+each in this project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - One sample of the std_1 final column was estimated at 60 to 80 s of one core, so eight
+       topologies at 50 samples would take 50 to 67 min on 8 cores, past the 30 min budget,
+       before the kit cells.
+     - serious
+     - 50 samples, the bare copy over two periods at a 20 ps step limit, one column to a run,
+       KLU.
+     - The full run of ``make montecarlo`` at commit 5171cc5: eight final columns and eight kit
+       chains at 50 samples, the device table and the second reading in 12.7 minutes on eight
+       cores (the chapter Mismatch at ss).
+   * - M3
+     - With missing runs ranked last, CI's small run of one topology would rank first, and a cut
+       run would drop a topology below the rest.
+     - serious
+     - The key ranks only from a table in which every built topology and every nearest kit cell
+       has 50 samples or more and that is not marked not complete. A full run writes its table
+       whatever happens, marks a failed column and exits 1. Otherwise the report prints the
+       ranking by balance area under its own title. CI's two-sample run leaves the chapter be.
+     - ``test_missing_short_or_failed_run_does_not_rank`` in ``tests/test_ranking.py``,
+       ``test_missing_short_or_failed_run_prints_the_old_ranking_under_its_own_title`` and
+       ``test_missing_or_garbled_mismatch_table_fails`` in ``tests/test_report.py``, and
+       ``test_a_failed_block_leaves_the_other_columns_their_figures`` and
+       ``test_missing_or_garbled_sample_fails`` in ``tests/test_montecarlo.py``.
+   * - M4
+     - The ratio of the pulse sigma to sqrt(8) times the slice sigma shares its samples and code
+       between both sigmas, so a factor common to both passes it.
+     - serious
+     - A second reading with none of the sampler's code: 200 instances per device size give each
+       size's current sigma, a source in series with the gate gives the threshold shift that
+       moves it, and one run per transistor of slice 4 of the nominal std_1 column, weaker and
+       stronger, gives sensitivities that predict the slice and pulse sigmas within 1.4.
+     - The second reading of the full run (slice 0.895, pulse 0.961). ``make montecarlo-check``
+       holds the committed std_1 samples against it in CI, and the faults
+       ``sampler_sigma_doubled`` and ``sampler_sigma_halved`` fail it. The quadrature sum and
+       the band are tested in ``tests/test_sensitivity.py``, the shift sizes against the model
+       card in ``tests/test_devices.py``.
+   * - M6
+     - The systematic term of the key came from the unloaded copy, while a tapped line loads
+       every tap.
+     - minor
+     - m and d are the inner slices of the tap-loaded copy at ss, and the bare key stands
+       beside.
+     - The ranking table of the study report and ``test_priced_row_sets_the_bare_key_beside`` in
+       ``tests/test_ranking.py``.
+   * - M8
+     - The key charged the slices their own area and the kit cells their LEF area, favouring the
+       slices by 1.19.
+     - minor
+     - The frame (LEF) area is used for every cell, a topology's own area beside it.
+     - The ranking table of the study report and
+       ``test_rows_price_each_topology_on_its_frame_and_each_kit_cell_once`` in
+       ``tests/test_ranking.py``.
+
 2 Changes to the plan
 =====================
 

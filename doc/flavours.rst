@@ -217,7 +217,7 @@ times as much as std.
 
 Under the kit's mismatch models at ss_100C_1v60 the slices of lvt_1 spread far less than those of
 the other flavours. The per-slice sigma of rise minus fall over 50 samples is 5.09 ps for lvt_1,
-17.48 ps for std_1 and 20.60 ps for hvt_1, from ``make montecarlo`` at commit 2e1da54 (the
+17.48 ps for std_1 and 20.60 ps for hvt_1, from ``make montecarlo`` at commit 5171cc5 (the
 chapter Mismatch at ss). The 0.42 um nfets set most of the spread, and an nfet_01v8_lvt of that
 size matches far better than an nfet_01v8. hvt_1 spreads a little more than std_1, in line with its
 longer delay.

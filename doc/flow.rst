@@ -17,7 +17,8 @@ views       ``make mag schematics lef verilog``
 liberty     ``signoff extract`` of every cell, then the characteriser at both corners
 models      ngspice's model check of every device size of the library and the kit's study cells
 trial       ``make trial``, the drc of the abutment stack of the flavours
-montecarlo  ``make montecarlo-check``, two mismatch samples of std_1's final column at ss
+montecarlo  ``make montecarlo-check``, two mismatch samples of std_1's final column at ss, then the
+            committed std_1 samples against the committed device-shift second reading
 signoff     ``signoff run signoff/uprise.toml``, every check and every fault, then the pending list
 ==========  =======================================================================================
 
@@ -194,3 +195,13 @@ about 2200 s under 60 minutes, for all the checks, characterisation and study be
 sequential cells and their faults. A sequential cell's arcs check searches its constraints at two
 corners, so the issue that builds each must measure its cost with ``make cost`` and report its
 two-core run.
+
+7 Mismatch run
+==============
+
+``make montecarlo`` is not part of CI, and it must finish within 30 minutes on eight cores at 50
+samples or more. It runs 80 blocks of ten samples (the eight final columns and the nearest kit
+cell of each, eight to a chain), then 44 device-table decks of 200 instances and the 17 runs of
+the second reading, each in a pool of ``nproc`` workers. The run of commit 5171cc5 took 12.7
+minutes on the eight-core machine, which leaves room for the clock paths of the divider and the
+mux that the plan adds to it.

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from uprise import topologies
-from uprise.study import bench, mismatch, montecarlo, readings
+from uprise.study import bench, mismatch, montecarlo, readings, sensitivity
 from uprise.study.montecarlo import MonteCarloError
 
 ROOT = Path(__file__).parent.parent
@@ -170,3 +170,89 @@ def test_document_and_table_name_the_run():
 def test_mismatch_bench_runs_the_bare_copy_at_its_own_step():
     deck = bench.deck(".subckt dut\n.ends\n", 1.6, "header.spice", ("u",), step=mismatch.STEP)
     assert ".tran 5e-12 2.5e-08 0 2e-11" in deck and "xl " not in deck
+
+
+# ============================================================================
+# Kit cells and runs that are not complete
+# ============================================================================
+
+def test_kit_cells_go_to_the_bench_by_their_full_name():
+    assert montecarlo.bench_target("clkdlybuf4s15_1") == "sky130_fd_sc_hd__clkdlybuf4s15_1"
+    assert montecarlo.bench_target("std_1") == "std_1"
+    assert montecarlo.kind("dlygate4sd2_1") == "kit" and montecarlo.kind("lvt_1") == "topology"
+
+
+def test_a_failed_block_leaves_the_other_columns_their_figures(tmp_path, monkeypatch):
+    def fake(name, seed, count, out):
+        if name == "lvt_1" and seed == 2:
+            raise MonteCarloError("signoff sim of lvt_1, seed 2, exited with 1")
+        return [dict(sample([0.5 * seed] + [-0.5 * seed] * 7), seed=seed * 10000 + k) for k in range(1, count + 1)]
+
+    monkeypatch.setattr(montecarlo, "run_block", fake)
+    monkeypatch.setattr(montecarlo, "slowest_first", lambda names, lib: list(names))
+    results, found, errors = montecarlo.run(["std_1", "lvt_1", "clkdlybuf4s15_1"], 20, tmp_path, 2, "lib")
+    assert sorted(results) == ["clkdlybuf4s15_1", "std_1"] and results["std_1"]["samples"] == 20
+    assert errors == {"lvt_1": "signoff sim of lvt_1, seed 2, exited with 1"}
+    table = montecarlo.summary_table(results, "the run", errors).splitlines()
+    assert table[1] == "# not complete: lvt_1: signoff sim of lvt_1, seed 2, exited with 1."
+    assert table[4].startswith("clkdlybuf4s15_1,kit,20,")
+    text = " ".join(montecarlo.document(results, "the run", 60.0, 2, errors).split())
+    assert "This run is not complete, so the study ranks nothing from it." in text
+
+
+def test_kit_cells_run_after_the_topologies(tmp_path):
+    lib = ROOT / "views" / "lib" / "uprise__ss_100C_1v60.lib"
+    order = montecarlo.slowest_first(["dlygate4sd2_1", "std_1", "clkdlybuf4s15_1", "stk_1"], lib)
+    assert order == ["stk_1", "std_1", "clkdlybuf4s15_1", "dlygate4sd2_1"]
+
+
+# ============================================================================
+# Samples and the second reading
+# ============================================================================
+
+def samples(count=3):
+    return [dict(sample([0.1 * k, -0.2 * k] + [0.05] * 6, tplh=275.0 + k, tphl=274.0), seed=10000 + k)
+            for k in range(1, count + 1)]
+
+
+def test_samples_written_and_read_back(tmp_path):
+    path = tmp_path / "samples.csv"
+    path.write_text(montecarlo.samples_table(samples(), "the run"))
+    run, found = montecarlo.read_samples(path)
+    assert run == "the run" and len(found) == 3
+    assert found[1]["seed"] == 10002 and found[1]["diffs"][:2] == pytest.approx([0.2, -0.4])
+    assert found[2]["pulse_change"] == pytest.approx(-sum(samples()[2]["diffs"]))
+
+
+@pytest.mark.parametrize("change, match", [
+    (lambda text: text.replace("# Generated", "# Made"), "naming the run"),
+    (lambda text: text.replace("seed,d1", "seed,slice1"), "header"),
+    (lambda text: text.replace("276.0000", "27G.0000"), "cannot read"),
+    (lambda text: text.replace(",274.0000", ""), "cannot read"),
+    (lambda text: text.replace("274.0000", "nan"), "gives nan"),
+])
+def test_garbled_samples_fail(tmp_path, change, match):
+    path = tmp_path / "samples.csv"
+    path.write_text(change(montecarlo.samples_table(samples(), "the run")))
+    with pytest.raises(MonteCarloError, match=match):
+        montecarlo.read_samples(path)
+    with pytest.raises(MonteCarloError, match="no samples"):
+        montecarlo.read_samples(tmp_path / "absent.csv")
+
+
+def test_second_reading_holds_the_sampler_against_the_device_shifts():
+    # slices spread by sqrt(2) ps and the prediction is sqrt(2) too; a halved sampler sigma misses
+    figures = montecarlo.statistics([sample([1.0] + [-1.0] * 7, pulse=6.0), sample([3.0] + [1.0] * 7, pulse=-2.0)])
+    rows = [{"sensitivity_ps": 1.0}, {"sensitivity_ps": 1.0}]
+    reading = montecarlo.second_reading(figures, 0.0, rows)
+    assert reading["ratios"]["slice_sigma"] == pytest.approx(1.0)
+    assert reading["predicted"]["pulse_sigma"] == pytest.approx(math.sqrt(8) * math.sqrt(2))
+    assert reading["ratios"]["pulse_sigma"] == pytest.approx((8 / math.sqrt(2)) / (math.sqrt(8) * math.sqrt(2)))
+    halved = montecarlo.second_reading(figures, 0.0, [{"sensitivity_ps": 2.0}, {"sensitivity_ps": 2.0}])
+    assert len(halved["misses"]) == 2
+
+
+def test_committed_samples_hold_the_committed_second_reading():
+    reading = montecarlo.recheck(ROOT / montecarlo.SAMPLES, ROOT / sensitivity.TABLE)
+    for key in ("slice_sigma", "pulse_sigma"):
+        assert 1 / 1.4 <= reading["ratios"][key] <= 1.4

@@ -176,3 +176,23 @@ def test_labels_without_a_place_fail_the_plot(figures, monkeypatch):
     monkeypatch.setattr(plots, "place", no_room)
     with pytest.raises(ReportError, match="cannot place the labels: no free place for cap_1"):
         plots.delay_area_figure(entries, kit)
+
+
+def test_duty_loss_labels_every_loaded_point_clear_of_the_rest():
+    # the study report's ranking from the runs of commits e8f26c7 and 5171cc5, cut to what the plot reads
+    ranked = json.loads((CASES / "ranked.json").read_text())
+    palette = {(row["name"] if row["kind"] == "topology" else "sky130_fd_sc_hd__" + row["name"]): "tab:blue"
+               for row in ranked}
+    names, axes = assert_no_label_overlaps(plots.duty_loss_figure(ranked, palette))
+    assert sorted(names) == sorted(row["name"] for row in ranked)
+    legend = [text.get_text() for text in axes.get_legend().get_texts()]
+    assert legend == ["Uprise slice", "kit hd cell", "tap-loaded (filled)", "bare (open)"]
+
+
+def test_duty_loss_of_a_line_with_no_area_fails():
+    ranked = json.loads((CASES / "ranked.json").read_text())
+    ranked[0]["line_area"] = 0.0
+    palette = {(row["name"] if row["kind"] == "topology" else "sky130_fd_sc_hd__" + row["name"]): "tab:blue"
+               for row in ranked}
+    with pytest.raises(ReportError, match="covers 0 um2"):
+        plots.duty_loss_figure(ranked, palette)

@@ -317,7 +317,7 @@ def duty_loss_figure(ranked, palette):
 
     palette gives the colours of the other plots, a kit cell by its full name.
     """
-    figure, axes = new_figure(6.4, 4.8)
+    figure, axes = new_figure(8.0, 6.4)
     colour = {row["name"]: palette[row["name"] if row["kind"] == "topology" else KIT_PREFIX + row["name"]]
               for row in ranked}
     marks = []
@@ -326,7 +326,9 @@ def duty_loss_figure(ranked, palette):
         size, weight = (SLICE_SIZE, "bold") if row["kind"] == "topology" else (KIT_SIZE, "normal")
         loss = number(row["loss"], f"{name} duty loss")
         bare = number(row["bare_loss"], f"{name} bare duty loss")
-        area = positive(number(row["line_area"], f"{name} line area"), f"the line area of {name}")
+        area = number(row["line_area"], f"{name} line area")
+        if area <= 0:
+            raise ReportError(f"the line of {name} covers {area:g} um2")
         bare_area = area * row["delay"] / row["bare_delay"]
         loaded = Mark(area, loss, name, size, weight, ink(colour[name]))
         unloaded = Mark(bare_area, bare, None, size)

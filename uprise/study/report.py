@@ -349,8 +349,8 @@ def write(entries, kit, run, kit_run, flavours, flavours_run, mismatch, ranked):
         f"from {kit_run}. A slice balances when its imbalance is under {LIMIT:g} % at tt_025C_1v80.")
 
     problems = keyed.missing(mismatch, [entry["name"] for entry in entries], nearest_cells(entries))
-    if problems:
-        lines += old_ranking(entries, run, kit_run, mismatch[0], problems)
+    if problems or not ranked:
+        lines += old_ranking(entries, run, kit_run, mismatch[0], problems or ["no topology was ranked from it"])
     else:
         lines += key_ranking(ranked, run, kit_run, mismatch[0])
 

@@ -51,15 +51,19 @@ Two commands do all the set-up on a fresh machine and run the work.
 
 | command | does |
 |---|---|
-| `make study` | the main job: builds the venv and every view, runs the kit's chains (`make kitref`), the flavour benches (`make flavours`) and the study benches (`signoff run signoff/uprise.toml --only spec`), then writes the report `doc/study.rst` with its plots `doc/study_balance_density.svg`, `doc/study_imbalance.svg` and `doc/study_delay_area.svg` |
+| `make study` | the main job: builds the venv and every view, runs the kit's chains (`make kitref`), the flavour benches (`make flavours`) and the study benches (`signoff run signoff/uprise.toml --only spec`), then writes the report `doc/study.rst` with its plots `doc/study_balance_density.svg`, `doc/study_imbalance.svg`, `doc/study_delay_area.svg` and `doc/study_duty_loss.svg` |
 | `make check` | the tests: pytest, a rebuild of every view, the whole sign-off run, then prints `signoff/pending` |
 
 `make study` prints the sign-off run's table of figures and ends by naming the report. The report
-ranks the topologies (balanced ones first, by imbalance times own area), lists those that miss
-5 %, names each topology's worst corner and slice, and sets each one beside the nearest kit delay
-cell by mean delay. It fails with a message on any missing or garbled figure, a missing corner or
-a kit run that did not happen. The plots need matplotlib, which `make study` installs into the
-venv as the `study` extra.
+ranks the topologies and the nearest kit cell of each by the duty loss of a 1 ns tapped line at
+ss_100C_1v60 times the square root of the line's area, with the per-slice sigma taken from the
+committed mismatch table of `make montecarlo` (`doc/montecarlo.csv`), which `make study` does not
+rerun. Where that table is not complete (a column missing, short of 50 samples or marked not
+complete), the report prints the earlier ranking (balanced ones first, by imbalance times own
+area) under a title of its own. It also lists the topologies that miss 5 %, names each one's worst
+corner and slice, and sets each one beside the nearest kit delay cell by mean delay. It fails with
+a message on any missing or garbled figure, a missing corner or a kit run that did not happen. The
+plots need matplotlib, which `make study` installs into the venv as the `study` extra.
 
 CI runs `bash .ci/run`, which checks the tools and calls `make check`. The other targets are
 listed below.
@@ -78,7 +82,7 @@ listed below.
 | `make kitref` | the kit's 14 hd delay cells, eight to a chain between two clkbuf_1, on the study bench at both corners (`signoff sim signoff/kitref.toml`) |
 | `make trial` | the abutment trial: std_1, hvt_1 and lvt_1 slices stacked so that every ordered pair meets, through `signoff run signoff/trial.toml --only drc`, also run by `make check` |
 | `make flavours` | b - a per fF of each device mix at both corners, on the drawn columns and on schematic chains with the pfet_01v8_lvt probe, also run by `make study` |
-| `make montecarlo` | 50 mismatch samples of every final column at ss_100C_1v60 (`signoff sim signoff/montecarlo.toml`), the duty loss split into its systematic and random parts, written to `doc/montecarlo.rst` and `doc/montecarlo.csv`, which the study report reads; CI runs two samples of std_1 (`make montecarlo-check`) |
+| `make montecarlo` | 50 mismatch samples at ss_100C_1v60 of every final column and of the nearest kit cell of each, eight to a chain (`signoff sim signoff/montecarlo.toml`), the duty loss split into its systematic and random parts, the drain-current spread of every device size (200 instances each, both corners) and the second reading of std_1 by one-sigma device shifts; written to `doc/montecarlo.rst` with its tables (`doc/montecarlo.csv`, `doc/devices.csv`, `doc/sensitivity.csv`, `doc/montecarlo_std_1.csv`), which the study report ranks from. CI runs two samples of std_1 and holds the committed std_1 samples against the committed second reading (`make montecarlo-check`) |
 | `make slices` | the own check of the narrowed pull-up fault: every slice of the std_1 column under 5 % at tt |
 | `make cost` | CPU seconds of every sign-off check per cell, of each study bench and of the characteriser, each run alone on one core (`CORES=2-5` runs four at once) |
 
