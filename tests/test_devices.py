@@ -106,6 +106,8 @@ def test_table_written_and_read_back(tmp_path):
     (lambda text: text.replace("10.9900", "10.99OO"), "cannot read"),
     (lambda text: text.replace(",200,", ",,"), "cannot read"),
     (lambda text: text.replace(SS, "ff_n40C_1v95"), "not a study corner"),
+    (lambda text: text.replace("\nmodel,", "\n# a note\nmodel,"), "a comment"),
+    (lambda text: text.split("\n")[0] + "\n" + text.split("\n")[1] + "\n", "no device"),
 ])
 def test_garbled_table_fails(tmp_path, change, match):
     row = {"model": "sky130_fd_pr__nfet_01v8", "w": 0.42, "l": 0.15, "nf": 1, "corner": SS, "count": 200,

@@ -127,6 +127,7 @@ def test_table_written_and_read_back(tmp_path):
     (lambda text: text.replace("-9.0620", "-9.O620"), "cannot read"),
     (lambda text: text.replace(",77.1100", ""), "cannot read"),
     (lambda text: text.replace("-9.0620", "nan"), "cannot read"),
+    (lambda text: text.replace("\ndevice,", "\n# a note\ndevice,"), "a comment"),
 ])
 def test_garbled_table_fails(tmp_path, change, match):
     path = tmp_path / "sensitivity.csv"
