@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG  := signoff/uprise.toml
 CELLS    = $(shell $(PY) -c "from uprise.layout.__main__ import names; print(' '.join(names()))")
 
-.PHONY: all venv mag schematics lef verilog liberty views install-views extract trial datasheet slices models kitref irsim junctions flavours montecarlo montecarlo-check cost study signoff check test pending clean
+.PHONY: all venv mag schematics lef verilog liberty views install-views extract trial datasheet slices models kitref irsim junctions flavours montecarlo montecarlo-check sizing cost study signoff check test pending clean
 
 all: views signoff
 
@@ -122,6 +122,21 @@ montecarlo: mag extract
 montecarlo-check: mag
 	$(PY) -m uprise.study.montecarlo --names std_1 --samples 2 --out build/montecarlo-check
 	$(PY) -m uprise.study.montecarlo --recheck
+
+# The mismatch sizing sweep of the std slice: every point of the topology
+# table's sizing set drawn, checked by drc and lvs, RC-extracted, then run
+# on the study bench at both corners and 20 times with mismatch at ss. Writes
+# doc/mismatch.rst with doc/sizing.csv and doc/mismatch_sigma.svg.
+sizing: $(VENV)/.study
+	$(PY) -m uprise.layout --set sizing --out build/sizing/mag
+	$(PY) -m uprise.schematic --set sizing --out build/sizing/spice
+	$(PY) -m uprise.study.sizing config --check
+	set -o pipefail; signoff run signoff/sizing.toml --only drc,lvs 2>&1 | tee build/sizing.txt
+	@tail -n 1 build/sizing.txt | grep -q -E '^SIGNOFF PARTIAL' && ! grep -q -E '^FAIL' build/sizing.txt \
+	    || { echo "a sizing point fails drc or lvs"; exit 1; }
+	signoff extract signoff/sizing.toml
+	$(PY) -m uprise.study.sizing measure --run "\`\`make sizing\`\` at commit $(RUN_ID)"
+	$(PY) -m uprise.study.sizing report
 
 # CPU seconds of every sign-off check per cell, of each study bench and of
 # the characteriser, each run alone on one core. CORES gives the cores, one run

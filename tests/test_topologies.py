@@ -31,7 +31,7 @@ def test_other_limits():
     with pytest.raises(TopologyError, match="4 stages, not 3"):
         slice_of(*(Stage(0.42, 1.09) for _ in range(3))).check()
     with pytest.raises(TopologyError, match="out of range"):
-        four(fingers=3).check()
+        four(fingers=4).check()
     with pytest.raises(TopologyError, match="kind"):
         Topology("std_1", "nokit", ()).check()
 

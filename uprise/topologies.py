@@ -85,7 +85,7 @@ class Topology:
                 raise TopologyError(f"{where}: pfet width {stage.wp} um is under {frame.PFET_MIN_W} um")
             if stage.l < frame.GATE_L:
                 raise TopologyError(f"{where}: gate length {stage.l} um is under {frame.GATE_L} um")
-            if stage.stack not in (1, 2) or stage.fingers not in (1, 2) or stage.caps < 0:
+            if stage.stack not in (1, 2) or stage.fingers not in (1, 2, 3) or stage.caps < 0:
                 raise TopologyError(f"{where}: stack {stage.stack}, fingers {stage.fingers} "
                                     f"and caps {stage.caps} are out of range")
             for value in (stage.wn, stage.wp, stage.l):
@@ -210,10 +210,46 @@ TABLE = {
 }
 ENDCAP_1 = TABLE["endcap_1"]
 
+# ============================================================================
+# Sizing sweep
+# ============================================================================
+
+# std_1's chain with the nfet's fingers, the gate length and the nfet flavour
+# changed, without a comb: a trial set for the mismatch study, drawn and
+# extracted but not part of the library. Every stage has the same devices, so
+# the chain's first-order skew C1 - C2 + C3 - C4 vanishes at any P/N, and each
+# point keeps the pfet of its flavour's library slice per finger, and three
+# points take the widest pfet that the strip holds instead. Two fingers
+# fit the frame at 0.15 um only, and three fingers nowhere. The longest gate
+# is 0.40 um: at 0.50 um the ss column takes 10.0 ns from t0 to t8, and the
+# study bench reads only a column that settles within its first 10 ns period.
+SIZING_NFET = {"std": "nfet_01v8", "lvt": "nfet_01v8_lvt"}
+SIZING_WP = {"std": 1.22, "lvt": 1.20}
+SIZING_POINTS = (("std", 1, 0.15, 1.22), ("std", 1, 0.25, 1.22), ("std", 1, 0.35, 1.22), ("std", 1, 0.40, 1.22),
+                 ("std", 2, 0.15, 1.22),
+                 ("lvt", 1, 0.15, 1.20), ("lvt", 1, 0.25, 1.20), ("lvt", 1, 0.35, 1.20), ("lvt", 1, 0.40, 1.20),
+                 ("lvt", 2, 0.15, 1.20),
+                 # the widest pfet that the strip takes, beside the base and the two quietest points
+                 ("std", 1, 0.15, 1.68), ("lvt", 1, 0.40, 1.68), ("lvt", 2, 0.15, 1.68))
+
+
+def sizing_name(flavour, fingers, length, wp):
+    pfet = "" if wp == SIZING_WP[flavour] else f"_p{round(wp * 100)}"
+    return f"sz_{flavour}_f{fingers}_l{round(length * 100)}{pfet}"
+
+
+def sizing_point(flavour, fingers, length, wp):
+    stages = tuple(Stage(0.42, wp, l=length, fingers=fingers) for _ in range(4))
+    return Topology(sizing_name(flavour, fingers, length, wp), "slice", stages, nfet=SIZING_NFET[flavour])
+
+
+TABLE.update({sizing_name(*key): sizing_point(*key) for key in SIZING_POINTS})
+
 # Cells of the library, and cells drawn only as trials of the frame
 LIBRARY = ("endcap_1", "clkbuf_1", "clkbuf_stk_1", "clkbuf_cap_1", "clkbuf_2", "clkbuf_stk_2", "clkbuf_cap_2",
            "clkbuf_hvt_1", "clkbuf_lvt_1", "std_1", "stk_1", "cap_1", "std_2", "stk_2", "cap_2", "hvt_1", "lvt_1")
 TRIAL = ()
+SIZING = tuple(sizing_name(*key) for key in SIZING_POINTS)
 
 # Each column stands between an entry and an exit buffer, closed by an end cap at both ends.
 # A slice that names no buffer of its own, and the kit's reference chains, take clkbuf_1.
@@ -270,6 +306,10 @@ def built():
 
 def trials():
     return [get(name) for name in TRIAL]
+
+
+def sizing():
+    return [get(name) for name in SIZING]
 
 
 def with_column_cells(selection):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from uprise import topologies
 
-SETS = {"library": topologies.built, "trial": topologies.trials}
+SETS = {"library": topologies.built, "trial": topologies.trials, "sizing": topologies.sizing}
 
 
 def write(prog, default, suffix, produce, argv=None, trial=None):
@@ -18,7 +18,7 @@ def write(prog, default, suffix, produce, argv=None, trial=None):
     parser = argparse.ArgumentParser(prog=prog)
     parser.add_argument("--out", default=default)
     parser.add_argument("--set", choices=sorted(SETS), default="library",
-                        help="library cells, or the trial cells of the frame")
+                        help="library cells, the trial cells of the frame, or the points of the sizing sweep")
     args = parser.parse_args(argv)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)

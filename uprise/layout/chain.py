@@ -25,10 +25,11 @@ def islands(topology):
         items = []
         for _ in range(caps_in):
             items += [("S", r.LICON), ("G", topology.cap_l)]
+        # fingers alternate about shared columns: S G D, S G D G S, S G D G S G D
         gates = [("G", stage.l)] * stage.stack
-        items += [("S", r.LICON)] + gates + [("D", r.LICON)]
-        if stage.fingers == 2:
-            items += gates + [("S", r.LICON)]
+        items += [("S", r.LICON)]
+        for finger in range(stage.fingers):
+            items += gates + [("D" if finger % 2 == 0 else "S", r.LICON)]
         result.append(pieces.Island(stage.wn, stage.wp, items))
         caps_in = stage.caps
     x = pieces.X_FIRST

@@ -69,10 +69,10 @@ def seeds(seed, count):
     return [seed * 10000 + k for k in range(1, count + 1)]
 
 
-def run_block(topology, seed, count, out):
+def run_block(topology, seed, count, out, config=CONFIG):
     """One signoff sim of a block; every sample of it must have left its figures."""
     folder = Path(out) / "runs" / f"{topology}_{seed}"
-    arguments = ["signoff", "sim", CONFIG, f"mc_{topology}", "--corner", CORNER, "--samples", str(count),
+    arguments = ["signoff", "sim", config, f"mc_{topology}", "--corner", CORNER, "--samples", str(count),
                  "--seed", str(seed), "-j", "1", "--out", str(folder)]
     try:
         done = subprocess.run(arguments, capture_output=True, text=True)

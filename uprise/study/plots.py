@@ -354,6 +354,42 @@ def duty_loss_figure(ranked, palette):
     return figure
 
 
+def sizing_figure(rows, reference):
+    """Per-slice sigma at ss of every sizing point against its own area and against its delay."""
+    figure = Figure(figsize=(9.6, 4.4), dpi=DPI)
+    FigureCanvasAgg(figure)
+    area_axes, delay_axes = figure.subplots(1, 2)
+    colour = {"std": SLICES[0], "lvt": SLICES[1]}
+    placed = []
+    for axes, key, label in ((area_axes, "own_area", "own area of the slice (um2)"),
+                             (delay_axes, "delay_ss", f"mean slice delay at {SS} (ps)")):
+        marks = []
+        for row in rows:
+            mark = Mark(number(row[key], f"{row['name']} {key}"), number(row["sigma"], f"{row['name']} sigma"),
+                        f"f{row['fingers']} L{row['length']:g}", SLICE_SIZE, colour=ink(colour[row["flavour"]]))
+            dot(axes, mark, colour[row["flavour"]], row["fingers"] == 1, "s" if row["flavour"] == "std" else "o")
+            marks.append(mark)
+        axes.axhline(reference / 4, color="black", linewidth=0.8, linestyle="--")
+        xs, ys = [mark.x for mark in marks], [mark.y for mark in marks] + [reference / 4]
+        axes.set_xlim(min(xs) * 0.9, max(xs) * 1.1)
+        axes.set_ylim(0, max(ys) * 1.2)
+        axes.set_xlabel(label)
+        axes.set_ylabel(f"per-slice sigma of rise minus fall at {SS} (ps)")
+        placed.append((axes, marks))
+    handles = [
+        Line2D([], [], linestyle="none", marker="s", markersize=SLICE_SIZE, color=colour["std"], label="nfet_01v8"),
+        Line2D([], [], linestyle="none", marker="o", markersize=SLICE_SIZE, color=colour["lvt"], label="nfet_01v8_lvt"),
+        Line2D([], [], linestyle="none", marker="o", markersize=SLICE_SIZE, color="0.2", markerfacecolor="white",
+               markeredgewidth=EDGE, label="two fingers (open)"),
+        Line2D([], [], color="black", linewidth=0.8, linestyle="--", label="a quarter of std_1"),
+    ]
+    delay_axes.legend(handles=handles, fontsize=7, loc="upper left", bbox_to_anchor=(1.01, 1.0), borderaxespad=0)
+    figure.tight_layout()
+    for axes, marks in placed:
+        draw_labels(figure, axes, marks)
+    return figure
+
+
 def save(figure, path):
     figure.savefig(path, metadata=METADATA)
 

@@ -83,6 +83,7 @@ listed below.
 | `make trial` | the abutment trial: std_1, hvt_1 and lvt_1 slices stacked so that every ordered pair meets, through `signoff run signoff/trial.toml --only drc`, also run by `make check` |
 | `make flavours` | b - a per fF of each device mix at both corners, on the drawn columns and on schematic chains with the pfet_01v8_lvt probe, also run by `make study` |
 | `make montecarlo` | 50 mismatch samples at ss_100C_1v60 of every final column and of the nearest kit cell of each, eight to a chain (`signoff sim signoff/montecarlo.toml`), the duty loss split into its systematic and random parts, the drain-current spread of every device size (200 instances each, both corners) and the second reading of std_1 by one-sigma device shifts; written to `doc/montecarlo.rst` with its tables (`doc/montecarlo.csv`, `doc/devices.csv`, `doc/sensitivity.csv`, `doc/montecarlo_std_1.csv`), which the study report ranks from. CI runs two samples of std_1 and holds the committed std_1 samples against the committed second reading (`make montecarlo-check`) |
+| `make sizing` | the mismatch sizing sweep of the std slice: ten points of nfet fingers, gate length and nfet flavour from the topology table drawn with their columns, checked by drc and lvs (`signoff run signoff/sizing.toml --only drc,lvs`), RC-extracted, run on the study bench at both corners and 20 times with mismatch at ss_100C_1v60; writes `doc/mismatch.rst` with `doc/sizing.csv` and `doc/mismatch_sigma.svg`. The points are trials, not library cells |
 | `make slices` | the own check of the narrowed pull-up fault: every slice of the std_1 column under 5 % at tt |
 | `make cost` | CPU seconds of every sign-off check per cell, of each study bench and of the characteriser, each run alone on one core (`CORES=2-5` runs four at once) |
 
@@ -90,7 +91,8 @@ The flow, its time per step and per cell on two cores and the cuts that keep CI 
 are described in `doc/flow.rst`. The Liberty, its characterisation and the datasheet are described
 in `doc/liberty.rst` and `doc/datasheet.rst`, the IRSIM table in `doc/irsim.rst`, the study bench
 and its figures for std_1, stk_1 and cap_1 in `doc/bench.rst`, the device flavours in
-`doc/flavours.rst`, the mismatch run in `doc/montecarlo.rst`, and the kit's delay cells on the
+`doc/flavours.rst`, the mismatch run in `doc/montecarlo.rst`, the sizing sweep for mismatch in
+`doc/mismatch.rst`, and the kit's delay cells on the
 same bench in `doc/kitref.rst`. The study benches run in every `signoff run`, one [[bench]] per
 topology.
 
