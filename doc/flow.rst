@@ -205,3 +205,7 @@ cell of each, eight to a chain), then 44 device-table decks of 200 instances and
 the second reading, each in a pool of ``nproc`` workers. The run of commit 5171cc5 took 12.7
 minutes on the eight-core machine, which leaves room for the clock paths of the divider and the
 mux that the plan adds to it.
+
+``make sizing``, the mismatch sizing sweep of the std slice, is not part of CI either. Its run of
+commit 8aa32b2 drew, checked and extracted 13 points and ran 26 nominal benches and 26 blocks of ten
+mismatch samples in 8.1 minutes on the eight-core machine.

@@ -164,3 +164,26 @@ def test_missing_or_garbled_run_fails(tmp_path):
     (tmp_path / "sizing.json").write_text('{"run": "r", "points": [{"key": 1}]}')
     with pytest.raises(SizingError, match="cannot read"):
         sizing.load(tmp_path / "sizing.json")
+
+
+def test_nominal_without_its_netlist_or_liberty_fails(tmp_path, monkeypatch):
+    topology = topologies.get("sz_std_f1_l25")
+    monkeypatch.setattr(sizing, "NETLIST", str(tmp_path / "{cell}.spice"))
+    with pytest.raises(SizingError, match="no netlist"):
+        sizing.nominal(topology, SS, tmp_path / "run")
+    (tmp_path / f"{topology.column}.spice").write_text("* no resistor\n")
+    monkeypatch.setattr(sizing, "LIBERTY", str(tmp_path / "{corner}.lib"))
+    with pytest.raises(SizingError, match="no Liberty"):
+        sizing.nominal(topology, SS, tmp_path / "run")
+    monkeypatch.setattr(sizing, "LIBERTY", str(ROOT / "views" / "lib" / "uprise__{corner}.lib"))
+    with pytest.raises(SizingError, match="not an RC extraction"):
+        sizing.nominal(topology, SS, tmp_path / "run")
+
+
+def test_plot_labels_every_point_on_both_panels():
+    from uprise.study import plots
+    figure = plots.sizing_figure(rows(), 17.0)
+    for axes in figure.axes:
+        labels = [text.get_text() for text in axes.texts]
+        assert len(labels) == len(rows())
+        assert "f1 L0.15 p1.68" in labels and "f2 L0.15" in labels

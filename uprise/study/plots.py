@@ -15,7 +15,7 @@ from matplotlib.figure import Figure  # noqa: E402
 from matplotlib.lines import Line2D  # noqa: E402
 from matplotlib.transforms import blended_transform_factory  # noqa: E402
 
-from uprise import frame, spice  # noqa: E402
+from uprise import frame, spice, topologies  # noqa: E402
 from uprise.study.bench import KIT_PREFIX, LIMIT  # noqa: E402
 from uprise.study.labels import PlacementError, place  # noqa: E402
 from uprise.study.readings import ReportError, number, short  # noqa: E402
@@ -366,7 +366,9 @@ def sizing_figure(rows, reference):
         marks = []
         for row in rows:
             mark = Mark(number(row[key], f"{row['name']} {key}"), number(row["sigma"], f"{row['name']} sigma"),
-                        f"f{row['fingers']} L{row['length']:g}", SLICE_SIZE, colour=ink(colour[row["flavour"]]))
+                        f"f{row['fingers']} L{row['length']:g}" + ("" if row["wp"] == topologies.SIZING_WP[row["flavour"]]
+                                                                     else f" p{row['wp']:g}"),
+                        SLICE_SIZE, colour=ink(colour[row["flavour"]]))
             dot(axes, mark, colour[row["flavour"]], row["fingers"] == 1, "s" if row["flavour"] == "std" else "o")
             marks.append(mark)
         axes.axhline(reference / 4, color="black", linewidth=0.8, linestyle="--")

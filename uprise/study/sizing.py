@@ -64,7 +64,7 @@ def document(rows, run, reference, reference_run):
     lines += paragraph(
         f"The std slice was drawn again with its nfet fingers, gate length and nfet flavour changed, to find what "
         f"buys the per-slice spread of rise minus fall that the kit's mismatch models give at {CORNER}. Each "
-        f"point is a row of the topology table, drawn in the frame (W = {frame.WIDTH} um, {frame.HEIGHT} um pitch) "
+        f"point is a row of the topology table, drawn in the frame (W = {frame.WIDTH:.2f} um, {frame.HEIGHT:.2f} um pitch) "
         f"with its eight-slice column, checked by drc and lvs and RC-extracted with ``signoff extract "
         f"signoff/sizing.toml``. The figures come from {run}. std_1's spread of {reference:.2f} ps, over the same "
         f"inner slices, comes from {reference_run}.")
@@ -79,13 +79,13 @@ def document(rows, run, reference, reference_run):
         "10.0 ns from t0 to t8 at ss, past the 10 ns period that the study bench settles in. The gate crosses "
         "both strips, so the pfet's length moves with the nfet's. The points are given below.")
     lines += table(["point", "nfet", "fingers", "L um", "pfet um", "own um2"],
-                   [[row["name"], row["nfet"], row["fingers"], f"{row['length']:g}", f"{row['wp']:g}",
+                   [[row["name"], row["nfet"], row["fingers"], f"{row['length']:.2f}", f"{row['wp']:.2f}",
                      f"{row['own_area']:.2f}"] for row in rows])
 
     lines += section(2, "Mismatch at ss")
     lines += paragraph(
         f"Each point's column was run {rows[0]['samples']} times at {CORNER} with the kit's mismatch models on, "
-        f"on the mismatch bench, one seed per sample. Sigma is the per-slice sigma of rise minus fall pooled over "
+        f"on the mismatch bench, one seed per sample and the same seeds for every point. Sigma is the per-slice sigma of rise minus fall pooled over "
         f"the inner slices 2 to 7, whose neighbours are slices. The Pelgrom figure is sigma times the square root of "
         f"the frame area ({FRAME:.2f} um2), and beside it of the own area. The key is the ranking's: the duty loss "
         f"of a 1 ns line times the square root of its area, with d and m from the tap-loaded bench at ss.")
@@ -124,6 +124,14 @@ def document(rows, run, reference, reference_run):
         f"Per um2 the most is bought by {best['area']['lever']} ({best['area']['name']}), per ps of delay by "
         f"{best['delay']['lever']} ({best['delay']['name']}), and per fJ by {best['energy']['lever']} "
         f"({best['energy']['name']}).")
+    priced = []
+    for measure, unit in (("area", "um2"), ("delay", "ps"), ("energy", "fJ")):
+        paying = [step for step in steps if step[f"per_{measure}"] is not None and step["bought"] > 0]
+        if paying:
+            step = best_lever(paying, measure)
+            priced.append(f"per {unit} {step['lever']} ({step['name']}, {cost(step[f'per_{measure}'], unit)})")
+    if priced:
+        lines += paragraph("Of the steps that buy balance at a price, the most is bought " + ", ".join(priced) + ".")
 
     lines += section(5, "Targets")
     if quarter:
