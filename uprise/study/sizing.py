@@ -12,7 +12,7 @@ from uprise import frame, liberty, schematic, spice, topologies
 from uprise.layout import chain, column
 from uprise.study import bench, edges, montecarlo, ranking
 from uprise.study.readings import stamp
-from uprise.study.report import paragraph, section, table
+from uprise.study.report import paragraph, section, slice_imbalances, table
 
 
 class SizingError(RuntimeError):
@@ -273,11 +273,8 @@ def inner_sigma(figures):
 
 def inner_balance(result):
     """The worst inner slice's abs(tplh - tphl) over its mean delay, %."""
-    worst = 0.0
-    for k in range(2, column.SLICES):
-        tplh, tphl = result[f"slice{k}_tplh"], result[f"slice{k}_tphl"]
-        worst = max(worst, abs(tplh - tphl) / ((tplh + tphl) / 2) * 100)
-    return worst
+    imbalances = slice_imbalances(result)
+    return max(imbalances[k] for k in range(2, column.SLICES))
 
 
 def point_row(key, corners, figures, reference):
