@@ -10,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from uprise import models, spice
-from uprise.study.readings import read_generated, stamp
+from uprise.study.readings import read_generated, write_generated
 
 
 class DeviceError(RuntimeError):
@@ -162,11 +162,7 @@ def lookup(table, model, width, length, corner, fingers=1):
 
 
 def write_table(table, run):
-    lines = [stamp(GENERATOR, run), ",".join(FIELDS)]
-    for item in table:
-        lines.append(",".join(f"{item[key]:.4f}" if isinstance(item[key], float) else str(item[key])
-                              for key in FIELDS))
-    return "\n".join(lines) + "\n"
+    return write_generated(GENERATOR, run, FIELDS, table)
 
 
 def read_table(path):

@@ -12,7 +12,7 @@ from pathlib import Path
 from uprise import models, spice, topologies
 from uprise.layout import column
 from uprise.study import bench, devices, edges
-from uprise.study.readings import read_generated, stamp
+from uprise.study.readings import read_generated, write_generated
 
 
 class SensitivityError(RuntimeError):
@@ -201,10 +201,7 @@ def run(topology, corner, number, table, netlist, out, workers):
 # ============================================================================
 
 def write_table(rows, run):
-    lines = [stamp(GENERATOR, run), ",".join(FIELDS)]
-    for row in rows:
-        lines.append(",".join(f"{row[key]:.4f}" if isinstance(row[key], float) else str(row[key]) for key in FIELDS))
-    return "\n".join(lines) + "\n"
+    return write_generated(GENERATOR, run, FIELDS, rows)
 
 
 def read_table(path):

@@ -11,7 +11,7 @@ from pathlib import Path
 from uprise import frame, liberty, schematic, spice, topologies
 from uprise.layout import chain, column
 from uprise.study import bench, edges, montecarlo, ranking
-from uprise.study.readings import stamp
+from uprise.study.readings import write_generated
 from uprise.study.report import paragraph, section, slice_imbalances, table
 
 
@@ -405,10 +405,7 @@ FIELDS = ("name", "nfet", "fingers", "length", "wp", "samples", "sigma", "sigma_
 
 
 def write_table(rows, run):
-    lines = [stamp("uprise/study/sizing.py", run), ",".join(FIELDS)]
-    for row in rows:
-        lines.append(",".join(f"{row[key]:.4f}" if isinstance(row[key], float) else str(row[key]) for key in FIELDS))
-    return "\n".join(lines) + "\n"
+    return write_generated("uprise/study/sizing.py", run, FIELDS, rows)
 
 
 # ============================================================================
