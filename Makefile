@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIG  := signoff/uprise.toml
 CELLS    = $(shell $(PY) -c "from uprise.layout.__main__ import names; print(' '.join(names()))")
 
-.PHONY: all venv mag schematics lef verilog liberty views install-views extract trial datasheet slices models kitref irsim junctions flavours montecarlo montecarlo-check sizing cost study signoff check test pending clean
+.PHONY: all venv mag schematics lef verilog liberty views install-views extract trial datasheet slices models kitref irsim junctions flavours montecarlo montecarlo-check pulses sizing cost study signoff check test pending clean
 
 all: views signoff
 
@@ -123,6 +123,12 @@ montecarlo-check: mag
 	$(PY) -m uprise.study.montecarlo --names std_1 --samples 2 --out build/montecarlo-check
 	$(PY) -m uprise.study.montecarlo --recheck
 
+# Pulse widths at tt through every extracted cell in ngspice and through its
+# committed Verilog view in Icarus, for the cases of tests/cases/pulses. It
+# runs in a copy that may hold no venv, and needs none.
+pulses:
+	python3 -m uprise.pulses
+
 # The mismatch sizing sweep of the std slice: every point of the topology
 # table's sizing set drawn, checked by drc and lvs, RC-extracted, then run
 # on the study bench at both corners and 20 times with mismatch at ss. Writes
@@ -187,6 +193,7 @@ check:
 	@$(call timed,models,$(MAKE) --no-print-directory models)
 	@$(call timed,trial,$(MAKE) --no-print-directory trial)
 	@$(call timed,montecarlo,$(MAKE) --no-print-directory montecarlo-check)
+	@$(call timed,pulses,$(MAKE) --no-print-directory pulses)
 	@mkdir -p build
 	@$(call timed,signoff,set -o pipefail; signoff run $(CONFIG) 2>&1 | tee build/signoff.txt)
 	@tail -n 1 build/signoff.txt | grep -q -E '^SIGNOFF (PASS|OPEN)' || { echo "sign-off did not end in PASS or OPEN"; exit 1; }
