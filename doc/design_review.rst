@@ -666,6 +666,68 @@ each in this project.
        ``test_rows_price_each_topology_on_its_frame_and_each_kit_cell_once`` in
        ``tests/test_ranking.py``.
 
+1.11 Review of the transport views
+----------------------------------
+
+The change of the Verilog views from a ``specify`` path to a transport delay and a ``buf`` was
+reviewed before it was settled by one fresh reviewer who got the plan and the change, and who ran
+the views under Icarus Verilog and Verilator. Its findings are given in the table below, with
+what was done about each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - V1
+     - signoff's liberty check reads a view's delays only from a ``specify`` path, so each of
+       the 24 views fails with "(A => X) has no delay in Verilog", and the pending row that
+       holds them blocks every release.
+     - serious
+     - None that keeps the pulse. A path beside the transport delay turns a 120 ps pulse through
+       uprise_dly4_std_1 into 4.2 ps under ``iverilog -gspecify``, and a view with the path by
+       default loses it. The items stand in ``signoff/pending`` under a 'tool:' reason.
+     - ``test_committed_view_takes_its_delays_from_the_committed_liberty`` in
+       ``tests/test_verilog.py``; ``make pulses``.
+   * - V2
+     - Under Verilator an intra-assignment delay is a wait: the std_1 view lost a 170 ps pulse
+       and passed a 180 ps one, the ``buf`` kept only its first delay, and a 2 ns clock through
+       uprise_col8_std_1 left in the opposite phase to Icarus.
+     - serious
+     - Under Verilator the view is ``buf (X, A)`` with no delay, so no pulse is lost there.
+     - ``test_committed_view_reads_cleanly_in_verilator`` in ``tests/test_verilog.py``; a
+       Verilator run of the std_1 view that carried 120 and 300 ps pulses at full width.
+   * - V3
+     - The 10 % bar cannot tell the sense of rise minus fall. Every carried case passes with a
+       view's two delays swapped or made equal, and for std_1 at 120 ps, stk_1 at 410 ps and the
+       stk_1 and stk_2 columns the circuit narrows the pulse while the view widens it.
+     - serious
+     - The bar judges the width, which is what the view must keep. A swapped edge of a view fails
+       the test against the Liberty and the hand calculation of std_1. The opposite senses come
+       from the circuit's narrowing near its delay and the rest states of stacked stages, which
+       one delay per edge cannot show, and the Liberty and Verilog chapter says so.
+     - ``test_committed_view_takes_its_delays_from_the_committed_liberty`` and
+       ``test_committed_std_1_view_widens_a_pulse_by_fall_less_rise`` in
+       ``tests/test_verilog.py``.
+   * - V4
+     - clkbuf_1, eight uprise_dly4_std_1 and clkbuf_1 as a chain of views widen a 1 ns pulse by
+       44.4 ps, against 6.2 ps through the uprise_col8_std_1 view and 6.4 ps in the circuit,
+       because each slice view adds its 4.2 ps at the one grid point.
+     - minor
+     - The Liberty and Verilog chapter says that a column is simulated by its own view.
+     - None beyond that chapter.
+   * - V5
+     - An SDF file that annotates A to X of a view is refused with "Unable to match ModPath A ->
+       X", and the run goes on with the view's own delays and exits 0.
+     - minor
+     - None, because the views hold no path. The chapter says that SDF cannot annotate them, and
+       no flow of the project reads SDF.
+     - None beyond that chapter.
+
 2 Changes to the plan
 =====================
 
@@ -693,4 +755,7 @@ C10  the study bench reads A's second edges after one settling period, and every
      must come before them; own decks solve with KLU and write the models' section out; a cell's
      transients last for its timing and for its energy to settle within 0.5 % of its value at
      4.9 ns after the ramp; the logic fault is judged on the cut cell
+C11  the Verilog views carry cell_rise and cell_fall as a transport delay and a buf, with no
+     specify path, so a pulse narrower than a cell's delay reaches X; ``make pulses`` holds its
+     width to the extracted cell's
 ===  ===========================================================================================

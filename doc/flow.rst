@@ -19,6 +19,7 @@ models      ngspice's model check of every device size of the library and the ki
 trial       ``make trial``, the drc of the abutment stack of the flavours
 montecarlo  ``make montecarlo-check``, two mismatch samples of std_1's final column at ss, then the
             committed std_1 samples against the committed device-shift second reading
+pulses      ``make pulses``, one pulse per case through each extracted cell and its Verilog view
 signoff     ``signoff run signoff/uprise.toml``, every check and every fault, then the pending list
 ==========  =======================================================================================
 

@@ -99,20 +99,32 @@ by 0.5 ps of 46 ps against a 2 ps step.
 4 Verilog delays
 ================
 
-The Verilog view of each cell holds its function (``buf (X, A)``) and a ``specify`` path from A to
-X whose rise and fall delays are cell_rise and cell_fall of the tt_025C_1v80 Liberty at 0.04 ns
-and 0.0025 pF, a point of the grid. ``uprise/verilog.py`` reads them from the committed Liberty, so
-the Verilog rebuilds alike wherever the Liberty is characterised again. The end cap's module has
-the rails only.
+The Verilog view of each cell holds its function (X follows A, and z at A gives x) and the delays
+cell_rise and cell_fall of the tt_025C_1v80 Liberty at 0.04 ns and 0.0025 pF, a point of the grid.
+``uprise/verilog.py`` reads them from the committed Liberty, so the Verilog rebuilds alike wherever
+the Liberty is characterised again. The end cap's module has the rails only.
+
+In the view, the faster of the two delays is a transport delay from A and a ``buf`` adds the
+difference to the slower edge, so a pulse narrower than the cell's delay reaches X widened by
+cell_fall less cell_rise, and only a pulse narrower than that difference is lost. The circuit
+narrows a pulse that comes close to its delay, most of all in the clock buffers, and the view
+does not. The views hold no ``specify`` path, because Icarus Verilog treats a path delay as
+inertial and rejects every pulse narrower than it, and without one an SDF file cannot annotate
+them. Under Verilator, which waits out an intra-assignment delay, X follows A without delay. A
+chain of slice views adds each slice's cell_fall less cell_rise at the one grid point, so a
+column is simulated by its own view.
 
 5 Sign-off
 ==========
 
 The Liberty passes signoff's liberty check (OpenSTA and Yosys read it, its pins, areas and
-senses agree with the other views, every specify delay lies in its tables) and its arcs check,
-which simulates the same netlists again at one grid point of every table, at the sharpest bend,
-and for pin capacitance, leakage and energy. The largest differences that ``signoff run
-signoff/uprise.toml --only liberty,arcs`` found on the Liberty of commit 0f0939f are given below.
+senses agree with the other views) and its arcs check, which simulates the same netlists again at
+one grid point of every table, at the sharpest bend, and for pin capacitance, leakage and energy.
+The liberty check also looks for a ``specify`` path in each view, and those items stand in
+``signoff/pending``, because the views carry their delays without one. ``tests/test_verilog.py``
+holds each view's two delays equal to the committed Liberty's in their place. The largest
+differences that ``signoff run signoff/uprise.toml --only liberty,arcs`` found on the Liberty of
+commit 0f0939f are given below.
 
 ===================  =================================================================
 figure               largest difference against signoff's own simulation

@@ -284,8 +284,8 @@ def run_view(view, cell, case, rise, fall, out):
             raise PulseError(f"{tool} is not on PATH")
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
-    start = MARGIN * max(rise, fall) + SETTLE
-    stop = window(case.width, rise, fall)
+    start = round(MARGIN * max(rise, fall) + SETTLE, 4)
+    stop = round(window(case.width, rise, fall), 4)
     (out / "bench.v").write_text(bench(cell, case, start, stop))
     compiled = subprocess.run(["iverilog", "-gspecify", "-o", "bench.vvp", "bench.v", str(view.resolve())],
                               cwd=out, capture_output=True, text=True)

@@ -26,10 +26,12 @@ def delays(library, name):
 
 
 def module(name, comment, rise, fall):
+    rise, fall = round(rise, 4), round(fall, 4)
+    faster = min(rise, fall)
     return f"""{HEADER}
 // {comment}
-// specify: cell_rise and cell_fall of {LIBERTY} at {POINT[0]} ns input transition and {POINT[1]} pF
-`timescale 1ns / 1ps
+// delays: cell_rise and cell_fall of {LIBERTY} at {POINT[0]} ns input transition and {POINT[1]} pF
+`timescale 1ns / 100fs
 `default_nettype none
 
 module {name} (A, VGND, VPWR, X);
@@ -38,11 +40,24 @@ module {name} (A, VGND, VPWR, X);
     inout  VPWR;
     output X;
 
+`ifdef VERILATOR
+    // An intra-assignment delay is a wait under Verilator, which rejects a
+    // pulse narrower than it, so X follows A there without delay
     buf (X, A);
+`else
+    reg    early;
 
-    specify
-        (A => X) = ({rise:.4f}, {fall:.4f});
-    endspecify
+    // Transport delay, so that a pulse narrower than the cell's delay still
+    // reaches X, as it does through the chain of inverters. A specify path
+    // would reject it, since path delays are inertial.
+    always begin
+        early <= #{faster:.4f} A;
+        @(A);
+    end
+
+    // The slower edge waits the difference, and z at A gives x
+    buf #({rise - faster:.4f}, {fall - faster:.4f}) (X, early);
+`endif
 endmodule
 
 `default_nettype wire

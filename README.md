@@ -52,7 +52,7 @@ Two commands do all the set-up on a fresh machine and run the work.
 | command | does |
 |---|---|
 | `make study` | the main job: builds the venv and every view, runs the kit's chains (`make kitref`), the flavour benches (`make flavours`) and the study benches (`signoff run signoff/uprise.toml --only spec`), then writes the report `doc/study.rst` with its plots `doc/study_balance_density.svg`, `doc/study_imbalance.svg`, `doc/study_delay_area.svg` and `doc/study_duty_loss.svg` |
-| `make check` | the tests: pytest, a rebuild of every view, the whole sign-off run, then prints `signoff/pending` |
+| `make check` | the tests: pytest, a rebuild of every view, the pulse check of the views, the whole sign-off run, then prints `signoff/pending` |
 
 `make study` prints the sign-off run's table of figures and ends by naming the report. The report
 ranks the topologies and the nearest kit cell of each by the duty loss of a 1 ns tapped line at
@@ -73,11 +73,12 @@ listed below.
 | `make mag`, `make schematics`, `make lef` | layout, schematic SPICE and LEF of every cell |
 | `make extract` | `signoff extract`: the RC netlists that characterisation and the benches simulate |
 | `make liberty` | Liberty at tt_025C_1v80 and ss_100C_1v60 for every cell, per cell and corner one ngspice session that sets the transients' window and one for the grid |
-| `make verilog` | Verilog with `specify` delays taken from the committed Liberty |
+| `make verilog` | Verilog with transport delays taken from the committed Liberty |
 | `make views`, `make install-views` | all of the above, and a copy of build/views into views/ for a commit |
 | `make datasheet` | doc/datasheet.rst from the committed Liberty |
 | `make junctions` | entry edge, exit load and per-slice delays of each final column at both corners |
 | `make irsim` | the kit's IRSIM seed resistances beside ngspice VDD/Idsat |
+| `make pulses` | one pulse at A per case of `tests/cases/pulses` through the extracted cell in ngspice and through its committed Verilog view in Icarus at tt, the view's width at X held within 10 % of the circuit's but for the listed misses, also run by `make check` |
 | `make models` | ngspice's model check of every device size of the library and the study's kit cells at both corners, also run by `make check` |
 | `make kitref` | the kit's 14 hd delay cells, eight to a chain between two clkbuf_1, on the study bench at both corners (`signoff sim signoff/kitref.toml`) |
 | `make trial` | the abutment trial: std_1, hvt_1 and lvt_1 slices stacked so that every ordered pair meets, through `signoff run signoff/trial.toml --only drc`, also run by `make check` |
@@ -100,6 +101,6 @@ topology.
 
 The project needs the machine's `signoff` command, which is its sign-off. Only a run whose last
 line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in
-`signoff/pending` with its reason. It also needs Magic, netgen, ngspice and KLayout on PATH and
+`signoff/pending` with its reason. It also needs Magic, netgen, ngspice, KLayout, Icarus Verilog (iverilog, vvp) and Verilator on PATH and
 the kit's sky130A under `$PDK_ROOT`. Python 3.11 with the packages hdl21 6.0.0 and sky130-hdl21
 6.0.0, which the venv installs from PyPI; both were served as named, so no package stands in.
