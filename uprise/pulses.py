@@ -102,11 +102,6 @@ def read_cases(path, kinds):
     return cases
 
 
-def delays(library, cell):
-    """cell_rise and cell_fall of the views' own point, ns."""
-    return verilog.delays(library, cell)
-
-
 def window(width, rise, fall):
     """ns from A's first ramp until X has settled after the pulse."""
     return width / 1000 + RAMP + MARGIN * max(rise, fall) + SETTLE
@@ -372,7 +367,7 @@ def run_case(case, kind, rise, fall, netlists, views, out):
 
 
 def run_all(cases, kinds, library, netlists, views, out, workers):
-    timing = {case: delays(library, case.cell) for case in cases}
+    timing = {case: verilog.delays(library, case.cell) for case in cases}
     order = sorted(cases, key=lambda case: -max(timing[case]) - case.width / 1000)
     with ThreadPoolExecutor(max_workers=workers) as pool:
         jobs = {case: pool.submit(run_case, case, kinds[case.cell], *timing[case], netlists, views, out)
@@ -386,8 +381,8 @@ def run_all(cases, kinds, library, netlists, views, out, workers):
     return outcomes
 
 
-def number(value, digits=1):
-    return "lost" if value is None else f"{value:.{digits}f}"
+def shown(value):
+    return "lost" if value is None else f"{value:.1f}"
 
 
 def table(outcomes):
@@ -397,9 +392,9 @@ def table(outcomes):
         fails, words = verdict(outcome)
         difference = (None if outcome.circuit is None or outcome.view is None
                       else outcome.view - outcome.circuit)
-        rows.append((outcome.case.cell, f"{outcome.case.width:g}", number(outcome.circuit), number(outcome.view),
-                     "-" if difference is None else f"{difference:+.1f}", number(outcome.circuit_delay),
-                     number(outcome.view_delay), ("FAIL: " if fails else "") + words))
+        rows.append((outcome.case.cell, f"{outcome.case.width:g}", shown(outcome.circuit), shown(outcome.view),
+                     "-" if difference is None else f"{difference:+.1f}", shown(outcome.circuit_delay),
+                     shown(outcome.view_delay), ("FAIL: " if fails else "") + words))
     return rows
 
 
