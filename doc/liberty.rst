@@ -108,11 +108,14 @@ In the view, the faster of the two delays is a transport delay from A and a ``bu
 difference to the slower edge, so a pulse narrower than the cell's delay reaches X widened by
 cell_fall less cell_rise, and only a pulse narrower than that difference is lost. The circuit
 narrows a pulse that comes close to its delay, most of all in the clock buffers, and the view
-does not. The views hold no ``specify`` path, because Icarus Verilog treats a path delay as
-inertial and rejects every pulse narrower than it, and without one an SDF file cannot annotate
-them. Under Verilator, which waits out an intra-assignment delay, X follows A without delay. A
-chain of slice views adds each slice's cell_fall less cell_rise at the one grid point, so a
-column is simulated by its own view.
+does not. The circuit also loses a pulse well short of its delay, which the view still carries: an
+80 ps pulse at A of uprise_dly4_std_1 at tt_025C_1v80 (0.04 ns ramps, 2.5 fF at X) is lost by the
+extracted circuit and leaves the view as 84.2 ps (``make pulses`` at commit f568032), so a narrow
+pulse that the view carries does not show that the cell carries it. The views hold no
+``specify`` path, because Icarus Verilog treats a path delay as inertial and rejects every pulse
+narrower than it, and without one an SDF file cannot annotate them. Under Verilator, which waits
+out an intra-assignment delay, X follows A without delay. A chain of slice views adds each slice's
+cell_fall less cell_rise at the one grid point, so a column is simulated by its own view.
 
 5 Sign-off
 ==========
